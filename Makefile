@@ -1,0 +1,49 @@
+# arivec: the specification's commands (specification, section 1).
+#   make sim CORNER=tt   AC over all 64 states at a corner: RMS phase and amplitude error, 8 to 11 GHz
+#   make trim DIE=mc3    the production trim on fixed-seed mismatch die 3 (typical corner)
+#   make logic           the decoder bench (Icarus)
+#   make test            the measurement code's tests (pytest)
+#   make check           build everything from source, pytest, `signoff run` on each configuration,
+#                        then print signoff/pending
+# `signoff` is the project's sign-off tool (installed apart, see README.md).
+CORNER ?= tt
+DIE ?= mc1
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build sim trim logic test check layout model clean
+
+all: build
+
+# Everything the benches need, from source: the logic's Icarus image for d_cosim, and the
+# generated files checked against their generators.
+build:
+	$(PYTHON) scripts/gen_table.py --check
+	$(PYTHON) scripts/gen_code_pwl.py --check
+	bash scripts/build_logic.sh
+
+sim: build
+	$(SIGNOFF) sim signoff/arivec.toml sim --corner $(CORNER)
+
+trim: build
+	$(PYTHON) -m arivec.acbench trim --die $(DIE)
+
+logic:
+	bash benches/decoder.sh
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+check: build test
+	@status=0; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; $(SIGNOFF) run $$c || status=1; \
+	done; \
+	echo "== signoff/pending (the unmet and unbuilt items)"; cat signoff/pending; exit $$status
+
+layout model:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

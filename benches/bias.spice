@@ -1,0 +1,103 @@
+* bias: headroom row. The lowest collector-emitter voltage among the HBTs of the VGA stacks that
+* carry current (specification, section 5, headroom), from a settled transient of the whole macro
+* at the states of least and most load current: code 0 (I+ at word 31, Q word 0: 4 mA a side on
+* the summing node) and code 8 (I+ and Q+ at word 22: 5.7 mA a side), trim at its 0 dB code.
+* The stack HBTs are the enabled VGAs' input pairs (collector sp/sn, emitter e1/e2) and their
+* steering devices; every steering device of a side shares its emitter node, and the out devices'
+* collectors (the summing node) sit below the dumps' and trim cells' (vdd), so the out devices
+* bound the steering V_CE. The out devices of a VGA at word 0 carry no current but are counted
+* too (same node voltages; conservative). No RF: bias points only.
+.include circuits/arivec.spice
+.include benches/parts/balun.spice
+.include benches/parts/load100.spice
+
+VS src0 0 DC 0
+RS src0 src 50
+XBAL src rfip rfin vcm balun
+XDUT rfip rfin vcm rfop rfon iref vdd vddl 0 wi4 wi3 wi2 wi1 wi0 wq4 wq3 wq2 wq1 wq0
++ sel_i sel_q tq4 tq3 tq2 tq1 tq0 arivec
+XLD rfop rfon load100
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vdd_logic}
+IREF iref 0 100u
+RREF iref 0 1meg
+
+* static logic levels through 50 ohm: code 0 first (wi = 31, wq = 0), trim 14 = 01110
+VWI4 bwi4 0 {vdd_logic}
+VWI3 bwi3 0 {vdd_logic}
+VWI2 bwi2 0 {vdd_logic}
+VWI1 bwi1 0 {vdd_logic}
+VWI0 bwi0 0 {vdd_logic}
+VWQ4 bwq4 0 0
+VWQ3 bwq3 0 0
+VWQ2 bwq2 0 0
+VWQ1 bwq1 0 0
+VWQ0 bwq0 0 0
+VSI bsi 0 0
+VSQ bsq 0 0
+VTQ4 btq4 0 0
+VTQ3 btq3 0 {vdd_logic}
+VTQ2 btq2 0 {vdd_logic}
+VTQ1 btq1 0 {vdd_logic}
+VTQ0 btq0 0 0
+RWI4 bwi4 wi4 50
+RWI3 bwi3 wi3 50
+RWI2 bwi2 wi2 50
+RWI1 bwi1 wi1 50
+RWI0 bwi0 wi0 50
+RWQ4 bwq4 wq4 50
+RWQ3 bwq3 wq3 50
+RWQ2 bwq2 wq2 50
+RWQ1 bwq1 wq1 50
+RWQ0 bwq0 wq0 50
+RSI bsi sel_i 50
+RSQ bsq sel_q 50
+RTQ4 btq4 tq4 50
+RTQ3 btq3 tq3 50
+RTQ2 btq2 tq2 50
+RTQ1 btq1 tq1 50
+RTQ0 btq0 tq0 50
+
+.control
+save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xvip.sp) v(xdut.xcore.xvip.sn)
++ v(xdut.xcore.xvip.e1) v(xdut.xcore.xvip.e2) v(xdut.xcore.xvqp.sp) v(xdut.xcore.xvqp.sn)
++ v(xdut.xcore.xvqp.e1) v(xdut.xcore.xvqp.e2) v(vddl)
+let vmin = vector(2)
+let k = 0
+while k < 2
+  if k = 1
+*   code 8: I+ and Q+ at word 22 = 10110 (the logic level read back from the first run)
+    let vl = v(vddl)[0]
+    alter vwi3 dc = 0
+    alter vwi0 dc = 0
+    alter vwq4 dc = $&vl
+    alter vwq2 dc = $&vl
+    alter vwq1 dc = $&vl
+  end
+  tran 20p 12n
+  let n = length(time) - 1
+  let a1 = v(xdut.xcore.xvip.sp)[n] - v(xdut.xcore.xvip.e1)[n]
+  let a2 = v(xdut.xcore.xvip.sn)[n] - v(xdut.xcore.xvip.e2)[n]
+  let a3 = v(xdut.outp)[n] - v(xdut.xcore.xvip.sp)[n]
+  let a4 = v(xdut.outn)[n] - v(xdut.xcore.xvip.sn)[n]
+  let a5 = v(xdut.xcore.xvqp.sp)[n] - v(xdut.xcore.xvqp.e1)[n]
+  let a6 = v(xdut.xcore.xvqp.sn)[n] - v(xdut.xcore.xvqp.e2)[n]
+  let a7 = v(xdut.outp)[n] - v(xdut.xcore.xvqp.sp)[n]
+  let a8 = v(xdut.outn)[n] - v(xdut.xcore.xvqp.sn)[n]
+  let vv = vector(8)
+  let vv[0] = a1
+  let vv[1] = a2
+  let vv[2] = a3
+  let vv[3] = a4
+  let vv[4] = a5
+  let vv[5] = a6
+  let vv[6] = a7
+  let vv[7] = a8
+  let vmin[k] = vecmin(vv)
+  echo "# state $&k (0: code 0, 1: code 8): input V_CE $&a1 $&a2 $&a5 $&a6, out V_CE $&a3 $&a4 $&a7 $&a8"
+  let k = k + 1
+end
+let vce_min_v = vecmin(vmin)
+echo "vce_min_v = $&vce_min_v"
+.endc
+.end

@@ -1,0 +1,11 @@
+* header for stand-alone runs, corner fast_cold: ff, bcs passives and HBT, 2.625 V, 1.32 V, -40 C
+* (the kit's model files are found on ngspice's sourcepath; see build/blocks/NOTES.md)
+.lib cornerMOSlv.lib mos_ff
+.lib cornerMOShv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.lib cornerHBT.lib hbt_bcs
+.lib cornerDIO.lib dio_ff
+.temp -40
+.param vdd=2.625
+.param vdd_logic=1.32

@@ -1,0 +1,11 @@
+* header for stand-alone runs, corner rc_wcs: typical MOS and HBT, worst-case rppd and MIM (high R, high C), 2.5 V, 27 C
+* (the kit's model files are found on ngspice's sourcepath; see build/blocks/NOTES.md)
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
+.lib cornerHBT.lib hbt_typ
+.lib cornerDIO.lib dio_tt
+.temp 27
+.param vdd=2.5
+.param vdd_logic=1.2

@@ -1,0 +1,101 @@
+* ppf_load: design review R6. The PPF between the bench balun and the VGA inputs, AC 8 to 11 GHz.
+* 50 ohm source -> balun (1:1.4, Q = 10) -> ppf -> one vga_in_load (a biased and an idle
+* Nx = 4 base) on each of the four outputs. Prints at 8, 10 and 11 GHz:
+*   imb_*_db    I/Q imbalance, 20 log10(|VQ| / |VI|), VQ = V(qp) - V(qn), VI = V(ip) - V(in)
+*   qerr_*_deg  quadrature error, arg(VQ / VI) - 90 deg (Q leads I: 0 when it leads by 90)
+* the worst of each over the 0.1 GHz grid (imb_max_db: largest |imbalance|, signed; qerr_max_deg
+* likewise), and at 10 GHz the port-to-base gain
+*   port_base_10g_db = 20 log10(|VI| / |V_source,open circuit|)
+* and the same over the incident voltage (V_source / 2, what a matched 50 ohm load would see),
+*   port_base_inc_10g_db = port_base_10g_db + 6.02 dB,
+* the reference that the architecture's gain budget (section 4, -2.5 dB port to base) appears
+* to use, with the balun's insertion loss into the loaded PPF (power into the PPF input against
+* the source's available power) and the input reflection (50 ohm), for the balun's comment,
+* and the VGA bases' DC from the operating point (vb_i_dc, vb_q_dc: vcm through the PPF).
+* Supplies: {vdd} from the corner; vcm is a bench source (about the bias tree's value).
+.include circuits/ppf.spice
+.include benches/parts/balun.spice
+.include benches/parts/vga_in_load.spice
+
+* 50 ohm source, open-circuit voltage 1 V (AC)
+VS srcv 0 dc 0 ac 1
+RS srcv src 50
+XBAL src binp binn ct balun
+* vcm into the centre tap: 1.35 V (V_BE of the 4 mA input plus the tail's headroom) through
+* 10 ohm, decoupled as the bias tree's vcm is
+VCM vcmx 0 dc 1.35
+RCM vcmx ct 10
+CCM ct 0 100p
+* zero-volt ammeters for the power into the PPF
+VAP binp inp dc 0
+VAN binn inn dc 0
+XPPF inp inn ip in qp qn 0 ppf
+* the steering node sits about vhi - V_BE = vdd - 0.3 - 0.9 V
+VCOL vcolx 0 dc {vdd-1.2}
+RCOL vcolx vcol 1
+CCOL vcol 0 100p
+XL_I  ip 0 vcol vga_in_load
+XL_IB in 0 vcol vga_in_load
+XL_Q  qp 0 vcol vga_in_load
+XL_QB qn 0 vcol vga_in_load
+
+.control
+set num_threads=1
+op
+* the VGA bases' DC, to see that vcm reached them through the PPF resistors
+let vb_i_dc = v(ip)
+let vb_q_dc = v(qp)
+echo "vb_i_dc = $&vb_i_dc"
+echo "vb_q_dc = $&vb_q_dc"
+ac lin 31 8e9 11e9
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+let imb = db(vq) - db(vi)
+let qerr = 180/pi*cph(vq/vi) - 90
+let pb = db(vi)
+* power into the PPF (both inputs), and the source's available power |Vs|^2 / (8 x 50 ohm)
+let pin = 0.5*(real(v(inp))*real(i(vap)) + imag(v(inp))*imag(i(vap)) + real(v(inn))*real(i(van)) + imag(v(inn))*imag(i(van)))
+let il = -10*log10(pin/(1/400))
+let s11 = db(2*v(src) - 1)
+meas ac imb_8g_db find imb at=8e9
+meas ac imb_10g_db find imb at=10e9
+meas ac imb_11g_db find imb at=11e9
+meas ac qerr_8g_deg find qerr at=8e9
+meas ac qerr_10g_deg find qerr at=10e9
+meas ac qerr_11g_deg find qerr at=11e9
+meas ac port_base_10g_db find pb at=10e9
+meas ac balun_il_8g_db find il at=8e9
+meas ac balun_il_10g_db find il at=10e9
+meas ac balun_il_11g_db find il at=11e9
+meas ac s11_max_db max s11
+let aimb = abs(imb)
+let aq = abs(qerr)
+let imb_max_db = imb[0]
+let qerr_max_deg = qerr[0]
+let k = 0
+while k < length(imb)
+  if aimb[k] > abs(imb_max_db)
+    let imb_max_db = imb[k]
+  end
+  if aq[k] > abs(qerr_max_deg)
+    let qerr_max_deg = qerr[k]
+  end
+  let k = k + 1
+end
+echo "imb_8g_db = $&imb_8g_db"
+echo "imb_10g_db = $&imb_10g_db"
+echo "imb_11g_db = $&imb_11g_db"
+echo "qerr_8g_deg = $&qerr_8g_deg"
+echo "qerr_10g_deg = $&qerr_10g_deg"
+echo "qerr_11g_deg = $&qerr_11g_deg"
+echo "imb_max_db = $&imb_max_db"
+echo "qerr_max_deg = $&qerr_max_deg"
+echo "port_base_10g_db = $&port_base_10g_db"
+let port_base_inc_10g_db = port_base_10g_db + 20*log10(2)
+echo "port_base_inc_10g_db = $&port_base_inc_10g_db"
+echo "balun_il_8g_db = $&balun_il_8g_db"
+echo "balun_il_10g_db = $&balun_il_10g_db"
+echo "balun_il_11g_db = $&balun_il_11g_db"
+echo "s11_max_db = $&s11_max_db"
+.endc
+.end

@@ -1,0 +1,130 @@
+* bias: the mirror tree from the bench reference, the steering rails, vcm, the tail and EF sink
+* gate, and the Q trim DAC with its translinear offset. sg13_hv devices throughout (2.5 V domain).
+* No feedback amplifier and no self-biased cell: every current follows the bench's 100 uA, so no
+* stability or start-up row applies (architecture, section 3, bias).
+*
+* Ports:
+*   iref            the bench draws 100 uA out of this pin (through its own source resistance)
+*   vdd vss         2.5 V analog supply, ground
+*   vcm             balun centre tap: replica V_BE plus tail headroom, decoupled
+*   tail_i tail_q   10 mA sinks for the I and Q VGA pairs (drains)
+*   ibias_ef        gate line of the 100 uA reference diode, for the combiner's EF sinks
+*   vhi vlo         steering rails: vhi = vdd - 0.30 V tracks vdd (review R9); vlo = vhi - 0.35 V
+*   trim_h4..0 trim_hb4..0   level-shifted trim word (0/vdd) and its complement
+*   btrim_i btrim_q trim-cell base lines: VT ln(I_dac/I_fix) from vhi
+.subckt bias iref vdd vss vcm tail_i tail_q ibias_ef vhi vlo
++ trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0
++ btrim_i btrim_q
+
+* ---- reference: the bench's 100 uA through a PMOS diode, turned into the NMOS reference ----
+* 8 um / 1 um: |Vgs| about 1.57 V at 100 uA (dev run), long L for output resistance of the copies.
+XMP0 iref iref vdd vdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+XMP1 ibias_ef iref vdd vdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+* NMOS reference diode: 8 um / 0.5 um at 100 uA, 12.5 uA/um, the density that every sink copies,
+* so a sink keeps saturation down to about 0.25 V (a dev run at 25 uA/um lost 30 % at 0.2 V).
+XMN0 ibias_ef ibias_ef vss vss sg13_hv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+
+* ---- tail sinks: 100 x the reference, 10 mA each, always on (review R8) ----
+XMTI tail_i ibias_ef vss vss sg13_hv_nmos w=800u l=0.5u ng=80 ad=152p as=155p pd=830u ps=851u
+XMTQ tail_q ibias_ef vss vss sg13_hv_nmos w=800u l=0.5u ng=80 ad=152p as=155p pd=830u ps=851u
+
+* ---- steering rails: a string from vdd, so vhi tracks vdd (review R9) ----
+* The top resistor carries the 1 mA string (10 x the reference), the two trim translinear diodes'
+* 2 x 150 uA and the steering bases' 80 uA: 1.38 mA through 216 ohm puts vhi 0.30 V under vdd.
+* The lower one carries the 1 mA alone: 350 ohm puts vlo 0.35 V under vhi, where an idle cell
+* carries exp(-350/25.8) = 1.3e-6 of an on cell at 27 C and 1e-5 at 85 C (review R1). The base
+* current is a fixed drop that all conducting bases share, so it moves no weight.
+* rppd: 260 ohm/sq plus about 68 ohm.um / w of heads (dev runs on this kit).
+XRHI vdd vhi vss rppd w=4u l=3.06u
+XRLO vhi vlo vss rppd w=4u l=4.8u
+XMSTR vlo ibias_ef vss vss sg13_hv_nmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83u ps=104u
+* Decoupling: 2 pF each (37 um square MIM), 8 ohm at 10 GHz; the base lines have their own.
+XCHI vhi vss cap_cmim w=36.5u l=36.5u
+XCLO vlo vss cap_cmim w=36.5u l=36.5u
+
+* ---- vcm: a replica V_BE plus the tail headroom ----
+* 1 mA (10 x the reference) into a resistor over a diode-connected Nx = 1 npn13G2: the diode runs
+* at the input pair's current density (1 mA per Nx unit), so the VGA tail node sits Vx under vcm
+* less R_E's 13 mV, at every corner and temperature. Vx = 1 mA x 550 ohm = 0.55 V gives the sink
+* and the tail switch their 0.45 V with margin (architecture, headroom budget).
+* Source impedance about 580 ohm: the four conducting input bases (26 uA at tt, about 50 uA
+* with the low beta of slow_cold) pull vcm 15 to 30 mV low, which the headroom bench sees.
+* (A first cut stacked two diodes under an emitter follower: its 2.2 V node starved the PMOS
+* source at tt and cannot fit under 2.375 V at -40 C.)
+XMP2 vcm iref vdd vdd sg13_hv_pmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83u ps=104u
+XRX vcm vb vss rppd w=2u l=3.97u
+XQD vb vb vss vss npn13G2 Nx=1
+* 2 pF from vcm to vss: under 10 ohm at 8 GHz, the balun centre tap's RF ground.
+XCCM vcm vss cap_cmim w=36.5u l=36.5u
+
+* ---- trim: translinear offset from the 5-bit DAC (review R5; architecture, trim) ----
+* V(btrim) - vhi = V_BE(QB at I_dac) - V_BE(QA at I_fix) = VT ln(I_dac/I_fix), so the trim cell
+* (Nx 16 on each steering node) carries 16 x (I_dac/I_fix) units against the word's 31. With the
+* unit Iu = 5 uA, a fixed pedestal of 3 Iu under the word and I_fix = 30 Iu = 150 uA, the trim
+* cell carries T(w) = 16 (3 + w)/30 units: 1.6 at word 0, 9.1 at the 0 dB word 14, 18.1 at word
+* 31, so the Q gain 31/(31 + T) spans 20 log10(49.1/32.6) = 3.6 dB, +1.8 / -1.8 dB about word 14
+* (the procedure's law: G(w) = (A + 14)/(A + w), A = 61, close to its D = 16).
+* Why not the plan's D = 13 without pedestal: it spans exactly +-1.5 dB about word 14, which
+* leaves no room for the PPF's own I/Q imbalance (+0.27 dB at tt, 10 GHz), while the trim must
+* reach +-1.5 dB about the die's measured 0 dB word (second review, case 1). Why the pedestal:
+* without it the first unit ran the trim devices at 5 uA against 150 uA in their translinear
+* partner, and the law compressed (dev run at tt: 0.59 units for word 1, 0.45 units a word at
+* the top; first step 0.195 dB). With 3 units under the word the first step is 0.14 dB.
+* DAC reference: 40 uA (0.4 x the reference, PMOS copy) into a long-L diode; units are 1 um fingers.
+XMP3 vdac iref vdd vdd sg13_hv_pmos w=3.2u l=1u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+XMND vdac vdac vss vss sg13_hv_nmos w=8u l=2u ng=8 ad=1.52p as=1.82p pd=11u ps=13.6u
+
+* Q side: the DAC sinks from the PMOS diode MPD; MPO copies I_dac into btrim_q through QBQ.
+* Each unit current is steered (make-or-dump) to MPD or to vdd, so its sink never leaves saturation.
+XTRQ vdq trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0
++ vdac vdd vss trim_dac
+* PMOS mirror 120 um / 1 um: V_DS,sat about 0.2 V at the full 155 uA, so the copy stays saturated
+* with btrim_q 0.33 V under vdd (a first cut at 20 um ran in triode above word 14 and compressed
+* the trim law: 0.03 dB steps at the top words).
+XMPD vdq vdq vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
+XMPO btrim_q vdq vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
+XQBQ btrim_q btrim_q eq vss npn13G2 Nx=1
+XQAQ vhi vhi eq vss npn13G2 Nx=1
+* eq sinks I_fix plus a second copy of I_dac, so QAQ carries I_fix whatever the word.
+XMFQ eq vdac vss vss sg13_hv_nmos w=30u l=2u ng=30 ad=5.7p as=6p pd=41.4u ps=44u
+* the pedestal: 3 units under the word in both copies (into MPD, and at eq)
+XMPDA vdq vdac vss vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u
+XMPDB eq vdac vss vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u
+XTRQ2 eq trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0
++ vdac vdd vss trim_dac
+
+* I side: the same cell at the fixed 0 dB word (14 units plus the 3-unit pedestal), so I and Q
+* see the same loading.
+XMNI vdi vdac vss vss sg13_hv_nmos w=17u l=2u ng=17 ad=3.38p as=3.38p pd=24.8u ps=24.8u
+XMPDI vdi vdi vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
+XMPOI btrim_i vdi vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
+XQBI btrim_i btrim_i ei vss npn13G2 Nx=1
+XQAI vhi vhi ei vss npn13G2 Nx=1
+XMFI ei vdac vss vss sg13_hv_nmos w=30u l=2u ng=30 ad=5.7p as=6p pd=41.4u ps=44u
+XMNI2 ei vdac vss vss sg13_hv_nmos w=17u l=2u ng=17 ad=3.38p as=3.38p pd=24.8u ps=24.8u
+* Trim line decoupling: 0.5 pF each (the lines are DC; this keeps the RF off the trim bases).
+XCTI btrim_i vss cap_cmim w=18.3u l=18.3u
+XCTQ btrim_q vss cap_cmim w=18.3u l=18.3u
+.ends bias
+
+* ---------------------------------------------------------------------------------------------
+* trim_dac: five binary unit sinks (1, 2, 4, 8, 16 fingers of 1 um / 2 um, 5 uA each from the
+* 40 uA, 8-finger reference), each steered by its bit to out (bit set) or to vdd (bit clear).
+.subckt trim_dac out h4 h3 h2 h1 h0 hb4 hb3 hb2 hb1 hb0 vref vdd vss
+XMU0 s0 vref vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMU1 s1 vref vss vss sg13_hv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XMU2 s2 vref vss vss sg13_hv_nmos w=4u l=2u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XMU3 s3 vref vss vss sg13_hv_nmos w=8u l=2u ng=8 ad=1.52p as=1.82p pd=11u ps=13.6u
+XMU4 s4 vref vss vss sg13_hv_nmos w=16u l=2u ng=16 ad=3.04p as=3.34p pd=22.1u ps=24.7u
+* steering switches: 2 um / 0.45 um, a few mV at 80 uA with Vgs = vdd
+XMS0 out h0 s0 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMS1 out h1 s1 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMS2 out h2 s2 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMS3 out h3 s3 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMS4 out h4 s4 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMD0 vdd hb0 s0 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMD1 vdd hb1 s1 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMD2 vdd hb2 s2 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMD3 vdd hb3 s3 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMD4 vdd hb4 s4 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+.ends trim_dac

@@ -1,0 +1,49 @@
+#!/usr/bin/env bash
+# Builds what ngspice's d_cosim needs to run the arivec logic inside transistor benches:
+# build/logic/arivec_ctrl_cosim.vvp, the Icarus image of rtl/arivec_ctrl_cosim.v around
+# rtl/arivec_ctrl.sv. benches/parts/logic.spice loads it as $ROOT/build/logic/arivec_ctrl_cosim.vvp
+# (the sign-off tool replaces $ROOT; see build/logic/NOTES.md). Stops first if
+# rtl/arivec_table.svh no longer matches arivec/table.py.
+#
+#   scripts/build_logic.sh           build
+#   scripts/build_logic.sh --check   build, then run benches/dev/logic_cosim_check.spice alone in
+#                                    build/logic/cosim_check/ (one ngspice, one thread)
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+out=$root/build/logic
+mkdir -p "$out"
+
+python3 "$root/scripts/gen_table.py" --check > /dev/null
+
+for f in /usr/local/lib/ngspice/ivlng.so /usr/local/lib/ngspice/ivlng.vpi; do
+    [ -r "$f" ] || { echo "build_logic: $f is missing: d_cosim cannot run Icarus" >&2; exit 1; }
+done
+
+rm -f "$out/arivec_ctrl_cosim.vvp"
+iverilog -g2012 -Wall -Wno-timescale -I "$root/rtl" -o "$out/arivec_ctrl_cosim.vvp" \
+    "$root/rtl/arivec_ctrl_cosim.v" "$root/rtl/arivec_ctrl.sv"
+echo "built $out/arivec_ctrl_cosim.vvp"
+
+[ "${1:-}" = "--check" ] || exit 0
+
+# Stand-alone run of the check deck. Under the sign-off tool, $ROOT in the part's sim_args is
+# replaced by the project root; here a link of that name (ngspice lower-cases the unreplaced
+# string) in the run folder points at the project root instead.
+run=$out/cosim_check
+mkdir -p "$run"
+cd "$run"
+rm -f run.log
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .spiceinit
+ln -sfn "$root" '$root'
+start=$(date +%s.%N)
+status=0
+PDK=ihp-sg13g2 ngspice -b "$root/benches/dev/logic_cosim_check.spice" > run.log 2>&1 || status=$?
+end=$(date +%s.%N)
+grep -v -E '^(m_[a-z]+|d_[a-z0-9_]+|hi_si|lo_si|i_vdd_logic) +=' run.log \
+    | sed -n '/^period/,$p' | grep -v '^Note:' || true
+printf 'ngspice_wall_s = %.1f\n' "$(echo "$end - $start" | bc -l)"
+if [ "$status" -ne 0 ] || grep -q -i -E 'unable to open|mismatched xspice|^error' run.log; then
+    echo "build_logic: the check deck failed (status $status); see $run/run.log" >&2
+    exit 1
+fi
