@@ -195,6 +195,13 @@ def band_figures(folder, name, word):
     return be, s21_mean, s11, f, s21
 
 
+def code16_deg(f, s21):
+    """Design review R3 on transistors: the phase of code 16 against code 0 at 10 GHz (ideal
+    +90 deg: Q leads I and the phase rises with the code)."""
+    i10 = int(np.argmin(np.abs(f - F_TRIM)))
+    return float(np.degrees(np.angle(s21[16, i10] / s21[0, i10])))
+
+
 def _folder():
     d = os.environ.get("SIGNOFF_DIR")
     if not d:
@@ -204,6 +211,7 @@ def _folder():
 
 def cmd_sim():
     be, s21_mean, s11, f, s21 = band_figures(_folder(), "sim", WORD0)
+    print(f"code16_phase_deg = {code16_deg(f, s21):.4f}")
     print(f"rms_phase_deg = {be.worst_phase_deg:.4f}")
     print(f"rms_amp_db = {be.rms_amp_db.max():.4f}")
     print(f"s21_mean_db = {s21_mean:.4f}")
@@ -227,7 +235,7 @@ def cmd_trim():
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
         after = ex.submit(band_figures, folder, "after", rec.word)
         before = ex.submit(band_figures, folder, "untrimmed", WORD0)
-        be, s21_mean, s11, _, _ = after.result()
+        be, s21_mean, s11, f, s21 = after.result()
         be0, _, _, _, _ = before.result()
     print(f"trim_word = {rec.word}")
     print(f"imbalance_before_db = {rec.imbalance_before_db:.4f}")
@@ -235,6 +243,7 @@ def cmd_trim():
     print(f"quad_error_before_deg = {rec.quad_before_deg:.4f}")
     print(f"quad_error_deg = {rec.quad_error_deg:.4f}")
     print(f"trim_measurements = {rec.n_measurements}")
+    print(f"code16_phase_deg = {code16_deg(f, s21):.4f}")
     print(f"rms_phase_deg = {be.worst_phase_deg:.4f}")
     print(f"rms_amp_db = {be.rms_amp_db.max():.4f}")
     print(f"s21_mean_db = {s21_mean:.4f}")

@@ -12,7 +12,7 @@ voltage, AC 1), as in the specification, section 5.
 Commands (run by `signoff` as command benches):
     python3 -m arivec.reviewbench words       I+ path alone, all 32 words (R1, R2)
     python3 -m arivec.reviewbench gain        code 0: port to bases, VGA and EF gains (R4)
-    python3 -m arivec.reviewbench trimsweep   the Q gain over all 32 trim words (R5)
+    python3 -m arivec.reviewbench trimsweep   Q against I gain over all 32 trim words (R5)
 A failed simulation, a missing output or a figure that cannot be formed ends the command with a
 non-zero exit and prints why; no figure is printed unless every figure of the bench was formed.
 """
@@ -119,29 +119,30 @@ def gain_figures(v_base, v_sum, v_out, v_source=1.0):
     }
 
 
-def trim_figures(s21_q_words, s21_i_ref):
-    """Trim-range figures (design review R5; the trim DAC's range and steps), from S21 of the
-    Q-only code at trim words 0..31 and of the I-only code at the 0 dB word.
+def trim_figures(s21_q_words, s21_i_words):
+    """Trim-range figures (design review R5; second review, case 1: the trim DAC's range and
+    steps), from S21 of the Q-only code and of the I-only code, each at trim words 0..31 (the
+    word sets the Q trim cells and its complement the I trim cells, so both paths move).
 
-    G(w) = 20 log10 |S21_Q(w)| - 20 log10 |S21_I(14)|: the Q gain against the I gain.
+    G(w) = 20 log10 |S21_Q(w)| - 20 log10 |S21_I(w)|: the Q gain against the I gain at word w.
     trim_zero_word w0m: the word of smallest |G| (the measured 0 dB code).
     trim_span_up_db = G(0) - G(w0m);  trim_span_down_db = G(w0m) - G(31).
     trim_step_max_db, trim_step_min_db: extremes of |G(w + 1) - G(w)|.
     trim_monotonic: 1 if G falls at every step (a higher word lowers the Q gain), else 0.
-    trim_phase_change_deg: max - min of the unwrapped arg S21_Q(w) over the words.
-    Also gain_db (the curve G) and quad_deg, arg(S21_Q(w0m) / S21_I(14)) - 90 deg.
+    trim_phase_change_deg: max - min of the unwrapped arg (S21_Q(w) / S21_I(w)) over the words.
+    Also gain_db (the curve G) and quad_deg, arg(S21_Q(w0m) / S21_I(w0m)) - 90 deg.
     """
     q = _vector("s21_q_words", s21_q_words, N_WORDS)
-    i = _vector("s21_i_ref", np.atleast_1d(s21_i_ref), 1)
+    i = _vector("s21_i_words", s21_i_words, N_WORDS)
     _nonzero("s21_q_words", np.abs(q))
-    _nonzero("s21_i_ref", np.abs(i))
-    g = 20.0 * np.log10(np.abs(q)) - 20.0 * math.log10(abs(i[0]))
+    _nonzero("s21_i_words", np.abs(i))
+    g = 20.0 * np.log10(np.abs(q)) - 20.0 * np.log10(np.abs(i))
     w0m = int(np.argmin(np.abs(g)))
     try:
-        summ = trimproc.sweep_summary(g, w0=w0m, phases_deg=np.degrees(np.angle(q)))
+        summ = trimproc.sweep_summary(g, w0=w0m, phases_deg=np.degrees(np.angle(q / i)))
     except ValueError as e:                   # sweep_summary's own refusals
         raise MeasurementError(str(e)) from None
-    quad = float(measure.wrap_deg(np.degrees(np.angle(q[w0m] / i[0])) - 90.0))
+    quad = float(measure.wrap_deg(np.degrees(np.angle(q[w0m] / i[w0m])) - 90.0))
     return {
         "trim_span_up_db": float(g[0] - g[w0m]),
         "trim_span_down_db": float(g[w0m] - g[W_FULL]),
@@ -242,23 +243,25 @@ def cmd_gain():
 
 def cmd_trimsweep():
     t0 = time.monotonic()
-    states = [(CODE_I, WORD0)] + [(CODE_Q, w) for w in range(N_WORDS)]
+    states = [(CODE_I, w) for w in range(N_WORDS)] + [(CODE_Q, w) for w in range(N_WORDS)]
     s21, _ = _solve(states, "trimsweep")
-    fig = trim_figures(s21[1:], s21[0])
+    s_i, s_q = s21[:N_WORDS], s21[N_WORDS:]
+    fig = trim_figures(s_q, s_i)
     law = trimproc.law_gain_db(np.arange(N_WORDS))
     _write_table("trimsweep.txt",
-                 "trim_word G_db arg_S21_Q_deg law_db (code 16 against code 0 at word 14)",
-                 [(w, fig["gain_db"][w], math.degrees(np.angle(s21[1 + w])), law[w])
+                 "trim_word G_db arg_S21_Q_over_S21_I_deg law_db |S21_I|_db |S21_Q|_db "
+                 "(code 16 against code 0 at each trim word)",
+                 [(w, fig["gain_db"][w], math.degrees(np.angle(s_q[w] / s_i[w])), law[w],
+                   20 * math.log10(abs(s_i[w])), 20 * math.log10(abs(s_q[w])))
                   for w in range(N_WORDS)])
     for k in ("trim_span_up_db", "trim_span_down_db", "trim_zero_word", "trim_step_max_db",
               "trim_step_min_db", "trim_monotonic", "trim_phase_change_deg"):
         print(f"{k} = {fig[k]:.4f}" if isinstance(fig[k], float) else f"{k} = {fig[k]}")
     g = fig["gain_db"]
-    print(f"# corner {_corner()}: code 16 at trim words 0..31 against code 0 at word {WORD0}, "
-          f"10 GHz; G(0) {g[0]:+.3f} dB, G({WORD0}) {g[WORD0]:+.3f} dB, G(31) {g[-1]:+.3f} dB")
-    print(f"# design law (D = {trimproc.D_DESIGN:g}): {law[0]:+.3f} to {law[-1]:+.3f} dB about "
-          f"word {WORD0}; Q against I at word {fig['trim_zero_word']}: "
-          f"{fig['quad_deg']:+.3f} deg from quadrature")
+    print(f"# corner {_corner()}: code 16 against code 0 at each trim word 0..31, 10 GHz; "
+          f"G(0) {g[0]:+.3f} dB, G({WORD0}) {g[WORD0]:+.3f} dB, G(31) {g[-1]:+.3f} dB")
+    print(f"# design law: {law[0]:+.3f} to {law[-1]:+.3f} dB about word {WORD0}; Q against I "
+          f"at word {fig['trim_zero_word']}: {fig['quad_deg']:+.3f} deg from quadrature")
     if not (g.min() <= 0.0 <= g.max()):
         print("# G does not cross 0 dB inside the trim range: trim_zero_word is an end word")
     print(f"# {len(states)} states in {time.monotonic() - t0:.1f} s")

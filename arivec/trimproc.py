@@ -12,13 +12,17 @@ the Q path likewise. From the gains:
     imbalance  = mean(|gQp|, |gQm|) / mean(|gIp|, |gIm|)        (20 log10 of it in dB)
     quadrature = arg(gQ / gI) - 90 deg,  gI = (gIp - gIm) / 2,  gQ = (gQp - gQm) / 2
 
-The trim cell's design law (architecture, trim) sets the Q path gain against its 0 dB word w0:
+The trim's design law (circuits/bias.spice, trim; docs/failures.md, the trim law): the word w
+sets the Q trim cells and its complement 31 - w the I trim cells. A trim cell carries
+T = d x (DAC units) / 31 units of steering current against the word's 31, with d = 16 x 31 / 60
+(Nx 16 cells, I_fix = 60 units), over pedestals of 6 (Q) and 3 (I) units:
 
-    G(w) = (31 + D * w0 / 31) / (31 + D * w / 31),   D = 16,
+    T_Q(w) = d (6 + w) / 31,  T_I(w) = d (3 + 31 - w) / 31,
+    L(w) = 20 log10( (31 + T_I(w)) / (31 + T_Q(w)) ),   G(w) = L(w) - L(w0),
 
-which at w0 = 14 gives +1.82 dB at w = 0 and -1.79 dB at w = 31 (a span of 20 log10(47 / 31) =
-3.6 dB), in steps of 0.143 dB at w = 0 falling to 0.096 dB at w = 31; it falls as w rises.
-The procedure measures at w0 (untrimmed: measured, not assumed), picks the word whose predicted
+the Q gain against the I gain relative to the 0 dB word w0 = 14 (where T_Q = T_I). G runs from
++1.79 dB at w = 0 to -2.18 dB at w = 31 in near-equal steps of 0.128 to 0.129 dB; it falls as w
+rises. The procedure measures at w0 (untrimmed: measured, not assumed), picks the word whose predicted
 G best cancels the imbalance, applies it and measures again; while the residual exceeds half a
 step it moves one word toward zero imbalance and measures again, at most MAX_MOVES times. A word
 outside 0..31 is a failed die (TrimRangeError); nothing is clipped.
@@ -34,8 +38,10 @@ import numpy as np
 TRIM_CODES = tuple(range(0, 64, 8))   # eight states: 0, 8, ..., 56
 PATHS = ("Ip", "Im", "Qp", "Qm")
 W_FULL = 31                            # full steering word
-WORD0 = 14                             # the trim word's 0 dB code
-D_DESIGN = 16.0                        # trim cell share at full DAC word, in units of 31
+WORD0 = 14                             # the trim word's 0 dB code (T_Q = T_I)
+D_DESIGN = 16.0 * 31.0 / 60.0          # trim cell units at a DAC current of 31 units
+PED_Q = 6                              # Q pedestal under the word, DAC units
+PED_I = 3                              # I pedestal under the complement word, DAC units
 WORD_MAX = 31                          # 5-bit trim word
 MAX_MOVES = 3                          # one-word moves after the predicted word (a count)
 MAX_QUAD_DEG = 45.0                    # beyond this the die or bench has its I/Q signs wrong
@@ -56,11 +62,23 @@ class TrimFitError(TrimError):
 # ---------------------------------------------------------------------------------------------
 # the design law
 
-def law_gain_db(w, w0=WORD0, d=D_DESIGN):
-    """Q path gain at trim word w relative to the 0 dB word w0, in dB:
-    G(w) = (31 + d w0 / 31) / (31 + d w / 31)."""
+def cell_units(w, d=D_DESIGN):
+    """(T_I, T_Q): the I and Q trim cells' steering units at word w, against the word's 31."""
     w = np.asarray(w, dtype=float)
-    return 20.0 * np.log10((31.0 + d * w0 / 31.0) / (31.0 + d * w / 31.0))
+    return d * (PED_I + W_FULL - w) / 31.0, d * (PED_Q + w) / 31.0
+
+
+def ratio_db(w, d=D_DESIGN):
+    """L(w) = 20 log10((31 + T_I(w)) / (31 + T_Q(w))): the Q gain over the I gain that the trim
+    cells set at word w (absolute, not against the 0 dB word)."""
+    t_i, t_q = cell_units(w, d)
+    return 20.0 * np.log10((31.0 + t_i) / (31.0 + t_q))
+
+
+def law_gain_db(w, w0=WORD0, d=D_DESIGN):
+    """Q gain against I gain at trim word w relative to the 0 dB word w0, in dB:
+    G(w) = L(w) - L(w0)."""
+    return ratio_db(w, d) - ratio_db(w0, d)
 
 
 def law_step_db(w, direction, w0=WORD0, d=D_DESIGN):
@@ -75,16 +93,20 @@ def law_step_db(w, direction, w0=WORD0, d=D_DESIGN):
 def predict_word(imbalance_db, word_now, w0=WORD0, d=D_DESIGN):
     """The word whose design-law gain best cancels an imbalance measured at word_now.
 
-    Wanted: G_dB(w) = G_dB(word_now) - imbalance_db. The law inverts to the continuous word
-    w_c = (K / r - 31) * 31 / d with K = 31 + d w0 / 31 and r = 10^(G_dB / 20); of the two
-    whole words beside w_c the one nearer in dB is taken. If that word lies outside 0..31 the
-    die cannot be trimmed: TrimRangeError.
+    Wanted: G(w) = G(word_now) - imbalance_db, i.e. L(w) = L(w0) + that. With
+    A = 31 + d (3 + 31) / 31, B = 31 + d 6 / 31, c = d / 31 and R = 10^(L / 20), the law
+    (A - c w) / (B + c w) = R inverts to the continuous word w_c = (A - R B) / (c (1 + R)); of
+    the two whole words beside w_c the one nearer in dB is taken. If that word lies outside
+    0..31 the die cannot be trimmed: TrimRangeError.
     """
     want = float(law_gain_db(word_now, w0, d)) - imbalance_db
-    k = 31.0 + d * w0 / 31.0
-    w_c = (k / 10.0 ** (want / 20.0) - 31.0) * 31.0 / d
+    r = 10.0 ** ((want + float(ratio_db(w0, d))) / 20.0)
+    a = 31.0 + d * (PED_I + W_FULL) / 31.0
+    b = 31.0 + d * PED_Q / 31.0
+    c = d / 31.0
+    w_c = (a - r * b) / (c * (1.0 + r))
     cands = (math.floor(w_c), math.ceil(w_c))
-    w = min(cands, key=lambda c: abs(float(law_gain_db(c, w0, d)) - want))
+    w = min(cands, key=lambda x: abs(float(law_gain_db(x, w0, d)) - want))
     if not 0 <= w <= WORD_MAX:
         lo, hi = float(law_gain_db(WORD_MAX, w0, d)), float(law_gain_db(0, w0, d))
         raise TrimRangeError(

@@ -10,7 +10,7 @@
 *   vdd vdd_logic vss   2.5 V analog, 1.2 V logic, ground
 *   wi4..0 wq4..0       |I| and |Q| steering words (logic outputs, 1.2 V levels)
 *   sel_i sel_q         path signs: high selects I- (Q-)
-*   tq4..0              Q trim word (higher word, lower Q gain; 14 is the 0 dB code)
+*   tq4..0              trim word (higher word: lower Q gain, higher I gain; 14 is the 0 dB code)
 .subckt arivec rf_in_p rf_in_n vcm rf_out_p rf_out_n iref vdd vdd_logic vss
 + wi4 wi3 wi2 wi1 wi0 wq4 wq3 wq2 wq1 wq0 sel_i sel_q tq4 tq3 tq2 tq1 tq0
 

@@ -1,5 +1,6 @@
 * bias: the mirror tree from the bench reference, the steering rails, vcm, the tail and EF sink
-* gate, and the Q trim DAC with its translinear offset. sg13_hv devices throughout (2.5 V domain).
+* gate, and the trim DAC (Q from the word, I from its complement) with its translinear offsets.
+* sg13_hv devices throughout (2.5 V domain).
 * No feedback amplifier and no self-biased cell: every current follows the bench's 100 uA, so no
 * stability or start-up row applies (architecture, section 3, bias).
 *
@@ -11,7 +12,8 @@
 *   ibias_ef        gate line of the 100 uA reference diode, for the combiner's EF sinks
 *   vhi vlo         steering rails: vhi = vdd - 0.30 V tracks vdd (review R9); vlo = vhi - 0.35 V
 *   trim_h4..0 trim_hb4..0   level-shifted trim word (0/vdd) and its complement
-*   btrim_i btrim_q trim-cell base lines: VT ln(I_dac/I_fix) from vhi
+*   btrim_i btrim_q trim-cell base lines: VT ln(I_dac/I_fix) from vhi (Q: the word, I: its
+*                   complement)
 .subckt bias iref vdd vss vcm tail_i tail_q ibias_ef vhi vlo
 + trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0
 + btrim_i btrim_q
@@ -30,12 +32,12 @@ XMTQ tail_q ibias_ef vss vss sg13_hv_nmos w=800u l=0.5u ng=80 ad=152p as=155p pd
 
 * ---- steering rails: a string from vdd, so vhi tracks vdd (review R9) ----
 * The top resistor carries the 1 mA string (10 x the reference), the two trim translinear diodes'
-* 2 x 150 uA and the steering bases' 80 uA: 1.38 mA through 216 ohm puts vhi 0.30 V under vdd.
+* 2 x 300 uA and the steering bases' 80 uA: 1.68 mA through 179 ohm puts vhi 0.30 V under vdd.
 * The lower one carries the 1 mA alone: 350 ohm puts vlo 0.35 V under vhi, where an idle cell
 * carries exp(-350/25.8) = 1.3e-6 of an on cell at 27 C and 1e-5 at 85 C (review R1). The base
 * current is a fixed drop that all conducting bases share, so it moves no weight.
 * rppd: 260 ohm/sq plus about 68 ohm.um / w of heads (dev runs on this kit).
-XRHI vdd vhi vss rppd w=4u l=3.06u
+XRHI vdd vhi vss rppd w=4u l=2.49u
 XRLO vhi vlo vss rppd w=4u l=4.8u
 XMSTR vlo ibias_ef vss vss sg13_hv_nmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83u ps=104u
 * Decoupling: 2 pF each (37 um square MIM), 8 ohm at 10 GHz; the base lines have their own.
@@ -57,19 +59,26 @@ XQD vb vb vss vss npn13G2 Nx=1
 * 2 pF from vcm to vss: under 10 ohm at 8 GHz, the balun centre tap's RF ground.
 XCCM vcm vss cap_cmim w=36.5u l=36.5u
 
-* ---- trim: translinear offset from the 5-bit DAC (review R5; architecture, trim) ----
-* V(btrim) - vhi = V_BE(QB at I_dac) - V_BE(QA at I_fix) = VT ln(I_dac/I_fix), so the trim cell
-* (Nx 16 on each steering node) carries 16 x (I_dac/I_fix) units against the word's 31. With the
-* unit Iu = 5 uA, a fixed pedestal of 3 Iu under the word and I_fix = 30 Iu = 150 uA, the trim
-* cell carries T(w) = 16 (3 + w)/30 units: 1.6 at word 0, 9.1 at the 0 dB word 14, 18.1 at word
-* 31, so the Q gain 31/(31 + T) spans 20 log10(49.1/32.6) = 3.6 dB, +1.8 / -1.8 dB about word 14
-* (the procedure's law: G(w) = (A + 14)/(A + w), A = 61, close to its D = 16).
-* Why not the plan's D = 13 without pedestal: it spans exactly +-1.5 dB about word 14, which
-* leaves no room for the PPF's own I/Q imbalance (+0.27 dB at tt, 10 GHz), while the trim must
-* reach +-1.5 dB about the die's measured 0 dB word (second review, case 1). Why the pedestal:
-* without it the first unit ran the trim devices at 5 uA against 150 uA in their translinear
-* partner, and the law compressed (dev run at tt: 0.59 units for word 1, 0.45 units a word at
-* the top; first step 0.195 dB). With 3 units under the word the first step is 0.14 dB.
+* ---- trim: translinear offset from the 5-bit DAC, complementary on I and Q (review R5;
+* second review, case 1; docs/failures.md, attempt 3 on the trim law) ----
+* V(btrim) - vhi = V_BE(QB at I_dac) - V_BE(QA at I_fix) = VT ln(I_dac/I_fix), so a trim cell
+* (Nx 16 on each steering node) carries T = 16 x (I_dac/I_fix) units against the word's 31 and
+* its path gain is 31/(31 + T). Unit Iu = 5 uA, I_fix = 60 Iu = 300 uA on both sides.
+*   Q side: I_dac = (6 + w) Iu:       T_Q(w) = 16 (6 + w)/60, 1.6 at word 0, 9.9 at word 31
+*   I side: I_dac = (3 + 31 - w) Iu:  T_I(w) = 16 (34 - w)/60, 9.1 at word 0, 0.8 at word 31
+* (the I side's DAC is a second copy of the same DAC with the word's complement bits). The Q/I
+* gain ratio (31 + T_I)/(31 + T_Q) is 0 dB at word 14 (the 0 dB code, T = 5.3 units on both),
+* and spans +1.8 dB (word 0) to -2.2 dB (word 31) in near-equal steps of 0.13 dB: the ratio of
+* two mirrored hyperbolas is close to a straight line in dB, and any compression of the cells'
+* share at high T (the base current that the trim cell draws from btrim, and its emitter
+* resistance) acts on both sides alike and cancels to first order.
+* Why not the plan's Q-only cell against a fixed I cell: its gain 31/(31 + D w/31) is a
+* hyperbola, with steps 1.5 x larger at word 0 than at word 31, and its cells compress at high
+* T. Attempt 1 (D 13 -> 16, 120 um PMOS) and attempt 2 (a 3-unit pedestal) still gave steps of
+* 0.157 to 0.073 dB and only -1.14 dB below the measured 0 dB word at tt (trimsweep bench).
+* Why the pedestals (6 Iu on Q, 3 Iu on I): no trim device runs at a few uA against 300 uA in
+* its translinear partner (a first cut without one compressed the law: 0.59 units for word 1),
+* and the Q side's larger one puts the 0 dB code at word 14 (T_Q = T_I at 6 + w = 34 - w).
 * DAC reference: 40 uA (0.4 x the reference, PMOS copy) into a long-L diode; units are 1 um fingers.
 XMP3 vdac iref vdd vdd sg13_hv_pmos w=3.2u l=1u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
 XMND vdac vdac vss vss sg13_hv_nmos w=8u l=2u ng=8 ad=1.52p as=1.82p pd=11u ps=13.6u
@@ -78,33 +87,40 @@ XMND vdac vdac vss vss sg13_hv_nmos w=8u l=2u ng=8 ad=1.52p as=1.82p pd=11u ps=1
 * Each unit current is steered (make-or-dump) to MPD or to vdd, so its sink never leaves saturation.
 XTRQ vdq trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0
 + vdac vdd vss trim_dac
-* PMOS mirror 120 um / 1 um: V_DS,sat about 0.2 V at the full 155 uA, so the copy stays saturated
-* with btrim_q 0.33 V under vdd (a first cut at 20 um ran in triode above word 14 and compressed
+* PMOS mirror 120 um / 1 um: V_DS,sat about 0.2 V at the full 185 uA, so the copy stays saturated
+* with btrim 0.33 V under vdd (a first cut at 20 um ran in triode above word 14 and compressed
 * the trim law: 0.03 dB steps at the top words).
 XMPD vdq vdq vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
 XMPO btrim_q vdq vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
 XQBQ btrim_q btrim_q eq vss npn13G2 Nx=1
 XQAQ vhi vhi eq vss npn13G2 Nx=1
 * eq sinks I_fix plus a second copy of I_dac, so QAQ carries I_fix whatever the word.
-XMFQ eq vdac vss vss sg13_hv_nmos w=30u l=2u ng=30 ad=5.7p as=6p pd=41.4u ps=44u
-* the pedestal: 3 units under the word in both copies (into MPD, and at eq)
-XMPDA vdq vdac vss vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u
-XMPDB eq vdac vss vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u
+XMFQ eq vdac vss vss sg13_hv_nmos w=60u l=2u ng=60 ad=11.4p as=11.7p pd=82.8u ps=85.2u
+* the Q pedestal: 6 units under the word in both copies (into MPD, and at eq)
+XMPDA vdq vdac vss vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.9u
+XMPDB eq vdac vss vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.9u
 XTRQ2 eq trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0
 + vdac vdd vss trim_dac
 
-* I side: the same cell at the fixed 0 dB word (14 units plus the 3-unit pedestal), so I and Q
-* see the same loading.
-XMNI vdi vdac vss vss sg13_hv_nmos w=17u l=2u ng=17 ad=3.38p as=3.38p pd=24.8u ps=24.8u
+* I side: the same cell from the complement word (the h and hb lines swapped), 31 - w units,
+* plus a 3-unit pedestal.
+XTRI vdi trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0 trim_h4 trim_h3 trim_h2 trim_h1 trim_h0
++ vdac vdd vss trim_dac
+XMPDC vdi vdac vss vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u
 XMPDI vdi vdi vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
 XMPOI btrim_i vdi vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
 XQBI btrim_i btrim_i ei vss npn13G2 Nx=1
 XQAI vhi vhi ei vss npn13G2 Nx=1
-XMFI ei vdac vss vss sg13_hv_nmos w=30u l=2u ng=30 ad=5.7p as=6p pd=41.4u ps=44u
-XMNI2 ei vdac vss vss sg13_hv_nmos w=17u l=2u ng=17 ad=3.38p as=3.38p pd=24.8u ps=24.8u
-* Trim line decoupling: 0.5 pF each (the lines are DC; this keeps the RF off the trim bases).
-XCTI btrim_i vss cap_cmim w=18.3u l=18.3u
-XCTQ btrim_q vss cap_cmim w=18.3u l=18.3u
+XMFI ei vdac vss vss sg13_hv_nmos w=60u l=2u ng=60 ad=11.4p as=11.7p pd=82.8u ps=85.2u
+XMPDD ei vdac vss vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u
+XTRI2 ei trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0 trim_h4 trim_h3 trim_h2 trim_h1 trim_h0
++ vdac vdd vss trim_dac
+* Trim line decoupling: 2 pF each (37 um square MIM), 8 ohm at 10 GHz: the trim cells are
+* common-base devices like the steering cells, and their bases want as good an AC ground. (The
+* trimsweep bench at tt gave the same steps, 0.157 to 0.073 dB, with 0.5 pF and with 2 pF on the
+* Q-only first cut: the decoupling was not what compressed that law.)
+XCTI btrim_i vss cap_cmim w=36.5u l=36.5u
+XCTQ btrim_q vss cap_cmim w=36.5u l=36.5u
 .ends bias
 
 * ---------------------------------------------------------------------------------------------

@@ -32,7 +32,7 @@
 *   bon_i4..0          out-device base lines of the I word (vhi = bit set, vlo = bit clear)
 *   boff_i4..0         dump-device base lines of the I word (complements of bon_i)
 *   bon_q4..0 boff_q4..0  the same for the Q word
-*   btrim_i btrim_q    trim-cell base lines (bias block; I at the fixed 0 dB word, Q from the DAC)
+*   btrim_i btrim_q    trim-cell base lines (bias block; Q from the trim word, I from its complement)
 .subckt vga_core ip in qp qn outp outn vdd vss tail_i tail_q sel_i sel_ib sel_q sel_qb
 + bon_i4 bon_i3 bon_i2 bon_i1 bon_i0 boff_i4 boff_i3 boff_i2 boff_i1 boff_i0
 + bon_q4 bon_q3 bon_q2 bon_q1 bon_q0 boff_q4 boff_q3 boff_q2 boff_q1 boff_q0
@@ -118,8 +118,8 @@ XQD2  vdd d2 s vss npn13G2 Nx=4 selft=0
 XQD3  vdd d3 s vss npn13G2 Nx=8 selft=0
 XQD4A vdd d4 s vss npn13G2 Nx=8 selft=0
 XQD4B vdd d4 s vss npn13G2 Nx=8 selft=0
-* trim cell: Nx 16 (two Nx = 8) dumping to vdd; at the 0 dB word its base sits about 50 mV under
-* vhi and it takes about 5.9 units of 36.9 (architecture, trim)
+* trim cell: Nx 16 (two Nx = 8) dumping to vdd; at the 0 dB word 14 its base sits VT ln(20/60),
+* about 28 mV, under vhi and it takes 5.3 units of 36.3 (circuits/bias.spice, trim)
 XQTA  vdd bt s vss npn13G2 Nx=8 selft=0
 XQTB  vdd bt s vss npn13G2 Nx=8 selft=0
 .ends vga_steer

@@ -212,9 +212,11 @@ def test_ip1db_refuses_an_unsettled_step(tmp_path, monkeypatch, capsys):
     assert "not settled" in err
 
 
-def test_ip1db_refuses_steps_that_are_not_where_it_looks(tmp_path, monkeypatch, capsys):
-    # the deck's steps half a nanosecond early: each window holds the next step's ramp
-    write(tmp_path, "ip1db.data", ip1db_record(knee(-10.0, 0.3), shift=-0.5e-9))
+@pytest.mark.parametrize("shift", [-0.5e-9, -0.05e-9])
+def test_ip1db_refuses_steps_that_are_not_where_it_looks(tmp_path, monkeypatch, capsys, shift):
+    # the deck's steps early by half a nanosecond (each window holds the next step's ramp) or
+    # by half a ramp (the last 50 ps of each window holds the first half of the next ramp)
+    write(tmp_path, "ip1db.data", ip1db_record(knee(-10.0, 0.3), shift=shift))
     rc, fig, _, err = run(monkeypatch, capsys, tmp_path, "ip1db")
     assert rc == 1 and not fig
     assert "source amplitude moves" in err

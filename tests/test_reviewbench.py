@@ -151,56 +151,73 @@ def test_garbled_gain_raises(args):
 I_REF = 0.41 * np.exp(1j * np.radians(12.0))
 
 
-def trim_s21(offset_db=-0.3, law=None, phase=lambda w: 0.0):
-    """Q-only S21 over trim words 0..31: the design law shifted by offset_db against I."""
+def trim_pair(offset_db=-0.3, law=None, phase=lambda w: 0.0):
+    """(Q-only S21, I-only S21) over trim words 0..31: the word raises the Q cell and lowers the
+    I cell, so each path carries half of the law (Q up, I down); Q against I follows the law
+    shifted by offset_db, with Q at 90 deg + phase(w) from I."""
     law = law_gain_db(np.arange(32)) if law is None else np.asarray(law)
-    return np.array([abs(I_REF) * 10 ** ((law[w] + offset_db) / 20)
-                     * np.exp(1j * np.radians(102.0 + phase(w))) for w in range(32)])
+    i = np.array([I_REF * 10 ** (-law[w] / 40) for w in range(32)])
+    q = np.array([abs(I_REF) * 10 ** ((law[w] / 2 + offset_db) / 20)
+                  * np.exp(1j * np.radians(102.0 + phase(w))) for w in range(32)])
+    return q, i
+
+
+def figures(*args, **kw):
+    return rb.trim_figures(*trim_pair(*args, **kw))
 
 
 def test_design_law_sweep_known_answer():
     law = law_gain_db(np.arange(32))
-    f = rb.trim_figures(trim_s21(-0.3), I_REF)
-    # law(11) = +0.3015 dB is the word nearest +0.3 dB, so G(11) = +0.0015 dB
-    assert f["trim_zero_word"] == 11
-    assert f["trim_span_up_db"] == pytest.approx(law[0] - law[11], abs=1e-9)
-    assert f["trim_span_down_db"] == pytest.approx(law[11] - law[31], abs=1e-9)
-    assert f["trim_span_up_db"] == pytest.approx(1.2049, abs=1e-4)
-    assert f["trim_span_down_db"] == pytest.approx(1.8369, abs=1e-4)
-    assert f["trim_step_max_db"] == pytest.approx(law[0] - law[1], abs=1e-9)
-    assert f["trim_step_min_db"] == pytest.approx(law[30] - law[31], abs=1e-9)
+    f = figures(-0.3)
+    # law(12) = +0.2550 dB is the word nearest +0.3 dB (law(11) = +0.3826), so G(12) = -0.045 dB
+    assert f["trim_zero_word"] == 12
+    assert f["trim_span_up_db"] == pytest.approx(law[0] - law[12], abs=1e-9)
+    assert f["trim_span_down_db"] == pytest.approx(law[12] - law[31], abs=1e-9)
+    assert f["trim_span_up_db"] == pytest.approx(1.5363, abs=1e-4)
+    assert f["trim_span_down_db"] == pytest.approx(2.4339, abs=1e-4)
+    assert f["trim_step_max_db"] == pytest.approx(law[30] - law[31], abs=1e-9)
+    assert f["trim_step_min_db"] == pytest.approx(law[13] - law[14], abs=1e-9)
     assert f["trim_monotonic"] == 1
     assert f["trim_phase_change_deg"] == pytest.approx(0.0, abs=1e-9)
     assert f["quad_deg"] == pytest.approx(0.0, abs=1e-9)            # 102 - 12 = 90 deg
-    assert f["gain_db"][11] == pytest.approx(law[11] - 0.3, abs=1e-9)
+    assert f["gain_db"][12] == pytest.approx(law[12] - 0.3, abs=1e-9)
 
 
 def test_zero_word_follows_the_imbalance_sign():
-    assert rb.trim_figures(trim_s21(0.0), I_REF)["trim_zero_word"] == 14
-    assert rb.trim_figures(trim_s21(+0.4), I_REF)["trim_zero_word"] == 18   # law(18) = -0.386
-    up = rb.trim_figures(trim_s21(+0.4), I_REF)["trim_span_up_db"]
-    assert up == pytest.approx(law_gain_db(0) - law_gain_db(18), abs=1e-9)
+    assert figures(0.0)["trim_zero_word"] == 14
+    assert figures(+0.4)["trim_zero_word"] == 17        # law(17) = -0.3826
+    up = figures(+0.4)["trim_span_up_db"]
+    assert up == pytest.approx(law_gain_db(0) - law_gain_db(17), abs=1e-9)
+
+
+def test_the_i_path_counts():
+    # the same Q sweep against an I path that does not move with the word: G is the Q half alone
+    q, i = trim_pair(0.0)
+    f = rb.trim_figures(q, np.full(32, I_REF))
+    half = law_gain_db(np.arange(32)) / 2
+    assert f["gain_db"] == pytest.approx(half, abs=1e-9)
+    assert f["trim_span_up_db"] == pytest.approx(half[0] - half[14], abs=1e-9)
 
 
 def test_non_monotonic_trim_gives_zero():
     law = law_gain_db(np.arange(32)).copy()
     law[20] = law[19] + 0.01                            # one step the wrong way
-    assert rb.trim_figures(trim_s21(0.0, law), I_REF)["trim_monotonic"] == 0
+    assert figures(0.0, law)["trim_monotonic"] == 0
     flat = law_gain_db(np.arange(32)).copy()
     flat[7] = flat[6]                                   # one dead step
-    assert rb.trim_figures(trim_s21(0.0, flat), I_REF)["trim_monotonic"] == 0
+    assert figures(0.0, flat)["trim_monotonic"] == 0
 
 
 def test_reversed_trim_is_not_monotonic_falling():
     # a trim that raises the Q gain with the word (the sense swapped) is not the law
     rev = law_gain_db(np.arange(32))[::-1]
-    f = rb.trim_figures(trim_s21(0.0, rev), I_REF)
+    f = figures(0.0, rev)
     assert f["trim_monotonic"] == 0
     assert f["trim_span_up_db"] < 0 and f["trim_span_down_db"] < 0
 
 
 def test_trim_phase_change_across_the_wrap():
-    f = rb.trim_figures(trim_s21(0.0, phase=lambda w: 78.0 + 0.01 * w), I_REF)  # 180 at w = 0
+    f = figures(0.0, phase=lambda w: 78.0 + 0.01 * w)  # Q - I at 180 deg at w = 0
     assert f["trim_phase_change_deg"] == pytest.approx(0.31, abs=1e-9)
 
 
@@ -209,20 +226,24 @@ def test_trim_steps_in_both_orders():
     a, b = law.copy(), law.copy()
     a[5:] -= 0.1                                       # step 4 -> 5 grows by 0.1 dB
     b[25:] -= 0.1                                      # step 24 -> 25 grows by 0.1 dB
-    sa = rb.trim_figures(trim_s21(0.0, a), I_REF)["trim_step_max_db"]
-    sb = rb.trim_figures(trim_s21(0.0, b), I_REF)["trim_step_max_db"]
+    sa = figures(0.0, a)["trim_step_max_db"]
+    sb = figures(0.0, b)["trim_step_max_db"]
     assert sa == pytest.approx(law[4] - law[5] + 0.1, abs=1e-9)
     assert sb == pytest.approx(law[24] - law[25] + 0.1, abs=1e-9)
 
 
+Q_OK, I_OK = trim_pair()
+
+
 @pytest.mark.parametrize("q, i", [
-    (trim_s21()[:31], I_REF),
-    (np.append(trim_s21(), I_REF), I_REF),
-    (np.where(np.arange(32) == 3, np.nan, trim_s21()), I_REF),
-    (np.where(np.arange(32) == 31, 0, trim_s21()), I_REF),
-    (trim_s21(), 0.0),
-    (trim_s21(), np.nan),
-    (trim_s21(), [I_REF, I_REF]),
+    (Q_OK[:31], I_OK),
+    (np.append(Q_OK, I_REF), I_OK),
+    (np.where(np.arange(32) == 3, np.nan, Q_OK), I_OK),
+    (np.where(np.arange(32) == 31, 0, Q_OK), I_OK),
+    (Q_OK, I_OK[:31]),
+    (Q_OK, np.where(np.arange(32) == 0, 0, I_OK)),
+    (Q_OK, np.where(np.arange(32) == 9, np.nan, I_OK)),
+    (Q_OK, I_REF),
 ])
 def test_garbled_trim_raises(q, i):
     with pytest.raises(MeasurementError):

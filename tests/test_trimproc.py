@@ -25,35 +25,37 @@ def ideal_words(code):
 
 
 class Die:
-    """A synthetic die: four complex path gains, the Q paths scaled by a trim law of share d
-    (by default the design law, d = trimproc.D_DESIGN), and a measurement counter."""
+    """A synthetic die: four complex path gains, the I and Q paths scaled by trim cells of
+    share d (by default the design's, d = trimproc.D_DESIGN): I by 31 / (31 + T_I(w)), Q by
+    31 / (31 + T_Q(w)), equal at word 14 whatever d; and a measurement counter."""
 
-    def __init__(self, q_db=0.0, quad_deg=0.0, d=tp.D_DESIGN, words=table_words, w0=14,
+    def __init__(self, q_db=0.0, quad_deg=0.0, d=tp.D_DESIGN, words=table_words,
                  q_sign=1, im_db=0.0, flat_trim=False):
         base = 0.6 * np.exp(1j * np.radians(25))
         self.g = {"Ip": base, "Im": -base * 10 ** (im_db / 20) * np.exp(0.02j),
                   "Qp": q_sign * base * 10 ** (q_db / 20) * np.exp(1j * np.radians(90 + quad_deg)),
                   "Qm": -q_sign * base * 10 ** (q_db / 20) *
                   np.exp(1j * np.radians(90 + quad_deg + 0.5))}
-        self.d, self.w0, self.words, self.flat = d, w0, words, flat_trim
+        self.d, self.words, self.flat = d, words, flat_trim
         self.calls = []
 
+    def i_trim(self, w):
+        return 1.0 if self.flat else 961 / (961 + self.d * (34 - w))
+
     def q_trim(self, w):
-        if self.flat:
-            return 1.0
-        return (31 + self.d * self.w0 / 31) / (31 + self.d * w / 31)
+        return 1.0 if self.flat else 961 / (961 + self.d * (6 + w))
 
     def __call__(self, codes, word):
         self.calls.append(word)
         out = []
         for c in codes:
             wi, wq, si, sq = self.words(c)
-            out.append(self.g["Im" if si else "Ip"] * wi / 31 +
+            out.append(self.g["Im" if si else "Ip"] * wi / 31 * self.i_trim(word) +
                        self.g["Qm" if sq else "Qp"] * wq / 31 * self.q_trim(word))
         return np.array(out)
 
     def imbalance_db(self, w):
-        mi = (abs(self.g["Ip"]) + abs(self.g["Im"])) / 2
+        mi = (abs(self.g["Ip"]) + abs(self.g["Im"])) / 2 * self.i_trim(w)
         mq = (abs(self.g["Qp"]) + abs(self.g["Qm"])) / 2 * self.q_trim(w)
         return 20 * math.log10(mq / mi)
 
@@ -61,23 +63,26 @@ class Die:
 # --------------------------------------------------------------------------------- the law
 
 def law_db(w, d=tp.D_DESIGN, w0=14):
-    """The design law by another route than trimproc's: (31 + d w0 / 31) / (31 + d w / 31)
-    = 1 + d (w0 - w) / (961 + d w), in dB."""
-    return 20 * math.log10(1 + d * (w0 - w) / (961 + d * w))
+    """The design law by another route than trimproc's: the ratio of the I and Q cells' gains
+    961 / (961 + d (34 - w)) and 961 / (961 + d (6 + w)), against the same at w0, in dB."""
+    return 20 * math.log10((961 + d * (34 - w)) * (961 + d * (6 + w0))
+                           / ((961 + d * (6 + w)) * (961 + d * (34 - w0))))
 
 
 def test_design_law_values():
-    # typed from the law (31 + 16 * 14 / 31) / (31 + 16 w / 31) by hand calculation:
-    # G(0) = 20 log10(1185 / 961), G(31) = 20 log10(1185 / 1457), G(0) / G(31) = 47 / 31
-    assert tp.D_DESIGN == 16.0               # the known answers below are those of D = 16
+    # typed from the law by hand calculation with d = 124 / 15 (times 15: 961 -> 14415, d -> 124):
+    # G(0) = 20 log10(18631 / 15159), G(31) = 20 log10(14787 / 19003); at word 14 both cells
+    # carry 14415 + 2480 = 16895
+    assert tp.D_DESIGN == pytest.approx(124 / 15, abs=1e-12)   # the answers below are its own
     assert float(tp.law_gain_db(14)) == 0.0
-    assert float(tp.law_gain_db(0)) == pytest.approx(1.8199, abs=1e-4)
-    assert float(tp.law_gain_db(31)) == pytest.approx(-1.7948, abs=1e-4)
-    assert float(tp.law_gain_db(0) - tp.law_gain_db(31)) == pytest.approx(
-        20 * math.log10(47 / 31), abs=1e-12)
-    assert tp.law_step_db(0, +1) == pytest.approx(0.1434, abs=1e-4)
-    assert tp.law_step_db(30, +1) == pytest.approx(0.0959, abs=1e-4)
-    assert tp.law_step_db(31, +1) == pytest.approx(0.0959, abs=1e-4)     # inward at the end
+    assert float(tp.law_gain_db(0)) == pytest.approx(20 * math.log10(18631 / 15159), abs=1e-12)
+    assert float(tp.law_gain_db(31)) == pytest.approx(20 * math.log10(14787 / 19003), abs=1e-12)
+    assert float(tp.law_gain_db(0)) == pytest.approx(1.7913, abs=1e-4)
+    assert float(tp.law_gain_db(31)) == pytest.approx(-2.1788, abs=1e-4)
+    assert tp.law_step_db(0, +1) == pytest.approx(0.1288, abs=1e-4)
+    assert tp.law_step_db(13, +1) == pytest.approx(0.1275, abs=1e-4)
+    assert tp.law_step_db(30, +1) == pytest.approx(0.1294, abs=1e-4)
+    assert tp.law_step_db(31, +1) == pytest.approx(0.1294, abs=1e-4)     # inward at the end
     for w in (0, 5, 14, 23, 31):
         assert float(tp.law_gain_db(w)) == pytest.approx(law_db(w), abs=1e-12)
 
@@ -93,8 +98,9 @@ def test_ideal_words_agree_with_the_table_at_the_trim_codes():
 def test_fit_recovers_path_gains_imbalance_and_quadrature(words):
     die = Die(q_db=1.0, quad_deg=4.0, words=words)
     f = tp.fit_gains(tp.TRIM_CODES, die(tp.TRIM_CODES, 14), words)
-    for p in tp.PATHS:
-        assert abs(f.gains[p] - die.g[p]) < 1e-12
+    for p in tp.PATHS:              # the path gains carry the trim cells' loss at word 14
+        cell = die.i_trim(14) if p.startswith("I") else die.q_trim(14)
+        assert abs(f.gains[p] - die.g[p] * cell) < 1e-12
     assert f.imbalance_db == pytest.approx(1.0, abs=1e-9)
     # quadrature: arg of ((Qp - Qm) / 2) / ((Ip - Im) / 2) - 90, computed from the die
     gq = (die.g["Qp"] - die.g["Qm"]) / 2
@@ -148,10 +154,10 @@ def best_word(die):
     return min(range(32), key=lambda w: abs(die.imbalance_db(w)))
 
 
-# the design die near both ends of its range (+1.82 dB at word 0, -1.79 dB at word 31), then the
-# design die and dies of a weaker (13) and a stronger (19) trim share than the design's 16
-@pytest.mark.parametrize("q_db, d_die", [(q, tp.D_DESIGN) for q in (-1.75, 1.75)] + [
-    (q, d) for d in (tp.D_DESIGN, 13.0, 19.0)
+# the design die near both ends of its range (+1.79 dB at word 0, -2.18 dB at word 31), then the
+# design die and dies of a weaker (13 / 16) and a stronger (19 / 16) trim share than the design's
+@pytest.mark.parametrize("q_db, d_die", [(q, tp.D_DESIGN) for q in (-1.75, 2.1)] + [
+    (q, d) for d in (tp.D_DESIGN, tp.D_DESIGN * 13 / 16, tp.D_DESIGN * 19 / 16)
     for q in (-1.35, -1.1, -0.8, -0.3, 0.0, 0.04, 0.5, 1.0, 1.1, 1.35)])
 def test_trim_recovers_the_word(q_db, d_die):
     die = Die(q_db=q_db, quad_deg=1.5, d=d_die)
@@ -198,10 +204,10 @@ def test_out_of_range_imbalance_is_a_failed_die(q_db):
 
 
 def test_range_ends_used_by_the_range_tests():
-    # from the law at D = 16: trimmed at +1.8185 dB (word 31) and -1.8564 dB (word 0), failed
-    # at +1.8660 and -1.9293 dB; the ends themselves are -1.7948 dB (word 31), +1.8199 dB (word 0)
-    assert past_end(0.25) == pytest.approx((1.8185, -1.8564), abs=1e-4)
-    assert past_end(0.75) == pytest.approx((1.8660, -1.9293), abs=1e-4)
+    # from the design law: trimmed at +2.2113 dB (word 31) and -1.8236 dB (word 0), failed at
+    # +2.2761 and -1.8880 dB; the ends themselves are -2.1788 dB (word 31), +1.7913 dB (word 0)
+    assert past_end(0.25) == pytest.approx((2.2113, -1.8236), abs=1e-4)
+    assert past_end(0.75) == pytest.approx((2.2761, -1.8880), abs=1e-4)
 
 
 @pytest.mark.parametrize("q_db, word", [(past_end(0.25)[0], 31), (past_end(0.25)[1], 0)])
@@ -211,7 +217,7 @@ def test_imbalance_at_the_edge_of_the_range_is_trimmed(q_db, word):
 
 
 def test_weak_trim_on_the_die_runs_out_of_range_after_moves():
-    # the die's trim share is a quarter of the design's (its word 31 reaches only -0.56 dB):
+    # the die's trim share is a quarter of the design's (its word 31 reaches only -0.61 dB):
     # the predicted word falls short, the moves reach word 31 and the die is refused, never
     # clipped
     die = Die(q_db=1.2, d=tp.D_DESIGN / 4)
@@ -244,20 +250,20 @@ def test_sweep_summary_of_the_design_law():
     g = tp.law_gain_db(np.arange(32)) - 1.4          # absolute level does not matter
     s = tp.sweep_summary(g, 14)
     assert s["monotonic"] and s["falling"]
-    assert s["span_above_db"] == pytest.approx(1.8199, abs=1e-4)
-    assert s["span_below_db"] == pytest.approx(1.7948, abs=1e-4)
-    assert s["largest_step_db"] == pytest.approx(0.1434, abs=1e-4)
-    assert s["smallest_step_db"] == pytest.approx(0.0959, abs=1e-4)
+    assert s["span_above_db"] == pytest.approx(1.7913, abs=1e-4)
+    assert s["span_below_db"] == pytest.approx(2.1788, abs=1e-4)
+    assert s["largest_step_db"] == pytest.approx(0.1294, abs=1e-4)     # word 30 to 31
+    assert s["smallest_step_db"] == pytest.approx(0.1275, abs=1e-4)    # word 13 to 14
 
 
 def test_sweep_summary_reversed_order():
     g = tp.law_gain_db(np.arange(32))[::-1]          # rising law, 0 dB word at 17
     s = tp.sweep_summary(g, 17)
     assert s["monotonic"] and not s["falling"]
-    assert s["span_above_db"] == pytest.approx(1.8199, abs=1e-4)
-    assert s["span_below_db"] == pytest.approx(1.7948, abs=1e-4)
-    assert s["largest_step_db"] == pytest.approx(0.1434, abs=1e-4)
-    assert s["smallest_step_db"] == pytest.approx(0.0959, abs=1e-4)
+    assert s["span_above_db"] == pytest.approx(1.7913, abs=1e-4)
+    assert s["span_below_db"] == pytest.approx(2.1788, abs=1e-4)
+    assert s["largest_step_db"] == pytest.approx(0.1294, abs=1e-4)     # word 30 to 31
+    assert s["smallest_step_db"] == pytest.approx(0.1275, abs=1e-4)    # word 13 to 14
 
 
 def test_sweep_summary_non_monotonic_and_phase():

@@ -1,0 +1,76 @@
+# arivec
+
+arivec is a 6-bit vector-sum phase shifter hard macro for the beamforming front end of an X-band
+(8 to 11 GHz) phased-array radio on IHP SG13G2, with production I/Q gain trim. A balun and a
+second-order RC polyphase filter (PPF) make I and Q; four emitter-degenerated npn13G2 VGAs
+(I+, I-, Q+, Q-) weight them with 5-bit current-steering words and sum them on resistive loads;
+emitter followers drive the next stage. The logic takes a 6-bit phase code on a 200 MHz clock
+and decodes it into the quadrant signs and two steering words.
+
+The technique that sets it apart is in the VGA core: **constant-load current steering with a
+ratio trim**. Each VGA's transconductor runs at a fixed current; the word only moves its RF
+current between the output and a dump to vdd, with every out/dump pair driven as complements
+between the same two rails, so the word divides the current by emitter area alone (w/31) and
+neither the PPF's load nor the VGA's phase moves with the word. The die's I/Q gain imbalance is
+measured at eight states and cancelled by a trim cell on each Q steering node whose share of the
+current follows a 5-bit DAC through a translinear offset: a pure current ratio.
+
+```
+ 50 ohm   balun 1:1.4     2-stage RC PPF       four VGAs (degenerated pair + 5-bit steering)     combiner     EF
+ source --[ Q = 10 ]--+--[ rppd/cap_cmim ]--I--[VGA I+]--+  I+/I- share one 10 mA tail,            RL to vdd
+ (bench)   (bench)    |  Q leads I 90 deg  I--[VGA I-]--+  Q+/Q- likewise (make-before-break)
+                      |                    Q--[VGA Q+]--+--- outp/outn (summing node) --------------[EF]--> 100 ohm diff
+                vcm (centre tap)           Q--[VGA Q-]--+                                                 (bench)
+ code[5:0] trim[4:0] clk rst_n --> [logic, 1.2 V] --> [17 level shifters] --> [20 base drivers, bias tree, 2.5 V]
+```
+
+## Results
+
+Every figure below is from the **schematic** (transistors, with estimated wire loads; nothing is
+drawn yet) and names the run that made it. Runs are `signoff sim signoff/arivec.toml BENCH
+--corner CORNER` unless a full `signoff run` is named; the limits are the specification's.
+
+RESULTS_TABLE
+
+The unmet rows and everything not yet built are listed in `signoff/pending`, which `make check`
+prints. The design review's findings and the tests that show each fix are in `docs/review.md`;
+the failures met, with their attempts, in `docs/failures.md`.
+
+## Commands
+
+    make sim CORNER=tt     AC over all 64 states at one corner: prints the RMS phase and amplitude
+                           error from 8 to 11 GHz (and mean S21, S11), at the trim word's 0 dB code
+    make check             builds everything from source, runs pytest, runs `signoff run` on each
+                           configuration in signoff/, then prints signoff/pending
+
+Also: `make trim DIE=mc3` (the production trim on fixed-seed mismatch die 3 at the typical
+corner), `make logic` (the decoder bench), `make test` (pytest). `make layout` and `make model`
+are not built yet and say so.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`); it is
+not part of this repository. `signoff/arivec.toml` names the blocks and benches and includes the
+specification's locked limits (`signoff/arivec.limits.toml`, an unchanged copy). The last line of
+`signoff run` is the verdict: **only SIGNOFF PASS is signed off.** SIGNOFF OPEN means that all
+that failed is listed in `signoff/pending`; it is not a sign-off.
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| circuits/ | one block a file: vga_core (the block to be drawn), ppf, bias, combiner, level_shifter, base_driver, and the top arivec |
+| rtl/ | the logic (arivec_ctrl.sv), its generated table, the d_cosim wrapper |
+| tb/ | the decoder bench and its reference model |
+| benches/ | plain ngspice decks (step, crossings, ripple, ip1db, bias, ppf_load), bench parts (balun, next stage, logic, code sequences) and dev checks |
+| arivec/ | Python: measurement definitions (measure.py), the trim procedure (trimproc.py), the AC benches (acbench.py), review benches, post scripts, the steering table |
+| scripts/ | generators (steering table, code sequences) and the logic build |
+| tests/ | pytest; tests/cases/ holds inputs the project writes itself (with their generator) |
+| signoff/ | sign-off configuration, the locked limits copy, the pending list |
+| docs/ | review table, failures |
+
+Documents cited: the specification and the architecture plan of this project; "A 5-13 GHz 6-Bit
+Vector-Sum Phase Shifter with +3.5 dBm IP1dB in 0.25-um SiGe BiCMOS" (Cetindogan et al.) for the
+balun-and-PPF vector-sum topology; "A single chip C-band linear MMIC vector modulator on GaAs
+developed for an air-borne active phased-array synthetic aperture radar" (Tieman et al.) for the
+later per-state correction table.

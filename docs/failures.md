@@ -1,0 +1,82 @@
+# Design failures met
+
+Each: symptom, cause, fix, and the run that showed it. All runs are schematic (no block is drawn
+yet). "Attempts" counts the recorded tries at a limit still missed.
+
+## VGA core
+
+1. **Operating points stall on the idle VGA.** Symptom: a dev sweep of the 32 words of one path
+   took 177 s and left 6 states unconverged (NaN). Cause: the kit's VBIC thermal network on
+   HBTs at zero current (the idle VGA of each pair). Fix: selft=0 on every HBT of the core, with
+   the reason in circuits/vga_core.spice; the same sweep took 4.9 s with every state converged.
+   What is lost: the input pair's static rise of about 17 K (lower V_BE, more headroom).
+2. **S21 of code 0 at -8.7 dB at slow_hot (limit -8 dB for the mean).** Run: the gain bench
+   (arivec/reviewbench.py gain) at tt and slow_hot. Cause: the plan's 4 mA a side with Nx = 4 and
+   the 6 mA emitter followers give less gain than the plan's budget (VGA +1.7 dB against +3.6 dB
+   at tt; EF -2.0 dB against -1.3 dB). Fix: tails 10 mA (5 mA a side, Nx = 5) and EFs 8 mA
+   (Nx = 10); the power stays near 95 mW against 110 mW. The VGA's low-frequency gain still sits
+   about 1.9 dB under the hand figure; not located yet (listed in docs/review.md, R4).
+3. **Degeneration resistor over the resistor model's current density.** Symptom: r3_cmc
+   "Irb current density" warnings on the 6 um rsil at 5 mA. Fix: 10 um x 3.34 um, same 3.2 ohm.
+
+## Bias
+
+4. **vcm too low, tail sinks at 0.28 V.** Symptom: dev operating point at tt: tail node 0.36 V.
+   Cause: the first cut stacked two replica diodes under an emitter follower; its 2.2 V node
+   starved the PMOS source and could not fit under 2.375 V at -40 C. Fix: one diode at the input
+   pair's current density under a 550 ohm resistor, fed 1 mA: tail node 0.52 V at tt; headroom
+   bench 0.62 V at slow_cold.
+5. **vhi 2.08 V instead of 2.2 V.** Cause: the string's top resistor also carries the two trim
+   translinear diodes' currents. Fix: resized for the total current.
+6. **Trim law compressed (second review, case 1; design review R5).** Run: the trimsweep bench
+   at tt (`signoff sim signoff/arivec.toml trimsweep --corner tt`, schematic).
+   Attempt 1 (symptom: steps 0.157 dB falling to 0.031 dB, 0.60 dB below the measured 0 dB word):
+   the PMOS copy feeding the translinear diode ran in triode above word 14; fix: 120 um PMOS.
+   Attempt 1 also raised D from 13 to 16, since D = 13 spans exactly +-1.5 dB about word 14 and
+   leaves nothing for the PPF's own imbalance (+0.27 dB at tt). Result: steps 0.195 to 0.076 dB,
+   1.19 dB below the measured 0 dB word 17: still missed. Attempt 2: a 3-unit pedestal under the
+   DAC word, so the trim devices never run at a few uA against 150 uA in their translinear partner.
+   Result: +2.00 / -1.14 dB about the measured zero word 17, steps 0.157 to 0.073 dB: span down
+   and largest step still missed. Raising the trim lines' decoupling from 0.5 to 2 pF changed
+   nothing (same figures). Cause, from a fit of the measured curve: the Q-only law
+   31 / (31 + T(w)) is a hyperbola (steps 1.5 x larger at word 0 than at word 31 by design), and
+   the trim cell's share compresses at high T (about 13 % at word 31 against the DC law).
+   Attempt 3 (fixed): the I trim cells, which the plan held at the fixed 0 dB word, take the
+   complement of the word from a second copy of the DAC (its h and hb lines swapped), with
+   pedestals of 6 (Q) and 3 (I) units and I_fix = 60 units. The Q/I ratio of two mirrored
+   hyperbolas is nearly linear in dB (design law: 0.128 to 0.129 dB a step, +1.79 / -2.18 dB
+   about word 14), and a compression common to both cells cancels to first order. The trim is
+   still a pure current ratio, now on both paths; the plan's "trim on the Q paths" is kept in the
+   DAC word's sense (a higher word lowers Q against I). trimsweep at tt afterwards: +1.91 /
+   -1.83 dB about the measured zero word 16, steps 0.106 to 0.129 dB, monotonic, Q/I phase
+   change 0.45 deg over the words. The trim cells also cost less gain (5.3 units each at word
+   14 against 9.1 on each path before).
+
+## PPF (blocks helper's notes, merged)
+
+7. **Imbalance residue at the RC corners.** Symptom: with poles at 7.5 and 12 GHz the loaded
+   PPF's imbalance moved 0.49 dB across the band at res/cap bcs. Cause: -20 % RC pushes the first
+   pole into the band. Fix: C1 x 1.12, C2 x 1.03 (poles 6.7 and 11.7 GHz): 0.37 dB worst.
+8. **PPF nodes 1 and 3 without DC.** Found by analysis before simulation: the constant-phase
+   first stage left the Q bases with no DC path. Fix: node cm takes its DC from inp and inn
+   through 1 kohm each.
+
+## Level shifter and base driver
+
+9. **Level shifter slower than planned.** First cut 0.67 ns at tt; tried a tapered output, a
+   wider latch, a symmetric output and coupling capacitors. Kept a 32/4 um latch: 0.46 ns at tt,
+   0.65 ns at slow_cold, 0.77 ns at slow_hot (the plan's "well under 0.5 ns" missed at the slow
+   corners; the code-update budget of about 1 ns for clock-to-output and shifter holds).
+10. **Base-line tau 0.31 ns at slow_hot.** Cause: hv PMOS on-resistance at 85 C. Fix: 4 um per
+    unit weight: 0.24 ns at slow_hot.
+
+## Benches and measurement code
+
+11. **AC runs refused at slow_hot.** Symptom: "singular matrix" in 6 of 33 states' first Newton
+    attempt; ngspice's gmin stepping then converged. Cause: acbench treated the warning as a
+    failure. Fix: a run fails on error lines, non-convergence or missing data, not on the warning.
+12. **A test that passed for the wrong reason.** The truncated-file test matched the word
+    "truncated" in the case file's name. Fix: match the reason's text and cut the file inside a
+    field.
+13. **Sideband step detector too loose.** A 2 % envelope residual let a 0.1 dB step move the
+    sideband by 2.7 dB. Fix: the ripple's second harmonic in the envelope model, threshold 0.3 %.
