@@ -24,6 +24,7 @@ import concurrent.futures
 import os
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -142,8 +143,18 @@ def _param_from_header(hdr, name):
 
 def _spiceinit(folder):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    text = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {pdk / o}" for o in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(text) + "\n")
+    text = "\n".join(["set num_threads=1", "set ng_nomodcheck"]
+                     + [f"osdi {pdk / o}" for o in OSDI]) + "\n"
+    # Decks of one folder run in parallel threads (cmd_trim), and ngspice reads .spiceinit as it
+    # starts: rewriting it in place once let a starting ngspice read it half-written, without
+    # its OSDI models ("Unable to find definition of model ...res_rppd"). So it is written once,
+    # under a temporary name, and moved into place whole.
+    dest = folder / ".spiceinit"
+    if dest.is_file() and dest.read_text() == text:
+        return
+    tmp = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text(text)
+    os.replace(tmp, dest)
 
 
 def run_states(states, folder, name, band, probes=()):

@@ -4,7 +4,9 @@
 *   imb_*_db    I/Q imbalance, 20 log10(|VQ| / |VI|), VQ = V(qp) - V(qn), VI = V(ip) - V(in)
 *   qerr_*_deg  quadrature error, arg(VQ / VI) - 90 deg (Q leads I: 0 when it leads by 90)
 * the worst of each over the 0.1 GHz grid (imb_max_db: largest |imbalance|, signed; qerr_max_deg
-* likewise), and at 10 GHz the port-to-base gain
+* likewise), the residue that a trim at 10 GHz leaves across the band (row ppf_residue)
+*   imb_resid_db = max over 8 to 11 GHz of |imb(f) - imb(10 GHz)|,
+* and at 10 GHz the port-to-base gain
 *   port_base_10g_db = 20 log10(|VI| / |V_source,open circuit|)
 * and the same over the incident voltage (V_source / 2, what a matched 50 ohm load would see),
 *   port_base_inc_10g_db = port_base_10g_db + 6.02 dB,
@@ -68,6 +70,8 @@ meas ac balun_il_8g_db find il at=8e9
 meas ac balun_il_10g_db find il at=10e9
 meas ac balun_il_11g_db find il at=11e9
 meas ac s11_max_db max s11
+let resid = abs(imb - imb_10g_db)
+meas ac imb_resid_db max resid
 let aimb = abs(imb)
 let aq = abs(qerr)
 let imb_max_db = imb[0]
@@ -89,6 +93,7 @@ echo "qerr_8g_deg = $&qerr_8g_deg"
 echo "qerr_10g_deg = $&qerr_10g_deg"
 echo "qerr_11g_deg = $&qerr_11g_deg"
 echo "imb_max_db = $&imb_max_db"
+echo "imb_resid_db = $&imb_resid_db"
 echo "qerr_max_deg = $&qerr_max_deg"
 echo "port_base_10g_db = $&port_base_10g_db"
 let port_base_inc_10g_db = port_base_10g_db + 20*log10(2)

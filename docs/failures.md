@@ -17,7 +17,13 @@ yet). "Attempts" counts the recorded tries at a limit still missed.
    (Nx = 10); the power stays near 95 mW against 110 mW. The VGA's low-frequency gain still sits
    about 1.9 dB under the hand figure; not located yet (listed in docs/review.md, R4).
 3. **Degeneration resistor over the resistor model's current density.** Symptom: r3_cmc
-   "Irb current density" warnings on the 6 um rsil at 5 mA. Fix: 10 um x 3.34 um, same 3.2 ohm.
+   "Irb current density is greater than specified by jmax" warnings on the 6 um rsil at 5 mA.
+   Fix: 10 um x 3.34 um, same 3.2 ohm: 0.5 mA/um, a quarter of the 2 mA/um that the kit's own
+   layout cells take for rsil (ipspec in the kit's pycell technology file). The warning still
+   shows at 10 um (step bench log at tt): the kit's model card sets no jmax, so the model uses
+   its default, which is not the kit's rating. The same holds for the "V(i1,c) voltage is
+   greater than specified by vmax" warnings on the rppd loads and rails: no vmax in the card.
+   Left as they are; the kit's resistor ratings are checked again when the core is drawn.
 
 ## Bias
 
@@ -80,3 +86,19 @@ yet). "Attempts" counts the recorded tries at a limit still missed.
     field.
 13. **Sideband step detector too loose.** A 2 % envelope residual let a 0.1 dB step move the
     sideband by 2.7 dB. Fix: the ripple's second harmonic in the envelope model, threshold 0.3 %.
+14. **One mismatch sample's trim failed: "Unable to find definition of model ...res_rppd".**
+    Run: the first whole `signoff run` (tt sample 1, the deck of the trimmed word). Cause: the
+    trim command runs its two band decks in parallel threads in one folder, and each rewrote the
+    folder's .spiceinit (which loads the kit's OSDI models) as it started; one ngspice read it
+    half-written. Fix: .spiceinit is written once, under a temporary name, and moved into place.
+15. **Benches over the plan's CI time budget.** Run: full-1 (docs/review.md), at tt with about
+    15 simulations sharing 8 cores: trim 7.7 min a run (budget 2), step 27.2 min (10), crossings
+    11.3 min (4), ripple 33.8 min (12), ip1db 17.9 min (6); the whole run 41.5 min against the
+    aim of 30. Cause: the cost of a time point. A 10 ns piece of the step deck alone took 144 s
+    for 6314 points, 23 ms a point: the whole macro on transistors (17 level shifters and 20
+    base drivers in PSP, every resistor an r3_cmc OSDI instance, the logic in d_cosim) at
+    reltol 1e-4, and the 2 ps step that the 10 GHz waveform needs fixes the count of points.
+    Sharing the cores adds about half again. Not fixed: the time-outs were raised to 60 minutes
+    for step and ripple so that CI finishes; reltol and the level of the logic-side blocks are
+    what is left to try, without a coarser step than the waveform needs.
+
