@@ -32,15 +32,16 @@ drawn yet) and names the run that made it. Runs are `signoff sim signoff/arivec.
 --corner CORNER` unless a full `signoff run` is named; the limits are the specification's.
 
 Run **full-1** is the first whole `signoff run signoff/arivec.toml` (2026-12-20, every bench at
-every corner; docs/review.md says what it held). Corners: tt (27 C, 2.5 V and 1.2 V); slow_hot
+every corner; docs/review.md says what it held); run **ci-1** is `.ci/run` on a clean clone of
+the next commit, which gave the same figures and the mismatch sample that full-1 lost. Corners: tt (27 C, 2.5 V and 1.2 V); slow_hot
 and slow_cold (slow MOS, worst-case R, C and HBT, 85 C and -40 C, 2.375 V and 1.08 V); fast_cold
 (fast MOS, best case, -40 C, 2.625 V and 1.32 V). Mismatch: eight fixed seeds at tt.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | mismatch, tt | run |
 |---|---|---|---|---|---|---|---|
-| RMS phase error after trim, 64 states, 8 to 11 GHz | at most 4.0 deg | 0.62 | 1.11 | 0.98 | 1.12 | 0.95 to 1.19 (7 of 8 samples; see below) | full-1, trim |
-| RMS amplitude error after trim | at most 1.0 dB | 0.077 | 0.155 | 0.137 | 0.163 | 0.12 to 0.20 (7 of 8) | full-1, trim |
-| Mean S21 at 10 GHz, balun included | at least -8 dB | -4.73 | -7.49 | -5.29 | -1.67 | -4.90 to -4.33 (7 of 8) | full-1, trim |
+| RMS phase error after trim, 64 states, 8 to 11 GHz | at most 4.0 deg | 0.62 | 1.11 | 0.98 | 1.12 | 0.95 to 1.31 | full-1; mismatch ci-1, trim |
+| RMS amplitude error after trim | at most 1.0 dB | 0.077 | 0.155 | 0.137 | 0.163 | 0.12 to 0.20 | full-1; mismatch ci-1, trim |
+| Mean S21 at 10 GHz, balun included | at least -8 dB | -4.73 | -7.49 | -5.29 | -1.67 | -5.07 to -4.33 | full-1; mismatch ci-1, trim |
 | IP1dB at 10 GHz, state 0 | at least -10 dBm | -2.96 | -1.10 | | | | full-1, ip1db |
 | Carrier sideband, 20 mVpp 50 MHz on 1.2 V | at most -40 dBc | -60.5 | -61.0 | | | | full-1, ripple |
 | Power | at most 110 mW | 98.0 | | | | | full-1, step |
@@ -49,21 +50,21 @@ and slow_cold (slow MOS, worst-case R, C and HBT, 85 C and -40 C, 2.375 V and 1.
 | Headroom, least V_CE of the cascode stack | at least 0.5 V | 0.86 | 0.74 | 0.61 | 0.94 | | full-1, bias |
 | Decoder bench failures | 0 | 0 | | | | | full-1, decoder |
 | Model against transistors | within 1.0 deg | not built yet | | | | | |
-| Stretch: untrimmed RMS phase error | at most 5.6 deg | 0.94 | 1.08 | 0.98 | 0.93 | 1.03 to 1.74 (7 of 8) | full-1, trim |
+| Stretch: untrimmed RMS phase error | at most 5.6 deg | 0.94 | 1.08 | 0.98 | 0.93 | 1.03 to 1.74 | full-1; mismatch ci-1, trim |
 | Stretch: S11, 8 to 11 GHz (schematic; the row asks for the extracted core) | at most -10 dB | -12.9 | -12.6 | -12.7 | -13.1 | | full-1, trim |
 
 The trim (the production procedure at 10 GHz): at tt it measures +0.26 dB of I/Q imbalance at
 the 0 dB word 14, chooses word 16 and leaves +0.03 dB, with a residual quadrature error of
-0.02 deg (full-1). Across the corners and samples it chose words 10 to 18. The trim's range
+0.02 deg (full-1). Across the corners and samples (full-1, ci-1) it chose words 10 to 18. The trim's range
 and steps (trimsweep bench, every corner): at least +1.53 / -1.74 dB about the word where Q
 equals I, steps 0.10 to 0.13 dB, monotonic; the per-corner table is in docs/review.md.
 
 In full-1, mismatch sample 1 gave no trim figures: an ngspice run of the bench read a
-half-written start-up file (docs/failures.md, item 14; fixed after full-1). The project's own
-rows (design review tests, docs/review.md) were all met in full-1 but for the stretch row of
-the plan's VGA gain budget (+3.37 dB at tt, +1.47 dB at slow_hot, against +3.6 dB); the row
-ppf_residue was added after full-1 (0.38 dB worst, at slow_hot, limit 0.5 dB; run ppf-dev in
-docs/review.md).
+half-written start-up file (docs/failures.md, item 14; fixed before ci-1). The project's own
+rows (design review tests, docs/review.md) are all met but for the stretch row of the plan's
+VGA gain budget (+3.37 dB at tt, +1.47 dB at slow_hot, against +3.6 dB), which gates nothing;
+the row ppf_residue, added after full-1, is met in ci-1 (0.38 dB worst, at slow_hot, limit
+0.5 dB).
 
 The unmet rows and everything not yet built are listed in `signoff/pending`, which `make check`
 prints. The design review's findings and the tests that show each fix are in `docs/review.md`;

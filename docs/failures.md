@@ -94,7 +94,7 @@ yet). "Attempts" counts the recorded tries at a limit still missed.
 15. **Benches over the plan's CI time budget.** Run: full-1 (docs/review.md), at tt with about
     15 simulations sharing 8 cores: trim 7.7 min a run (budget 2), step 27.2 min (10), crossings
     11.3 min (4), ripple 33.8 min (12), ip1db 17.9 min (6); the whole run 41.5 min against the
-    aim of 30. Cause: the cost of a time point. A 10 ns piece of the step deck alone took 144 s
+    aim of 30. In ci-1, CI on a clean clone: 5.9, 22.0, 9.6, 26.6 and 14.3 min; 32.8 min in all. Cause: the cost of a time point. A 10 ns piece of the step deck alone took 144 s
     for 6314 points, 23 ms a point: the whole macro on transistors (17 level shifters and 20
     base drivers in PSP, every resistor an r3_cmc OSDI instance, the logic in d_cosim) at
     reltol 1e-4, and the 2 ps step that the 10 GHz waveform needs fixes the count of points.
