@@ -101,4 +101,12 @@ yet). "Attempts" counts the recorded tries at a limit still missed.
     Sharing the cores adds about half again. Not fixed: the time-outs were raised to 60 minutes
     for step and ripple so that CI finishes; reltol and the level of the logic-side blocks are
     what is left to try, without a coarser step than the waveform needs.
+16. **ngspice ended with a segmentation fault in the headroom bench.** Run: ci-2 (`.ci/run` on a
+    clean clone of commit d188768), bias at slow_cold: "exit code -11" after the second of the
+    deck's two transients; the first state's figures were the same as in full-1 and ci-1. 24
+    reruns of the same deck, 8 and 16 at a time, all ended normally, so the cause is not known.
+    The deck's control block kept the two states' minima in a vector made before the runs and
+    assigned its elements from each later plot, inside a loop; it now forms each state's minimum
+    in its own plot from scalars and carries it on as a shell variable (same figures at tt and
+    slow_cold). If the crash comes back it goes on the pending list as a 'tool:' row.
 

@@ -19,6 +19,9 @@ Runs named below:
   full-1 (the .spiceinit fix and the ppf_residue row): the same figures as full-1 wherever both
   ran, all eight mismatch samples, and ppf_load at every corner. 32.8 min in all. Its one
   failure, two goals on figures that no row uses, was mended after it (the goals removed).
+- **ci-2**: `.ci/run` likewise on commit d188768 (the goals removed): the same figures, but
+  ngspice crashed once in the headroom bench at slow_cold (docs/failures.md, item 16), so CI
+  failed; the deck was mended after it.
 - **pytest**: `python3 -m pytest -q tests` (172 tests, all passed, 2026-12-20; again in ci-1).
 
 ## Design review findings (R1 to R10)
