@@ -22,6 +22,9 @@ Runs named below:
 - **ci-2**: `.ci/run` likewise on commit d188768 (the goals removed): the same figures, but
   ngspice crashed once in the headroom bench at slow_cold (docs/failures.md, item 16), so CI
   failed; the deck was mended after it.
+- **ci-3**: `.ci/run` likewise on commit 45a2def (the mended headroom deck): green, SIGNOFF OPEN
+  with every built row met and only the unbuilt items of signoff/pending open; the same figures
+  as ci-1; 35.1 min in all.
 - **pytest**: `python3 -m pytest -q tests` (172 tests, all passed, 2026-12-20; again in ci-1).
 
 ## Design review findings (R1 to R10)
