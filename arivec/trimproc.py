@@ -22,10 +22,10 @@ T = d x (DAC units) / 31 units of steering current against the word's 31, with d
 
 the Q gain against the I gain relative to the 0 dB word w0 = 14 (where T_Q = T_I). G runs from
 +1.79 dB at w = 0 to -2.18 dB at w = 31 in near-equal steps of 0.128 to 0.129 dB; it falls as w
-rises. The procedure measures at w0 (untrimmed: measured, not assumed), picks the word whose predicted
-G best cancels the imbalance, applies it and measures again; while the residual exceeds half a
-step it moves one word toward zero imbalance and measures again, at most MAX_MOVES times. A word
-outside 0..31 is a failed die (TrimRangeError); nothing is clipped.
+rises. The procedure measures at w0 (untrimmed: measured, not assumed), picks the word whose
+predicted G best cancels the imbalance, applies it and measures again; while the residual
+exceeds half a step it moves one word toward zero imbalance and measures again, at most
+MAX_MOVES times. A word outside 0..31 is a failed die (TrimRangeError); nothing is clipped.
 """
 
 from __future__ import annotations
@@ -94,16 +94,15 @@ def predict_word(imbalance_db, word_now, w0=WORD0, d=D_DESIGN):
     """The word whose design-law gain best cancels an imbalance measured at word_now.
 
     Wanted: G(w) = G(word_now) - imbalance_db, i.e. L(w) = L(w0) + that. With
-    A = 31 + d (3 + 31) / 31, B = 31 + d 6 / 31, c = d / 31 and R = 10^(L / 20), the law
+    A = 31 + T_I(0), B = 31 + T_Q(0), c = d / 31 and R = 10^(L / 20), the law
     (A - c w) / (B + c w) = R inverts to the continuous word w_c = (A - R B) / (c (1 + R)); of
     the two whole words beside w_c the one nearer in dB is taken. If that word lies outside
     0..31 the die cannot be trimmed: TrimRangeError.
     """
     want = float(law_gain_db(word_now, w0, d)) - imbalance_db
     r = 10.0 ** ((want + float(ratio_db(w0, d))) / 20.0)
-    a = 31.0 + d * (PED_I + W_FULL) / 31.0
-    b = 31.0 + d * PED_Q / 31.0
-    c = d / 31.0
+    t_i0, t_q0 = cell_units(0, d)
+    a, b, c = 31.0 + float(t_i0), 31.0 + float(t_q0), d / 31.0
     w_c = (a - r * b) / (c * (1.0 + r))
     cands = (math.floor(w_c), math.ceil(w_c))
     w = min(cands, key=lambda x: abs(float(law_gain_db(x, w0, d)) - want))
