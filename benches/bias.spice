@@ -59,94 +59,64 @@ RTQ1 btq1 tq1 50
 RTQ0 btq0 tq0 50
 
 .control
-* The two states run one after the other in this deck. Each state's least V_CE is formed in its
-* own plot with scalars and 'if' only, and carried to the next plot as a shell variable: the
-* first cut kept the two minima in a vector made before the runs and assigned its elements from
-* each later plot, and one of its runs (ci-2, slow_cold) ended in a segmentation fault after the
-* second transient (docs/failures.md, item 16).
+* The two states run one after the other, the state number a shell variable of the foreach.
+* Each state's least V_CE is formed in its own plot with scalars and 'if' only, and the least
+* so far is carried on as a shell variable: the first cut kept the two minima in a vector made
+* before the runs and assigned its elements from each later plot, and one of its runs (ci-2,
+* slow_cold) ended in a segmentation fault after the second transient (docs/failures.md, 16).
 save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xvip.sp) v(xdut.xcore.xvip.sn)
 + v(xdut.xcore.xvip.e1) v(xdut.xcore.xvip.e2) v(xdut.xcore.xvqp.sp) v(xdut.xcore.xvqp.sn)
 + v(xdut.xcore.xvqp.e1) v(xdut.xcore.xvqp.e2) v(vddl)
-* state 0: code 0
-tran 20p 12n
-let n = length(time) - 1
-let a1 = v(xdut.xcore.xvip.sp)[n] - v(xdut.xcore.xvip.e1)[n]
-let a2 = v(xdut.xcore.xvip.sn)[n] - v(xdut.xcore.xvip.e2)[n]
-let a3 = v(xdut.outp)[n] - v(xdut.xcore.xvip.sp)[n]
-let a4 = v(xdut.outn)[n] - v(xdut.xcore.xvip.sn)[n]
-let a5 = v(xdut.xcore.xvqp.sp)[n] - v(xdut.xcore.xvqp.e1)[n]
-let a6 = v(xdut.xcore.xvqp.sn)[n] - v(xdut.xcore.xvqp.e2)[n]
-let a7 = v(xdut.outp)[n] - v(xdut.xcore.xvqp.sp)[n]
-let a8 = v(xdut.outn)[n] - v(xdut.xcore.xvqp.sn)[n]
-let m = a1
-if a2 < m
-  let m = a2
+set vmin = 1e9
+foreach k 0 1
+  if $k = 1
+*   code 8: I+ and Q+ at word 22 = 10110 (the logic level read back from the first run)
+    let vl = v(vddl)[0]
+    alter vwi3 dc = 0
+    alter vwi0 dc = 0
+    alter vwq4 dc = $&vl
+    alter vwq2 dc = $&vl
+    alter vwq1 dc = $&vl
+  end
+  tran 20p 12n
+  let n = length(time) - 1
+  let a1 = v(xdut.xcore.xvip.sp)[n] - v(xdut.xcore.xvip.e1)[n]
+  let a2 = v(xdut.xcore.xvip.sn)[n] - v(xdut.xcore.xvip.e2)[n]
+  let a3 = v(xdut.outp)[n] - v(xdut.xcore.xvip.sp)[n]
+  let a4 = v(xdut.outn)[n] - v(xdut.xcore.xvip.sn)[n]
+  let a5 = v(xdut.xcore.xvqp.sp)[n] - v(xdut.xcore.xvqp.e1)[n]
+  let a6 = v(xdut.xcore.xvqp.sn)[n] - v(xdut.xcore.xvqp.e2)[n]
+  let a7 = v(xdut.outp)[n] - v(xdut.xcore.xvqp.sp)[n]
+  let a8 = v(xdut.outn)[n] - v(xdut.xcore.xvqp.sn)[n]
+  let m = a1
+  if a2 < m
+    let m = a2
+  end
+  if a3 < m
+    let m = a3
+  end
+  if a4 < m
+    let m = a4
+  end
+  if a5 < m
+    let m = a5
+  end
+  if a6 < m
+    let m = a6
+  end
+  if a7 < m
+    let m = a7
+  end
+  if a8 < m
+    let m = a8
+  end
+  echo "# state $k (0: code 0, 1: code 8): input V_CE $&a1 $&a2 $&a5 $&a6, out V_CE $&a3 $&a4 $&a7 $&a8, least $&m"
+  let prev = $vmin
+  if m < prev
+    set vmin = "$&m"
+  end
 end
-if a3 < m
-  let m = a3
-end
-if a4 < m
-  let m = a4
-end
-if a5 < m
-  let m = a5
-end
-if a6 < m
-  let m = a6
-end
-if a7 < m
-  let m = a7
-end
-if a8 < m
-  let m = a8
-end
-echo "# state 0 (code 0): input V_CE $&a1 $&a2 $&a5 $&a6, out V_CE $&a3 $&a4 $&a7 $&a8, least $&m"
-set m0 = "$&m"
-* state 1: code 8, I+ and Q+ at word 22 = 10110 (the logic level read back from the first run)
-let vl = v(vddl)[0]
-alter vwi3 dc = 0
-alter vwi0 dc = 0
-alter vwq4 dc = $&vl
-alter vwq2 dc = $&vl
-alter vwq1 dc = $&vl
-tran 20p 12n
-let n = length(time) - 1
-let a1 = v(xdut.xcore.xvip.sp)[n] - v(xdut.xcore.xvip.e1)[n]
-let a2 = v(xdut.xcore.xvip.sn)[n] - v(xdut.xcore.xvip.e2)[n]
-let a3 = v(xdut.outp)[n] - v(xdut.xcore.xvip.sp)[n]
-let a4 = v(xdut.outn)[n] - v(xdut.xcore.xvip.sn)[n]
-let a5 = v(xdut.xcore.xvqp.sp)[n] - v(xdut.xcore.xvqp.e1)[n]
-let a6 = v(xdut.xcore.xvqp.sn)[n] - v(xdut.xcore.xvqp.e2)[n]
-let a7 = v(xdut.outp)[n] - v(xdut.xcore.xvqp.sp)[n]
-let a8 = v(xdut.outn)[n] - v(xdut.xcore.xvqp.sn)[n]
-let m = a1
-if a2 < m
-  let m = a2
-end
-if a3 < m
-  let m = a3
-end
-if a4 < m
-  let m = a4
-end
-if a5 < m
-  let m = a5
-end
-if a6 < m
-  let m = a6
-end
-if a7 < m
-  let m = a7
-end
-if a8 < m
-  let m = a8
-end
-echo "# state 1 (code 8): input V_CE $&a1 $&a2 $&a5 $&a6, out V_CE $&a3 $&a4 $&a7 $&a8, least $&m"
-let vce_min_v = m
-let m0v = $m0
-if m0v < vce_min_v
-  let vce_min_v = m0v
-end
+let vce_min_v = $vmin
 echo "vce_min_v = $&vce_min_v"
 .endc
 .end
