@@ -7,6 +7,9 @@
 * collectors (the summing node) sit below the dumps' and trim cells' (vdd), so the out devices
 * bound the steering V_CE. The out devices of a VGA at word 0 carry no current but are counted
 * too (same node voltages; conservative). No RF: bias points only.
+* The bench also prints, in each state, the current of every NMOS sink (the two VGA tails, the
+* two emitter-follower sinks, the string sink) and its V_DS - V_DSsat, read from the sink's PSP
+* instance at the end of the settled transient (schematic names).
 .include circuits/arivec.spice
 .include benches/parts/balun.spice
 .include benches/parts/load100.spice
@@ -59,6 +62,7 @@ RTQ1 btq1 tq1 50
 RTQ0 btq0 tq0 50
 
 .control
+set num_threads=1
 * The two states run one after the other, the state number a shell variable of the foreach.
 * Each state's least V_CE is formed in its own plot with scalars and 'if' only, and the least
 * so far is carried on as a shell variable: the first cut kept the two minima in a vector made
@@ -77,6 +81,9 @@ foreach k 0 1
     alter vwq4 dc = $&vl
     alter vwq2 dc = $&vl
     alter vwq1 dc = $&vl
+    set tag = code8
+  else
+    set tag = code0
   end
   tran 20p 12n
   let n = length(time) - 1
@@ -110,6 +117,35 @@ foreach k 0 1
   if a8 < m
     let m = a8
   end
+
+* sink currents (mA) and saturation margins (V)
+  let ti = 1e3 * @n.xdut.xbias.xmti.nsg13_hv_nmos[ids]
+  let tq = 1e3 * @n.xdut.xbias.xmtq.nsg13_hv_nmos[ids]
+  let ep = 1e3 * @n.xdut.xcomb.xmep.nsg13_hv_nmos[ids]
+  let en = 1e3 * @n.xdut.xcomb.xmen.nsg13_hv_nmos[ids]
+  let st = 1e3 * @n.xdut.xbias.xmstr.nsg13_hv_nmos[ids]
+  let mti = @n.xdut.xbias.xmti.nsg13_hv_nmos[vds] - @n.xdut.xbias.xmti.nsg13_hv_nmos[vdss]
+  let mtq = @n.xdut.xbias.xmtq.nsg13_hv_nmos[vds] - @n.xdut.xbias.xmtq.nsg13_hv_nmos[vdss]
+  let mep = @n.xdut.xcomb.xmep.nsg13_hv_nmos[vds] - @n.xdut.xcomb.xmep.nsg13_hv_nmos[vdss]
+  let men = @n.xdut.xcomb.xmen.nsg13_hv_nmos[vds] - @n.xdut.xcomb.xmen.nsg13_hv_nmos[vdss]
+  let mst = @n.xdut.xbias.xmstr.nsg13_hv_nmos[vds] - @n.xdut.xbias.xmstr.nsg13_hv_nmos[vdss]
+  let dti = @n.xdut.xbias.xmti.nsg13_hv_nmos[vds]
+  let dtq = @n.xdut.xbias.xmtq.nsg13_hv_nmos[vds]
+  let dep = @n.xdut.xcomb.xmep.nsg13_hv_nmos[vds]
+  let dst = @n.xdut.xbias.xmstr.nsg13_hv_nmos[vds]
+  let dref = @n.xdut.xbias.xmn0.nsg13_hv_nmos[vds]
+  let iref = 1e6 * @n.xdut.xbias.xmn0.nsg13_hv_nmos[ids]
+  echo "# state $k sink V_DS: tails $&dti $&dtq, EF $&dep, string $&dst, reference $&dref at $&iref uA"
+  echo "tail_i_ma_$tag = $&ti"
+  echo "tail_q_ma_$tag = $&tq"
+  echo "ef_p_ma_$tag = $&ep"
+  echo "ef_n_ma_$tag = $&en"
+  echo "string_ma_$tag = $&st"
+  echo "tail_i_sat_margin_v_$tag = $&mti"
+  echo "tail_q_sat_margin_v_$tag = $&mtq"
+  echo "ef_p_sat_margin_v_$tag = $&mep"
+  echo "ef_n_sat_margin_v_$tag = $&men"
+  echo "string_sat_margin_v_$tag = $&mst"
   echo "# state $k (0: code 0, 1: code 8): input V_CE $&a1 $&a2 $&a5 $&a6, out V_CE $&a3 $&a4 $&a7 $&a8, least $&m"
   let prev = $vmin
   if m < prev

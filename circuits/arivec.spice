@@ -21,9 +21,9 @@ XCORE ip in qp qn outp outn vdd vss tail_i tail_q sel_ih sel_ib sel_qh sel_qb
 + bon_q4 bon_q3 bon_q2 bon_q1 bon_q0 boff_q4 boff_q3 boff_q2 boff_q1 boff_q0
 + btrim_i btrim_q vga_core
 
-XCOMB outp outn rf_out_p rf_out_n vdd vss ibias_ef combiner
+XCOMB outp outn rf_out_p rf_out_n vdd vss ibias_ef vcas combiner
 
-XBIAS iref vdd vss vcm tail_i tail_q ibias_ef vhi vlo
+XBIAS iref vdd vss vcm tail_i tail_q ibias_ef vcas vhi vlo
 + th4 th3 th2 th1 th0 thb4 thb3 thb2 thb1 thb0 btrim_i btrim_q bias
 
 * ---- level shifters: 10 word bits, 2 signs, 5 trim bits ----

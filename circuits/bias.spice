@@ -9,12 +9,13 @@
 *   vdd vss         2.5 V analog supply, ground
 *   vcm             balun centre tap: replica V_BE plus tail headroom, decoupled
 *   tail_i tail_q   10 mA sinks for the I and Q VGA pairs (drains)
-*   ibias_ef        gate line of the 100 uA reference diode, for the combiner's EF sinks
+*   ibias_ef        gate line of the 100 uA reference, for the combiner's EF sinks
+*   vcas            cascode gate line: puts a cascoded sink's lower device at the tails' V_DS
 *   vhi vlo         steering rails: vhi = vdd - 0.30 V tracks vdd (review R9); vlo = vhi - 0.35 V
 *   trim_h4..0 trim_hb4..0   level-shifted trim word (0/vdd) and its complement
 *   btrim_i btrim_q trim-cell base lines: VT ln(I_dac/I_fix) from vhi (Q: the word, I: its
 *                   complement)
-.subckt bias iref vdd vss vcm tail_i tail_q ibias_ef vhi vlo
+.subckt bias iref vdd vss vcm tail_i tail_q ibias_ef vcas vhi vlo
 + trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0
 + btrim_i btrim_q
 
@@ -22,13 +23,29 @@
 * 8 um / 1 um: |Vgs| about 1.57 V at 100 uA (dev run), long L for output resistance of the copies.
 XMP0 iref iref vdd vdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 XMP1 ibias_ef iref vdd vdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-* NMOS reference diode: 8 um / 0.5 um at 100 uA, 12.5 uA/um, the density that every sink copies,
-* so a sink keeps saturation down to about 0.25 V (a dev run at 25 uA/um lost 30 % at 0.2 V).
-XMN0 ibias_ef ibias_ef vss vss sg13_hv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+* NMOS reference: one 10 um / 0.5 um finger at 100 uA, 10 uA/um. Every sink is made of the same
+* fingers at the same density, so it keeps saturation down to about 0.25 V (a dev run at
+* 25 uA/um lost 30 % at 0.2 V). An 8 um reference against the sinks' 10 um fingers ran the
+* copies 2 % low at slow_cold.
+* Its drain is held at the tail sinks' V_DS by the stacked XMNK rather than at its own V_GS: as
+* a plain diode at 0.95 V it made its 100x copies at 0.42 V run 10 % low (9.0 mA) and the
+* emitter-follower sinks at 1.4 V run high. The gate line takes its current at XMNK's drain,
+* the wide-swing mirror's reference branch.
+XMN0 nref ibias_ef vss vss sg13_hv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+XMNK ibias_ef vcas nsw vss sg13_hv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+* a 1/100 replica of the core's tail switch (200 um / 0.45 um at 10 mA, gate at vdd), so the
+* reference also loses the switch's drop, which grows when hot
+XMSW nsw vdd nref vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* vcas: a copy of XMNK's V_GS over 100 uA x 5.2 kohm, so nref sits at I R less the switch's
+* drop. The rppd resistor tracks vcm's 550 ohm, which sets the tail node, and XMNV's source
+* shares XMNK's body effect.
+XMP4 vcas iref vdd vdd sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+XMNV vcas vcas vrep vss sg13_hv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+XRV vrep vss vss rppd w=2u l=39.6u
 
 * ---- tail sinks: 100 x the reference, 10 mA each, always on (review R8) ----
-XMTI tail_i ibias_ef vss vss sg13_hv_nmos w=800u l=0.5u ng=80 ad=152p as=155p pd=830u ps=851u
-XMTQ tail_q ibias_ef vss vss sg13_hv_nmos w=800u l=0.5u ng=80 ad=152p as=155p pd=830u ps=851u
+XMTI tail_i ibias_ef vss vss sg13_hv_nmos w=1000u l=0.5u ng=100 ad=190p as=193p pd=1038u ps=1059u
+XMTQ tail_q ibias_ef vss vss sg13_hv_nmos w=1000u l=0.5u ng=100 ad=190p as=193p pd=1038u ps=1059u
 
 * ---- steering rails: a string from vdd, so vhi tracks vdd (review R9) ----
 * The top resistor carries the 1 mA string (10 x the reference), the two trim translinear diodes'
@@ -39,7 +56,10 @@ XMTQ tail_q ibias_ef vss vss sg13_hv_nmos w=800u l=0.5u ng=80 ad=152p as=155p pd
 * rppd: 260 ohm/sq plus about 68 ohm.um / w of heads (dev runs on this kit).
 XRHI vdd vhi vss rppd w=4u l=2.49u
 XRLO vhi vlo vss rppd w=4u l=4.8u
-XMSTR vlo ibias_ef vss vss sg13_hv_nmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83u ps=104u
+* string sink: the reference's stack at 10x, so its lower device sits at the reference's V_DS
+XMSTK vlo vcas nstk vss sg13_hv_nmos w=100u l=0.5u ng=10 ad=19p as=22p pd=104u ps=124u
+XMSTW nstk vdd nstr vss sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u
+XMSTR nstr ibias_ef vss vss sg13_hv_nmos w=100u l=0.5u ng=10 ad=19p as=22p pd=104u ps=124u
 * Decoupling: 2 pF each (37 um square MIM), 8 ohm at 10 GHz; the base lines have their own.
 XCHI vhi vss cap_cmim w=36.5u l=36.5u
 XCLO vlo vss cap_cmim w=36.5u l=36.5u
