@@ -12,20 +12,21 @@ the Q path likewise. From the gains:
     imbalance  = mean(|gQp|, |gQm|) / mean(|gIp|, |gIm|)        (20 log10 of it in dB)
     quadrature = arg(gQ / gI) - 90 deg,  gI = (gIp - gIm) / 2,  gQ = (gQp - gQm) / 2
 
-The trim's design law (circuits/bias.spice, trim; docs/failures.md, the trim law): the word w
-sets the Q trim cells and its complement 31 - w the I trim cells. A trim cell carries
-T = d x (DAC units) / 31 units of steering current against the word's 31, with d = 16 x 31 / 60
-(Nx 16 cells, I_fix = 60 units), over pedestals of 6 (Q) and 3 (I) units:
+The trim's design law (circuits/bias.spice, trim): the word w sets the Q trim cells and its
+complement 31 - w the I trim cells. A trim cell carries T = d x (DAC units) / 31 units of
+steering current against the word's 31, with d = 12 x 31 / 45 (Nx 12 cells, I_fix = 45 units),
+over pedestals of 5 (Q) and 3 (I) units:
 
-    T_Q(w) = d (6 + w) / 31,  T_I(w) = d (3 + 31 - w) / 31,
+    T_Q(w) = d (5 + w) / 31,  T_I(w) = d (3 + 31 - w) / 31,
     L(w) = 20 log10( (31 + T_I(w)) / (31 + T_Q(w)) ),   G(w) = L(w) - L(w0),
 
-the Q gain against the I gain relative to the 0 dB word w0 = 14 (where T_Q = T_I). G runs from
-+1.79 dB at w = 0 to -2.18 dB at w = 31 in near-equal steps of 0.128 to 0.129 dB; it falls as w
-rises. The procedure measures at w0 (untrimmed: measured, not assumed), picks the word whose
-predicted G best cancels the imbalance, applies it and measures again; while the residual
-exceeds half a step it moves one word toward zero imbalance and measures again, at most
-MAX_MOVES times. A word outside 0..31 is a failed die (TrimRangeError); nothing is clipped.
+the Q gain against the I gain relative to the 0 dB word w0 = 14 (the cells cross at 14.5, half
+a step away). G runs from +1.80 dB at w = 0 to -2.19 dB at w = 31 in near-equal steps of 0.128
+to 0.130 dB; it falls as w rises. The procedure measures at w0 (untrimmed: measured, not
+assumed), picks the word whose predicted G best cancels the imbalance, applies it and measures
+again; while the residual exceeds half a step it moves one word toward zero imbalance and
+measures again, at most MAX_MOVES times. A word outside 0..31 is a failed die (TrimRangeError);
+nothing is clipped.
 """
 
 from __future__ import annotations
@@ -38,9 +39,9 @@ import numpy as np
 TRIM_CODES = tuple(range(0, 64, 8))   # eight states: 0, 8, ..., 56
 PATHS = ("Ip", "Im", "Qp", "Qm")
 W_FULL = 31                            # full steering word
-WORD0 = 14                             # the trim word's 0 dB code (T_Q = T_I)
-D_DESIGN = 16.0 * 31.0 / 60.0          # trim cell units at a DAC current of 31 units
-PED_Q = 6                              # Q pedestal under the word, DAC units
+WORD0 = 14                             # the trim word's 0 dB code
+D_DESIGN = 12.0 * 31.0 / 45.0          # trim cell units at a DAC current of 31 units
+PED_Q = 5                              # Q pedestal under the word, DAC units
 PED_I = 3                              # I pedestal under the complement word, DAC units
 WORD_MAX = 31                          # 5-bit trim word
 MAX_MOVES = 3                          # one-word moves after the predicted word (a count)

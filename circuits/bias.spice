@@ -49,12 +49,12 @@ XMTQ tail_q ibias_ef vss vss sg13_hv_nmos w=1000u l=0.5u ng=100 ad=190p as=193p 
 
 * ---- steering rails: a string from vdd, so vhi tracks vdd (review R9) ----
 * The top resistor carries the 1 mA string (10 x the reference), the two trim translinear diodes'
-* 2 x 300 uA and the steering bases' 80 uA: 1.68 mA through 179 ohm puts vhi 0.30 V under vdd.
+* 2 x 225 uA and the steering bases' 80 uA: 1.53 mA through 196 ohm puts vhi 0.30 V under vdd.
 * The lower one carries the 1 mA alone: 350 ohm puts vlo 0.35 V under vhi, where an idle cell
 * carries exp(-350/25.8) = 1.3e-6 of an on cell at 27 C and 1e-5 at 85 C (review R1). The base
 * current is a fixed drop that all conducting bases share, so it moves no weight.
 * rppd: 260 ohm/sq plus about 68 ohm.um / w of heads (dev runs on this kit).
-XRHI vdd vhi vss rppd w=4u l=2.49u
+XRHI vdd vhi vss rppd w=4u l=2.75u
 XRLO vhi vlo vss rppd w=4u l=4.8u
 * string sink: the reference's stack at 10x, so its lower device sits at the reference's V_DS
 XMSTK vlo vcas nstk vss sg13_hv_nmos w=100u l=0.5u ng=10 ad=19p as=22p pd=104u ps=124u
@@ -79,26 +79,16 @@ XQD vb vb vss vss npn13G2 Nx=1
 * 2 pF from vcm to vss: under 10 ohm at 8 GHz, the balun centre tap's RF ground.
 XCCM vcm vss cap_cmim w=36.5u l=36.5u
 
-* ---- trim: translinear offset from the 5-bit DAC, complementary on I and Q (review R5;
-* second review, case 1; docs/failures.md, attempt 3 on the trim law) ----
-* V(btrim) - vhi = V_BE(QB at I_dac) - V_BE(QA at I_fix) = VT ln(I_dac/I_fix), so a trim cell
-* (Nx 16 on each steering node) carries T = 16 x (I_dac/I_fix) units against the word's 31 and
-* its path gain is 31/(31 + T). Unit Iu = 5 uA, I_fix = 60 Iu = 300 uA on both sides.
-*   Q side: I_dac = (6 + w) Iu:       T_Q(w) = 16 (6 + w)/60, 1.6 at word 0, 9.9 at word 31
-*   I side: I_dac = (3 + 31 - w) Iu:  T_I(w) = 16 (34 - w)/60, 9.1 at word 0, 0.8 at word 31
-* (the I side's DAC is a second copy of the same DAC with the word's complement bits). The Q/I
-* gain ratio (31 + T_I)/(31 + T_Q) is 0 dB at word 14 (the 0 dB code, T = 5.3 units on both),
-* and spans +1.8 dB (word 0) to -2.2 dB (word 31) in near-equal steps of 0.13 dB: the ratio of
-* two mirrored hyperbolas is close to a straight line in dB, and any compression of the cells'
-* share at high T (the base current that the trim cell draws from btrim, and its emitter
-* resistance) acts on both sides alike and cancels to first order.
-* Why not the plan's Q-only cell against a fixed I cell: its gain 31/(31 + D w/31) is a
-* hyperbola, with steps 1.5 x larger at word 0 than at word 31, and its cells compress at high
-* T. Attempt 1 (D 13 -> 16, 120 um PMOS) and attempt 2 (a 3-unit pedestal) still gave steps of
-* 0.157 to 0.073 dB and only -1.14 dB below the measured 0 dB word at tt (trimsweep bench).
-* Why the pedestals (6 Iu on Q, 3 Iu on I): no trim device runs at a few uA against 300 uA in
-* its translinear partner (a first cut without one compressed the law: 0.59 units for word 1),
-* and the Q side's larger one puts the 0 dB code at word 14 (T_Q = T_I at 6 + w = 34 - w).
+*---- trim ---------------------------------------------------------------------
+* V(btrim) - vhi = VT ln(I_dac/I_fix), so a trim cell of Nx 12 on each steering node carries
+* T = 12 I_dac/I_fix units against the word's 31 and its path gain is 31/(31 + T). With
+* Iu = 5 uA and I_fix = 45 Iu:
+*   Q side  I_dac = (5 + w) Iu        T_Q = 12 (5 + w)/45, 1.3 at word 0, 9.6 at word 31
+*   I side  I_dac = (3 + 31 - w) Iu   T_I = 12 (34 - w)/45, 9.1 at word 0, 0.8 at word 31
+* The Q/I ratio (31 + T_I)/(31 + T_Q) of two mirrored hyperbolas is nearly straight in dB:
+* 0.128 to 0.130 dB a step, crossing 0 dB at word 14.5. A Q-only cell against a fixed I cell
+* gave steps 1.5 x larger at one end than the other.
+* The pedestals keep every translinear device above a few uA, where the law compressed.
 * DAC reference: 40 uA (0.4 x the reference, PMOS copy) into a long-L diode; units are 1 um fingers.
 XMP3 vdac iref vdd vdd sg13_hv_pmos w=3.2u l=1u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
 XMND vdac vdac vss vss sg13_hv_nmos w=8u l=2u ng=8 ad=1.52p as=1.82p pd=11u ps=13.6u
@@ -112,13 +102,13 @@ XTRQ vdq trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_hb4 trim_hb3 trim_hb2 trim
 * the trim law: 0.03 dB steps at the top words).
 XMPD vdq vdq vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
 XMPO btrim_q vdq vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
-XQBQ btrim_q btrim_q eq vss npn13G2 Nx=1
-XQAQ vhi vhi eq vss npn13G2 Nx=1
-* eq sinks I_fix plus a second copy of I_dac, so QAQ carries I_fix whatever the word.
-XMFQ eq vdac vss vss sg13_hv_nmos w=60u l=2u ng=60 ad=11.4p as=11.7p pd=82.8u ps=85.2u
-* the Q pedestal: 6 units under the word in both copies (into MPD, and at eq)
-XMPDA vdq vdac vss vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.9u
-XMPDB eq vdac vss vss sg13_hv_nmos w=6u l=2u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.9u
+XQBQ btrim_q eq vss tl_diode
+XQAQ vhi eq vss tl_diode
+* eq sinks I_fix plus a second copy of I_dac, so QAQ carries I_fix whatever the word
+XMFQ eq vdac vss vss sg13_hv_nmos w=45u l=2u ng=45 ad=8.6p as=8.9p pd=62.2u ps=64.6u
+* Q pedestal: 5 units under the word in both copies (into MPD, and at eq)
+XMPDA vdq vdac vss vss sg13_hv_nmos w=5u l=2u ng=5 ad=0.96p as=1.26p pd=7.0u ps=9.6u
+XMPDB eq vdac vss vss sg13_hv_nmos w=5u l=2u ng=5 ad=0.96p as=1.26p pd=7.0u ps=9.6u
 XTRQ2 eq trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0
 + vdac vdd vss trim_dac
 
@@ -129,9 +119,9 @@ XTRI vdi trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0 trim_h4 trim_h3 trim_h2 tr
 XMPDC vdi vdac vss vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u
 XMPDI vdi vdi vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
 XMPOI btrim_i vdi vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=125u ps=145u
-XQBI btrim_i btrim_i ei vss npn13G2 Nx=1
-XQAI vhi vhi ei vss npn13G2 Nx=1
-XMFI ei vdac vss vss sg13_hv_nmos w=60u l=2u ng=60 ad=11.4p as=11.7p pd=82.8u ps=85.2u
+XQBI btrim_i ei vss tl_diode
+XQAI vhi ei vss tl_diode
+XMFI ei vdac vss vss sg13_hv_nmos w=45u l=2u ng=45 ad=8.6p as=8.9p pd=62.2u ps=64.6u
 XMPDD ei vdac vss vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u
 XTRI2 ei trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0 trim_h4 trim_h3 trim_h2 trim_h1 trim_h0
 + vdac vdd vss trim_dac
@@ -164,3 +154,19 @@ XMD2 vdd hb2 s2 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 XMD3 vdd hb3 s3 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMD4 vdd hb4 s4 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends trim_dac
+
+*******************************************************************************
+* tl_diode  Translinear diode as eight separate Nx = 1 devices
+*******************************************************************************
+* The kit draws a 10 % area error per instance whatever its Nx. The trim span follows the area
+* ratio of each translinear pair, so each side is eight instances: 3.5 % instead of 10 %.
+.subckt tl_diode a e vss
+XQ1  a  a  e  vss  npn13G2  Nx=1
+XQ2  a  a  e  vss  npn13G2  Nx=1
+XQ3  a  a  e  vss  npn13G2  Nx=1
+XQ4  a  a  e  vss  npn13G2  Nx=1
+XQ5  a  a  e  vss  npn13G2  Nx=1
+XQ6  a  a  e  vss  npn13G2  Nx=1
+XQ7  a  a  e  vss  npn13G2  Nx=1
+XQ8  a  a  e  vss  npn13G2  Nx=1
+.ends tl_diode

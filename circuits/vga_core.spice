@@ -98,10 +98,10 @@ XQD4A  vdd  d4  s  vss  npn13G2  Nx=8  selft=0
 XQD4B  vdd  d4  s  vss  npn13G2  Nx=8  selft=0
 
 *---- trim cell ---------------------------------------------------------------
-* Nx 16 as four Nx = 4 instances. The kit draws a 10 % area error per instance whatever its Nx,
+* Nx 12 as four Nx = 3 instances. The kit draws a 10 % area error per instance whatever its Nx,
 * and the trim span scales with this cell's area.
-XQTA   vdd  bt  s  vss  npn13G2  Nx=4  selft=0
-XQTB   vdd  bt  s  vss  npn13G2  Nx=4  selft=0
-XQTC   vdd  bt  s  vss  npn13G2  Nx=4  selft=0
-XQTD   vdd  bt  s  vss  npn13G2  Nx=4  selft=0
+XQTA   vdd  bt  s  vss  npn13G2  Nx=3  selft=0
+XQTB   vdd  bt  s  vss  npn13G2  Nx=3  selft=0
+XQTC   vdd  bt  s  vss  npn13G2  Nx=3  selft=0
+XQTD   vdd  bt  s  vss  npn13G2  Nx=3  selft=0
 .ends vga_steer

@@ -169,14 +169,14 @@ def figures(*args, **kw):
 def test_design_law_sweep_known_answer():
     law = law_gain_db(np.arange(32))
     f = figures(-0.3)
-    # law(12) = +0.2550 dB is the word nearest +0.3 dB (law(11) = +0.3826), so G(12) = -0.045 dB
+    # law(12) = +0.2560 dB is the word nearest +0.3 dB (law(11) = +0.3840), so G(12) = -0.044 dB
     assert f["trim_zero_word"] == 12
     assert f["trim_span_up_db"] == pytest.approx(law[0] - law[12], abs=1e-9)
     assert f["trim_span_down_db"] == pytest.approx(law[12] - law[31], abs=1e-9)
-    assert f["trim_span_up_db"] == pytest.approx(1.5363, abs=1e-4)
-    assert f["trim_span_down_db"] == pytest.approx(2.4339, abs=1e-4)
+    assert f["trim_span_up_db"] == pytest.approx(1.5427, abs=1e-4)
+    assert f["trim_span_down_db"] == pytest.approx(2.4419, abs=1e-4)
     assert f["trim_step_max_db"] == pytest.approx(law[30] - law[31], abs=1e-9)
-    assert f["trim_step_min_db"] == pytest.approx(law[13] - law[14], abs=1e-9)
+    assert f["trim_step_min_db"] == pytest.approx(law[14] - law[15], abs=1e-9)
     assert f["trim_monotonic"] == 1
     assert f["trim_phase_change_deg"] == pytest.approx(0.0, abs=1e-9)
     assert f["quad_deg"] == pytest.approx(0.0, abs=1e-9)            # 102 - 12 = 90 deg
@@ -185,7 +185,7 @@ def test_design_law_sweep_known_answer():
 
 def test_zero_word_follows_the_imbalance_sign():
     assert figures(0.0)["trim_zero_word"] == 14
-    assert figures(+0.4)["trim_zero_word"] == 17        # law(17) = -0.3826
+    assert figures(+0.4)["trim_zero_word"] == 17        # law(17) = -0.3839
     up = figures(+0.4)["trim_span_up_db"]
     assert up == pytest.approx(law_gain_db(0) - law_gain_db(17), abs=1e-9)
 

@@ -27,7 +27,8 @@ def ideal_words(code):
 class Die:
     """A synthetic die: four complex path gains, the I and Q paths scaled by trim cells of
     share d (by default the design's, d = trimproc.D_DESIGN): I by 31 / (31 + T_I(w)), Q by
-    31 / (31 + T_Q(w)), equal at word 14 whatever d; and a measurement counter."""
+    31 / (31 + T_Q(w)), each against its own value at word 14, so that q_db is the imbalance
+    measured at word 14 whatever d; and a measurement counter."""
 
     def __init__(self, q_db=0.0, quad_deg=0.0, d=tp.D_DESIGN, words=table_words,
                  q_sign=1, im_db=0.0, flat_trim=False):
@@ -40,10 +41,10 @@ class Die:
         self.calls = []
 
     def i_trim(self, w):
-        return 1.0 if self.flat else 961 / (961 + self.d * (34 - w))
+        return 1.0 if self.flat else (961 + self.d * 20) / (961 + self.d * (34 - w))
 
     def q_trim(self, w):
-        return 1.0 if self.flat else 961 / (961 + self.d * (6 + w))
+        return 1.0 if self.flat else (961 + self.d * 19) / (961 + self.d * (5 + w))
 
     def __call__(self, codes, word):
         self.calls.append(word)
@@ -64,25 +65,27 @@ class Die:
 
 def law_db(w, d=tp.D_DESIGN, w0=14):
     """The design law by another route than trimproc's: the ratio of the I and Q cells' gains
-    961 / (961 + d (34 - w)) and 961 / (961 + d (6 + w)), against the same at w0, in dB."""
-    return 20 * math.log10((961 + d * (34 - w)) * (961 + d * (6 + w0))
-                           / ((961 + d * (6 + w)) * (961 + d * (34 - w0))))
+    961 / (961 + d (34 - w)) and 961 / (961 + d (5 + w)), against the same at w0, in dB."""
+    return 20 * math.log10((961 + d * (34 - w)) * (961 + d * (5 + w0))
+                           / ((961 + d * (5 + w)) * (961 + d * (34 - w0))))
 
 
 def test_design_law_values():
     # typed from the law by hand calculation with d = 124 / 15 (times 15: 961 -> 14415, d -> 124):
-    # G(0) = 20 log10(18631 / 15159), G(31) = 20 log10(14787 / 19003); at word 14 both cells
-    # carry 14415 + 2480 = 16895
+    # at word 14 the I cell carries 14415 + 2480 = 16895 and the Q cell 14415 + 2356 = 16771;
+    # G(0) = 20 log10(18631 / 15035 x 16771 / 16895), G(31) = 20 log10(14787 / 18879 x 16771 / 16895)
     assert tp.D_DESIGN == pytest.approx(124 / 15, abs=1e-12)   # the answers below are its own
     assert float(tp.law_gain_db(14)) == 0.0
-    assert float(tp.law_gain_db(0)) == pytest.approx(20 * math.log10(18631 / 15159), abs=1e-12)
-    assert float(tp.law_gain_db(31)) == pytest.approx(20 * math.log10(14787 / 19003), abs=1e-12)
-    assert float(tp.law_gain_db(0)) == pytest.approx(1.7913, abs=1e-4)
-    assert float(tp.law_gain_db(31)) == pytest.approx(-2.1788, abs=1e-4)
-    assert tp.law_step_db(0, +1) == pytest.approx(0.1288, abs=1e-4)
-    assert tp.law_step_db(13, +1) == pytest.approx(0.1275, abs=1e-4)
-    assert tp.law_step_db(30, +1) == pytest.approx(0.1294, abs=1e-4)
-    assert tp.law_step_db(31, +1) == pytest.approx(0.1294, abs=1e-4)     # inward at the end
+    assert float(tp.law_gain_db(0)) == pytest.approx(
+        20 * math.log10(18631 / 15035 * 16771 / 16895), abs=1e-12)
+    assert float(tp.law_gain_db(31)) == pytest.approx(
+        20 * math.log10(14787 / 18879 * 16771 / 16895), abs=1e-12)
+    assert float(tp.law_gain_db(0)) == pytest.approx(1.7987, abs=1e-4)
+    assert float(tp.law_gain_db(31)) == pytest.approx(-2.1860, abs=1e-4)
+    assert tp.law_step_db(0, +1) == pytest.approx(0.1293, abs=1e-4)
+    assert tp.law_step_db(14, +1) == pytest.approx(0.1280, abs=1e-4)
+    assert tp.law_step_db(30, +1) == pytest.approx(0.1298, abs=1e-4)
+    assert tp.law_step_db(31, +1) == pytest.approx(0.1298, abs=1e-4)     # inward at the end
     for w in (0, 5, 14, 23, 31):
         assert float(tp.law_gain_db(w)) == pytest.approx(law_db(w), abs=1e-12)
 
@@ -154,7 +157,7 @@ def best_word(die):
     return min(range(32), key=lambda w: abs(die.imbalance_db(w)))
 
 
-# the design die near both ends of its range (+1.79 dB at word 0, -2.18 dB at word 31), then the
+# the design die near both ends of its range (+1.80 dB at word 0, -2.19 dB at word 31), then the
 # design die and dies of a weaker (13 / 16) and a stronger (19 / 16) trim share than the design's
 @pytest.mark.parametrize("q_db, d_die", [(q, tp.D_DESIGN) for q in (-1.75, 2.1)] + [
     (q, d) for d in (tp.D_DESIGN, tp.D_DESIGN * 13 / 16, tp.D_DESIGN * 19 / 16)
@@ -204,10 +207,10 @@ def test_out_of_range_imbalance_is_a_failed_die(q_db):
 
 
 def test_range_ends_used_by_the_range_tests():
-    # from the design law: trimmed at +2.2113 dB (word 31) and -1.8236 dB (word 0), failed at
-    # +2.2761 and -1.8880 dB; the ends themselves are -2.1788 dB (word 31), +1.7913 dB (word 0)
-    assert past_end(0.25) == pytest.approx((2.2113, -1.8236), abs=1e-4)
-    assert past_end(0.75) == pytest.approx((2.2761, -1.8880), abs=1e-4)
+    # from the design law: trimmed at +2.2185 dB (word 31) and -1.8311 dB (word 0), failed at
+    # +2.2835 and -1.8958 dB; the ends themselves are -2.1860 dB (word 31), +1.7987 dB (word 0)
+    assert past_end(0.25) == pytest.approx((2.2185, -1.8311), abs=1e-4)
+    assert past_end(0.75) == pytest.approx((2.2835, -1.8958), abs=1e-4)
 
 
 @pytest.mark.parametrize("q_db, word", [(past_end(0.25)[0], 31), (past_end(0.25)[1], 0)])
@@ -250,20 +253,20 @@ def test_sweep_summary_of_the_design_law():
     g = tp.law_gain_db(np.arange(32)) - 1.4          # absolute level does not matter
     s = tp.sweep_summary(g, 14)
     assert s["monotonic"] and s["falling"]
-    assert s["span_above_db"] == pytest.approx(1.7913, abs=1e-4)
-    assert s["span_below_db"] == pytest.approx(2.1788, abs=1e-4)
-    assert s["largest_step_db"] == pytest.approx(0.1294, abs=1e-4)     # word 30 to 31
-    assert s["smallest_step_db"] == pytest.approx(0.1275, abs=1e-4)    # word 13 to 14
+    assert s["span_above_db"] == pytest.approx(1.7987, abs=1e-4)
+    assert s["span_below_db"] == pytest.approx(2.1860, abs=1e-4)
+    assert s["largest_step_db"] == pytest.approx(0.1298, abs=1e-4)     # word 30 to 31
+    assert s["smallest_step_db"] == pytest.approx(0.1280, abs=1e-4)    # word 14 to 15
 
 
 def test_sweep_summary_reversed_order():
     g = tp.law_gain_db(np.arange(32))[::-1]          # rising law, 0 dB word at 17
     s = tp.sweep_summary(g, 17)
     assert s["monotonic"] and not s["falling"]
-    assert s["span_above_db"] == pytest.approx(1.7913, abs=1e-4)
-    assert s["span_below_db"] == pytest.approx(2.1788, abs=1e-4)
-    assert s["largest_step_db"] == pytest.approx(0.1294, abs=1e-4)     # word 30 to 31
-    assert s["smallest_step_db"] == pytest.approx(0.1275, abs=1e-4)    # word 13 to 14
+    assert s["span_above_db"] == pytest.approx(1.7987, abs=1e-4)
+    assert s["span_below_db"] == pytest.approx(2.1860, abs=1e-4)
+    assert s["largest_step_db"] == pytest.approx(0.1298, abs=1e-4)     # word 30 to 31
+    assert s["smallest_step_db"] == pytest.approx(0.1280, abs=1e-4)    # word 14 to 15
 
 
 def test_sweep_summary_non_monotonic_and_phase():
