@@ -156,17 +156,28 @@ XMD4 vdd hb4 s4 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 .ends trim_dac
 
 *******************************************************************************
-* tl_diode  Translinear diode as eight separate Nx = 1 devices
+* tl_diode  Translinear diode of eight degenerated Nx = 1 devices
 *******************************************************************************
 * The kit draws a 10 % area error per instance whatever its Nx. The trim span follows the area
 * ratio of each translinear pair, so each side is eight instances: 3.5 % instead of 10 %.
+* Eight instances run at a fifth of the steering devices' current density, so they lose less
+* to their emitter resistance than the core does, and the trim steps grew 1.15 x (1.37 x at
+* -40 C) at the ends of the word. 200 ohm in each emitter puts the lost voltage back.
 .subckt tl_diode a e vss
-XQ1  a  a  e  vss  npn13G2  Nx=1
-XQ2  a  a  e  vss  npn13G2  Nx=1
-XQ3  a  a  e  vss  npn13G2  Nx=1
-XQ4  a  a  e  vss  npn13G2  Nx=1
-XQ5  a  a  e  vss  npn13G2  Nx=1
-XQ6  a  a  e  vss  npn13G2  Nx=1
-XQ7  a  a  e  vss  npn13G2  Nx=1
-XQ8  a  a  e  vss  npn13G2  Nx=1
+XQ1  a   a  x1  vss  npn13G2  Nx=1
+XR1  x1  e  vss  rppd     w=2u  l=1.28u   $ 200 ohm
+XQ2  a   a  x2  vss  npn13G2  Nx=1
+XR2  x2  e  vss  rppd     w=2u  l=1.28u   $ 200 ohm
+XQ3  a   a  x3  vss  npn13G2  Nx=1
+XR3  x3  e  vss  rppd     w=2u  l=1.28u   $ 200 ohm
+XQ4  a   a  x4  vss  npn13G2  Nx=1
+XR4  x4  e  vss  rppd     w=2u  l=1.28u   $ 200 ohm
+XQ5  a   a  x5  vss  npn13G2  Nx=1
+XR5  x5  e  vss  rppd     w=2u  l=1.28u   $ 200 ohm
+XQ6  a   a  x6  vss  npn13G2  Nx=1
+XR6  x6  e  vss  rppd     w=2u  l=1.28u   $ 200 ohm
+XQ7  a   a  x7  vss  npn13G2  Nx=1
+XR7  x7  e  vss  rppd     w=2u  l=1.28u   $ 200 ohm
+XQ8  a   a  x8  vss  npn13G2  Nx=1
+XR8  x8  e  vss  rppd     w=2u  l=1.28u   $ 200 ohm
 .ends tl_diode
