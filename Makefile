@@ -13,7 +13,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build sim trim logic test check layout model clean
+.PHONY: all build sim trim logic test check crossings layout model clean
 
 all: build
 
@@ -41,6 +41,13 @@ check: build test
 	  echo "== signoff run $$c"; $(SIGNOFF) run $$c || status=1; \
 	done; \
 	echo "== signoff/pending (the unmet and unbuilt items)"; cat signoff/pending; exit $$status
+
+# Each block's shortest bench at the corner crossings that the supply, temperature and process
+# ranges allow (outside CI; the figures are recorded in doc/crossings.md).
+CROSSINGS := ss_cold,ff_hot_low,ss_fastrc,ff_slowrc
+crossings: build
+	$(SIGNOFF) sim benches/crossings/arivec_crossings.toml words gain ppf_load bias level_shifter \
+	  base_driver --corner $(CROSSINGS) -j 2 --out build/crossings
 
 layout model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
