@@ -4,11 +4,12 @@
 .subckt combiner outp outn rfop rfon vdd vss ibias_ef vcas
 
 *---- loads -------------------------------------------------------------------
-* 56 ohm a side. With the summing node's 0.37 pF this is a pole near 8 GHz, common to every
+* 44 ohm a side. With the summing node's 0.37 pF this is a pole near 10 GHz, common to every
 * state, so it costs gain but no phase error. 40 ohm left the mean S21 0.5 dB from its limit at
-* slow_hot. The DC drop is 0.32 V at the 5.7 mA of a 45 deg state.
-XRLP  vdd  outp  vss  rppd  w=13u  l=2.5u   $ 260 ohm/sq x l/w plus 5 ohm of heads
-XRLN  vdd  outn  vss  rppd  w=13u  l=2.5u
+* slow_hot. 48 and 56 ohm pushed the word weight error over 2 % at slow_hot: the full word
+* comes out compressed against the single bits, more so as the load grows.
+XRLP  vdd  outp  vss  rppd  w=13u  l=1.93u  $ 260 ohm/sq x l/w plus 5 ohm of heads
+XRLN  vdd  outn  vss  rppd  w=13u  l=1.93u
 
 *---- emitter followers -------------------------------------------------------
 XQEP  vdd  outp  rfop  vss  npn13G2  Nx=10   $ 8 mA, 0.8 mA per emitter, near peak fT

@@ -110,3 +110,44 @@ yet). "Attempts" counts the recorded tries at a limit still missed.
     in its own plot from scalars and carries it on as a shell variable (same figures at tt and
     slow_cold). If the crash comes back it goes on the pending list as a 'tool:' row.
 
+
+## Second step: review repairs, corners and the drawn core
+
+17. **Tail sinks 10 % low, follower sinks high (design review V2).** Run: the bias bench at the
+    four corners (schematic). Symptom: the 10 mA tails delivered 8.83 to 9.00 mA and the 8 mA
+    follower sinks 8.10 to 8.71 mA. Cause: the NMOS reference diode sat at V_DS = V_GS, about
+    0.95 V, while its copies sat at 0.39 to 0.42 V (tails) and 1.4 V (followers). Fix: the
+    reference's drain is held at the tails' V_DS by a stacked device and a 1/100 replica of the
+    tail switch (a wide-swing mirror without an amplifier), and the follower and string sinks take
+    the same cascoded stack. Afterwards 9.91 to 10.23 mA (tails) and 8.05 to 8.15 mA (followers);
+    the headroom row 0.626 V at slow_cold (was 0.607 V).
+18. **Gain margin at slow_hot under 1 dB (design review V1).** Run: the gain bench at tt and
+    slow_hot (schematic). Symptom: S21 of code 0 at -7.62 dB at slow_hot against the -8 dB limit
+    of the mean. Changes and what each gave at slow_hot: the sink fix of item 17, about +0.35 dB
+    (tails at 10 mA); summing-node loads 40 to 50 ohm, +0.82 dB; 50 to 56 ohm, +0.28 dB, to
+    -6.17 dB. The words bench then gave a weight error of 2.12 % at tt and 2.21 % at slow_hot
+    (48 ohm), against 2 %: the full word comes out compressed against the single bits, and the
+    compression grows with the load (1.18 % at 40 ohm before the sink fix). Four times the
+    base-line decoupling took only 0.1 to 0.2 points off it, and an Nx = 8 follower lost 0.2 dB
+    of gain. Kept: 44 ohm, code 0 at -6.72 dB at slow_hot (gain bench) and a weight error of
+    1.48 % (tt) and 1.93 % (slow_hot) (words bench, schematic).
+19. **Trim span margin under its mismatch (design review V3).** Runs: the trimsweep bench at
+    tt, slow_hot and fast_cold, then at every corner and on the eight mismatch samples
+    (schematic). The kit draws a 10 % area error per HBT instance whatever its Nx, so the span's
+    sigma was about 0.19 dB, most of it from the two single-device translinear pairs.
+    Attempt 1: translinear diodes of eight Nx = 1 instances, trim cells of four instances,
+    I_fix 57 units, Q pedestal 5 (zero at word 14.5): spans +1.83 / -1.90 dB at worst, but steps
+    up to 0.154 dB (fast_cold), over the 0.15 dB row. Attempt 2: I_fix 60 units: steps 0.148 dB,
+    spans +1.78 / -1.84 dB. Attempt 3: trim cells of Nx 12 at I_fix 45 units (the same law):
+    steps 0.140 dB at the corners at first, then 0.151 dB at slow_cold, spans +1.65 / -1.71 dB.
+    The steps at the ends of the word were 1.15 x those in the middle (1.37 x at -40 C). Cause:
+    the eight-instance translinear diodes run at a fifth of the steering devices' density and lose
+    less to their emitter resistance, so the cell with the small share steps too far. Attempt 4:
+    200 ohm in each translinear emitter: steps 0.128 to 0.139 dB at the four corners, spans at
+    least +1.63 / -1.69 dB. On the eight mismatch samples at tt: span up 1.70 to 2.19 dB, span
+    down 1.43 to 2.09 dB (sigma 0.19 dB), steps up to 0.146 dB. What is left is not the trim's
+    own mismatch but the die's imbalance: the zero word runs from 14 to 19 (sigma 1.6 words).
+    Probing the four paths of eight dies showed about 0.15 to 0.2 dB of gain spread between the
+    two VGAs of a pair, which no trim word can cancel. Five Nx = 1 input devices a side instead
+    of one Nx = 5 narrowed it a little on eight dies (0.21 to 0.16 dB), not enough to redraw the
+    core for, and was not kept. The span down on one sample (1.43 dB) stays in signoff/pending.
