@@ -1,0 +1,387 @@
+#!/usr/bin/env python3
+###############################################################################
+# vga_core.py  Layout of the VGA core on the kit's PCells
+###############################################################################
+# Run with $PYTHON_EXE (KLayout's Python module):
+#   $PYTHON_EXE layout/vga_core.py [build/layout/vga_core.gds] [--png doc/vga_core_layout.png]
+#
+# Eight steering rows, one for each VGA side, stacked in the order I+, I-, Q+, Q- (P side above
+# N side). Every HBT is drawn in one orientation. Along a row the out devices sit in the middle
+# and the dump and trim devices are mirrored about them, so each row's summing-node bus only
+# spans the out devices. The outp and outn spines are mirror images about the row centre.
+import argparse
+import os
+import sys
+
+PDK_PY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [PDK_PY, os.path.join(PDK_PY, "pycell4klayout-api/source/python")]
+
+import klayout.db as db    # noqa: E402
+import sg13g2_pycell_lib   # noqa: E402,F401  (registers the SG13_dev library)
+
+#---- layers ------------------------------------------------------------------
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}     # VIA[n] joins METAL[n] and METAL[n+1]
+PIN = 2
+TEXT = 25
+
+#---- design rules (um) -------------------------------------------------------
+VIA_W = 0.19          # V1.a, Vn.a
+VIA_S = 0.29          # V1.b1 (arrays of more than 3 x 3; V1.b is 0.22)
+VIA_ENC = 0.05        # V1.c1, M2.c1 (endcap)
+VIA_ENC_SIDE = 0.03   # across a long bar: V1.c is 0.01, M2.c 0.005
+CONT_W = 0.16         # Cnt.a
+CONT_S = 0.18         # Cnt.b
+POLY_ENC_CONT = 0.07  # Cnt.d
+M1_ENC_CONT = 0.07    # M1.c1 is 0.05
+M1_S = 0.18           # M1.b
+MN_S_WIDE = 0.24      # M2.e (one line wider than 0.39 um)
+
+#---- PCell geometry (um, from the instance origin) ---------------------------
+NPN_PITCH = 1.85                      # emitter pitch
+NPN_LEFT, NPN_RIGHT = -3.35, 3.35     # outline of an Nx = 1 device
+NPN_EMIT_X = 0.925                    # emitter Metal2 half width
+NPN_EMIT_Y = (-0.785, 0.77)           # emitter Metal2
+NPN_COLL_Y = 1.1                      # inside the collector Metal1 of every Nx
+NPN_BASE_Y = -1.1                     # inside the base Metal1
+RSIL_HEAD_TOP = (3.41, 3.67)          # rsil head Metal1, l = 3.34 um
+RSIL_HEAD_BOT = (-0.33, -0.07)
+NMOS_STRIP = (0.07, 0.83, 0.16)       # nmosHV source/drain Metal1: first x, pitch, width
+NMOS_GATE = (0.34, 0.83, 0.45)        # nmosHV gate fingers: first x, pitch, length
+NMOS_POLY_END = 0.18                  # gate extension beyond Activ
+
+#---- floorplan (um) ----------------------------------------------------------
+ROW_PITCH = 27.0
+OUT_LINE = (4.2, 5.2)                 # summing-node line above a row
+VDD_LINE = (8.0, 10.0)                # 2.8 um off the summing-node line, which it loads
+BASE_TOP = -3.9                       # first base line below a row
+BASE_PITCH = 1.2                      # 0.9 um apart: the lines' coupling is their load
+BASE_H = 0.3
+BASE_NETS = ["b4", "b3", "b2", "b1", "b0", "d4", "d3", "d2", "d1", "d0", "bt"]
+GAP_Q = 2.0                           # input device outline to the first steering device
+RISER_GAP = 1.5
+RISER_PITCH = 1.0
+RISER_W = 0.4
+VDD_RISER_W = 3.0
+SPINE_W = 2.0
+SPINE_OFFSET = 4.0                    # each spine's centre from the row centre
+
+# Steering row, left to right: (instance, Nx, collector, base line). Out devices in the
+# middle; dumps and trim instances mirrored about them by size.
+STEER_ROW = [
+    ("QTA", 4, "vdd", "bt"), ("QD4A", 8, "vdd", "d4"), ("QTB", 4, "vdd", "bt"),
+    ("QD3", 8, "vdd", "d3"), ("QD0", 1, "vdd", "d0"),
+    ("QO4A", 8, "out", "b4"), ("QO2", 4, "out", "b2"), ("QO0", 1, "out", "b0"),
+    ("QO3", 8, "out", "b3"), ("QO1", 2, "out", "b1"), ("QO4B", 8, "out", "b4"),
+    ("QD1", 2, "vdd", "d1"), ("QD2", 4, "vdd", "d2"), ("QTC", 4, "vdd", "bt"),
+    ("QD4B", 8, "vdd", "d4"), ("QTD", 4, "vdd", "bt"),
+]
+
+# VGAs from the top: (instance, group, tail switch gate, base of Q1 on the trunk A or B)
+VGAS = [("xvip", "i", "sel_ib"), ("xvim", "i", "sel_i"),
+        ("xvqp", "q", "sel_qb"), ("xvqm", "q", "sel_q")]
+TRUNKS = {"i": ("ip", "in"), "q": ("qp", "qn")}
+
+
+def um(x):
+    return int(round(x * 1000))
+
+
+class Drawing:
+    """The top cell and the few primitives the core needs."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.pcells = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layout.layer(*layer)).insert(
+            db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+    def metal(self, n, x1, y1, x2, y2):
+        self.box(METAL[n], x1, y1, x2, y2)
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space, enc):
+        """As many cuts as fit in the box less its enclosure, centred."""
+        w, h = abs(x2 - x1) - 2 * enc, abs(y2 - y1) - 2 * enc
+        nx = max(1, int((w - size) // (size + space)) + 1)
+        ny = max(1, int((h - size) // (size + space)) + 1)
+        cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+        x0 = cx - (nx * size + (nx - 1) * space) / 2
+        y0 = cy - (ny * size + (ny - 1) * space) / 2
+        for i in range(nx):
+            for j in range(ny):
+                xa, ya = x0 + i * (size + space), y0 + j * (size + space)
+                self.box(layer, xa, ya, xa + size, ya + size)
+
+    def via(self, lower, upper, x1, y1, x2, y2, enc=VIA_ENC):
+        """A via array from Metal`lower` to Metal`upper` filling the box, with pads."""
+        w, h = abs(x2 - x1), abs(y2 - y1)
+        if min(w, h) < VIA_W + 2 * enc:
+            raise ValueError(f"via box {w:.3f} x {h:.3f} um is too small")
+        for n in range(lower, upper):
+            self.metal(n, x1, y1, x2, y2)
+            self.metal(n + 1, x1, y1, x2, y2)
+            self.cuts(VIA[n], x1, y1, x2, y2, VIA_W, VIA_S, enc)
+
+    def label(self, n, text, x1, y1, x2, y2):
+        """A port or probed net: pin shape and text on Metal`n`."""
+        self.box((METAL[n][0], PIN), x1, y1, x2, y2)
+        t = db.Text(text, db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2)))
+        self.top.shapes(self.layout.layer(METAL[n][0], TEXT)).insert(t)
+
+    def pcell(self, name, x, y, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise RuntimeError(f"PCell {name} {params} not found in SG13_dev")
+            self.pcells[key] = cell
+        self.top.insert(db.CellInstArray(self.pcells[key].cell_index(), db.Trans(um(x), um(y))))
+
+
+#---- steering row ------------------------------------------------------------
+def npn_width(nx):
+    return NPN_RIGHT - NPN_LEFT + NPN_PITCH * (nx - 1)
+
+
+ROW_W = sum(npn_width(nx) for _, nx, _, _ in STEER_ROW)
+
+
+def out_span():
+    """x of the out devices' outlines, from the row's left edge."""
+    x, span = 0.0, []
+    for _, nx, coll, _ in STEER_ROW:
+        if coll == "out":
+            span.append((x, x + npn_width(nx)))
+        x += npn_width(nx)
+    return span[0][0], span[-1][1]
+
+
+def steer_row(d, x0, y0, riser_x):
+    """One steering side: the devices, their straps, the node strip and the row's lines. Base
+    line k ends on the riser at riser_x[k], the vdd line on riser_x[-1].
+    Returns the x of each device's centre."""
+    xo = out_span()
+    x, centres = x0, []
+    for _, nx, coll, base in STEER_ROW:
+        ox = x - NPN_LEFT
+        d.pcell("npn13G2", ox, y0, Nx=nx)
+        cx = ox + NPN_PITCH * (nx - 1) / 2
+        centres.append(cx)
+
+        # collector strap
+        top = OUT_LINE[1] if coll == "out" else VDD_LINE[1]
+        line = OUT_LINE if coll == "out" else VDD_LINE
+        half = {1: 0.3, 2: 0.3, 4: 0.4, 8: 0.6}[nx] if coll == "out" else NPN_EMIT_X + NPN_PITCH * (nx - 1) / 2
+        d.metal(1, cx - half, y0 + NPN_COLL_Y, cx + half, y0 + top)
+        d.via(1, 2, cx - half, y0 + line[0], cx + half, y0 + line[1])
+
+        # base strap to its line
+        k = BASE_NETS.index(base)
+        ly = y0 + BASE_TOP - k * BASE_PITCH
+        d.metal(1, cx - 0.2, y0 + NPN_BASE_Y, cx + 0.2, ly - BASE_H)
+        d.via(1, 2, cx - 0.2, ly - BASE_H, cx + 0.2, ly)
+        x += npn_width(nx)
+
+    # steering node strip over every emitter, reaching back to the input device's jumper
+    d.metal(2, x0 - GAP_Q + 0.3, y0 + NPN_EMIT_Y[0], centres[-1] + NPN_EMIT_X + NPN_PITCH * 1.5,
+            y0 + NPN_EMIT_Y[1])
+
+    # summing-node line over the out devices, vdd line over the whole row
+    d.metal(2, x0 + xo[0] + 2.0, y0 + OUT_LINE[0], x0 + xo[1] - 2.0, y0 + OUT_LINE[1])
+    d.metal(2, x0 + 1.0, y0 + VDD_LINE[0], riser_x[-1] + VDD_RISER_W / 2, y0 + VDD_LINE[1])
+    d.via(2, 3, riser_x[-1] - VDD_RISER_W / 2, y0 + VDD_LINE[0], riser_x[-1] + VDD_RISER_W / 2,
+          y0 + VDD_LINE[1])
+    for k, net in enumerate(BASE_NETS):
+        ly = y0 + BASE_TOP - k * BASE_PITCH
+        first = min(c for c, (_, _, _, base) in zip(centres, STEER_ROW) if base == net)
+        d.metal(2, first - 0.5, ly - BASE_H, riser_x[k] + RISER_W / 2, ly)
+        d.via(2, 3, riser_x[k] - RISER_W / 2, ly - BASE_H, riser_x[k] + RISER_W / 2, ly)
+    return centres
+
+
+#---- input device, degeneration and tail switch ------------------------------
+def input_stage(d, x0, y0, trunk_x):
+    """Q1 (or Q2) left of the row, its rsil, the collector jumper to the strip and the base tap
+    to the trunk. Returns (the emitter band's left end, the rsil's x, its bottom head's y)."""
+    qx = x0 - GAP_Q - NPN_RIGHT - NPN_PITCH * 4
+    d.pcell("npn13G2", qx, y0, Nx=5)
+    right = qx + NPN_EMIT_X + NPN_PITCH * 4
+
+    # collector jumper: the collector bar runs right into the gap, then down to the strip
+    jx = x0 - GAP_Q + 0.5
+    d.metal(1, right - 0.5, y0 + 1.02, jx + 1.0, y0 + 1.46)
+    d.metal(1, jx, y0 - 0.6, jx + 1.0, y0 + 1.46)
+    d.via(1, 2, jx, y0 - 0.6, jx + 1.0, y0 + 0.6)
+
+    # base tap
+    cx = qx + NPN_PITCH * 2
+    d.metal(1, cx - 0.3, y0 + NPN_BASE_Y, cx + 0.3, y0 - 5.3)
+    d.via(1, 2, cx - 0.3, y0 - 5.3, cx + 0.3, y0 - 4.7)
+    d.metal(2, trunk_x - 0.3, y0 - 5.3, cx + 0.3, y0 - 4.7)
+    d.via(2, 3, trunk_x - 0.3, y0 - 5.3, trunk_x + 0.3, y0 - 4.7)
+
+    # degeneration: top head under the emitter band
+    rx = x0 - 31.1
+    ry = y0 - (RSIL_HEAD_TOP[0] + RSIL_HEAD_TOP[1]) / 2
+    d.pcell("rsil", rx, ry, w="10u", l="3.34u")
+    d.metal(2, rx + 0.02, y0 + NPN_EMIT_Y[0], qx - NPN_EMIT_X + 0.5, y0 + NPN_EMIT_Y[1])
+    d.via(1, 2, rx + 0.3, ry + RSIL_HEAD_TOP[0], rx + 9.7, ry + RSIL_HEAD_TOP[1], VIA_ENC_SIDE)
+    return rx, ry + (RSIL_HEAD_BOT[0] + RSIL_HEAD_BOT[1]) / 2
+
+
+def tail_switch(d, x, y, tail_x, t_x, gate, head_ys):
+    """sg13_hv switch, 20 fingers of 10 um, its gate bar on top, source bar below with a ptap
+    under it. Drains go right to the tail line t_x, sources left to the tail_x line."""
+    d.pcell("nmosHV", x, y, w="200u", l="0.45u", ng=20)
+    s0, sp, sw = NMOS_STRIP
+    g0, gp, gl = NMOS_GATE
+    width = s0 * 2 + sp * 20 + sw - 0.16
+
+    # gate bar
+    y_bar = y + 10 + NMOS_POLY_END
+    d.box(GATPOLY, x + g0, y_bar, x + g0 + gp * 19 + gl, y_bar + 0.5)
+    for j in range(20):
+        gx = x + g0 + gp * j + gl / 2
+        d.box(CONT, gx - CONT_W / 2, y_bar + 0.17, gx + CONT_W / 2, y_bar + 0.17 + CONT_W)
+    d.metal(1, x + g0, y_bar + 0.1, x + g0 + gp * 19 + gl, y_bar + 0.4)
+    d.via(1, 2, x + g0, y_bar + 0.1, x + g0 + 1.0, y_bar + 0.7)
+    d.metal(2, x - 6.0, y_bar + 0.1, x + g0 + 1.0, y_bar + 0.7)
+    d.label(2, gate, x - 6.0, y_bar + 0.1, x - 5.0, y_bar + 0.7)
+
+    # sources (even strips) to a bar below
+    for i in range(0, 21, 2):
+        sx = x + s0 + sp * i
+        d.metal(1, sx, y - 1.0, sx + sw, y + 0.1)
+    d.metal(1, x + s0, y - 1.5, x + s0 + sp * 20 + sw, y - 0.9)
+    d.via(1, 2, x + s0, y - 1.5, x + s0 + 1.2, y - 0.9)
+    d.metal(2, tail_x - 0.3, y - 1.5, x + s0 + 1.2, y - 0.9)
+    d.via(2, 3, tail_x - 0.3, y - 1.5, tail_x + 0.3, y - 0.9)
+
+    # drains (odd strips) to Metal2 bars, then right to the tail line
+    for yb in (1.0, 3.0, 5.0, 7.0, 9.0):
+        for i in range(1, 21, 2):
+            sx = x + s0 + sp * i + sw / 2
+            d.via(1, 2, sx - 0.145, y + yb - 0.25, sx + 0.145, y + yb + 0.25)
+        d.metal(2, x + s0 + sp - 0.1, y + yb - 0.25, t_x + 0.3, y + yb + 0.25)
+        d.via(2, 3, t_x - 0.3, y + yb - 0.25, t_x + 0.3, y + yb + 0.25)
+    d.metal(3, t_x - 0.3, min(head_ys) - 0.2, t_x + 0.3, max(head_ys) + 0.2)
+
+    # substrate tie under the source bar
+    d.pcell("ptap1", x, y - 3.3, w="16.9u", l="0.78u")
+    return y - 3.3 + 0.39, width
+
+
+#---- core --------------------------------------------------------------------
+def core(d):
+    """The four VGAs, their trunks, risers, spines and switches. Returns the port labels' boxes
+    and the wire lengths that the report names."""
+    riser = [ROW_W + RISER_GAP + k * RISER_PITCH for k in range(len(BASE_NETS))]
+    riser.append(riser[-1] + 1.0 + VDD_RISER_W / 2)
+    xo = out_span()
+    centre = (xo[0] + xo[1]) / 2
+    spine = {"p": centre - SPINE_OFFSET, "n": centre + SPINE_OFFSET}
+    trunk = (-20.5, -16.5)               # 4 um apart: ip against in is a differential load
+    t_x, sw_x = -32.6, -51.0
+    tail_x, vss_x = sw_x - 1.5, sw_x - 3.0
+    rows = []
+    tails = {}
+    lengths = {}
+    y_top = VDD_LINE[1] + 2.0
+
+    for v, (vga, group, gate) in enumerate(VGAS):
+        yp = -2 * v * ROW_PITCH
+        heads = []
+        for side, y0 in (("p", yp), ("n", yp - ROW_PITCH)):
+            # bp (Q1) and bm (Q2): I+ takes ip on Q1, I- takes it on Q2 (crossed bases)
+            positive = (side == "p") == (v % 2 == 0)
+            tx = trunk[0] if positive else trunk[1]
+            steer_row(d, 0.0, y0, riser)
+            rx, hy = input_stage(d, 0.0, y0, tx)
+            heads.append(hy)
+            d.via(1, 2, rx + 0.3, hy - 0.13, rx + 9.7, hy + 0.13, VIA_ENC_SIDE)
+            d.metal(2, t_x - 0.3, hy - 0.2, rx + 9.98, hy + 0.2)
+            d.via(2, 3, t_x - 0.3, hy - 0.2, t_x + 0.3, hy + 0.2)
+
+            # summing-node line to its spine
+            sx = spine[side]
+            d.via(2, 5, sx - SPINE_W / 2, y0 + OUT_LINE[0], sx + SPINE_W / 2, y0 + OUT_LINE[1])
+
+            # probed nets: steering node and emitter
+            d.label(2, f"{vga}_s{side}", -1.6, y0 - 0.7, -0.6, y0 + 0.7)
+            e = "e1" if side == "p" else "e2"
+            d.label(2, f"{vga}_{e}", -16.0, y0 + NPN_EMIT_Y[0], -15.0, y0 + NPN_EMIT_Y[1])
+            rows.append(y0)
+
+        # tail switch between the two rows
+        sw_y = yp - ROW_PITCH / 2 - 5.0
+        tie_y, _ = tail_switch(d, sw_x, sw_y, tail_x, t_x, gate, heads)
+        d.label(3, f"t{vga[2:]}", t_x - 0.3, heads[0] - 1.2, t_x + 0.3, heads[0] - 0.2)
+        d.metal(2, vss_x - 0.3, tie_y - 0.3, sw_x + 1.0, tie_y + 0.3)
+        d.via(1, 2, sw_x + 0.3, tie_y - 0.25, sw_x + 1.0, tie_y + 0.25)
+        d.via(2, 3, vss_x - 0.3, tie_y - 0.3, vss_x + 0.3, tie_y + 0.3)
+        tails.setdefault(group, []).append(sw_y - 1.2)
+
+    # trunks: each spans its group's four rows, so all four have one length
+    for g, (a, b) in TRUNKS.items():
+        g0 = 0 if g == "i" else 4
+        y1, y2 = rows[g0] - 5.0, rows[g0 + 3] - 5.0
+        for net, x in ((a, trunk[0]), (b, trunk[1])):
+            d.metal(3, x - 0.3, y2 - 0.3, x + 0.3, y1 + 0.3)
+            d.label(3, net, x - 0.3, y1 - 0.7, x + 0.3, y1 + 0.3)
+        lengths["trunk"] = y1 - y2 + 0.6
+
+    # tail lines of the I and Q pairs
+    for g, (ya, yb) in tails.items():
+        d.metal(3, tail_x - 0.3, yb - 0.3, tail_x + 0.3, ya + 0.3)
+        d.label(3, f"tail_{g}", tail_x - 0.3, ya - 0.7, tail_x + 0.3, ya + 0.3)
+
+    # base risers of each group, the vdd riser and the vss line
+    bottom = rows[-1] + BASE_TOP - 10 * BASE_PITCH - BASE_H
+    for g in ("i", "q"):
+        g0 = 0 if g == "i" else 4
+        ya = rows[g0] + BASE_TOP
+        yb = rows[g0 + 3] + BASE_TOP - 10 * BASE_PITCH - BASE_H
+        for k, net in enumerate(BASE_NETS):
+            port = {"b": "bon", "d": "boff"}.get(net[0], "btrim")
+            name = f"btrim_{g}" if net == "bt" else f"{port}_{g}{net[1]}"
+            d.metal(3, riser[k] - RISER_W / 2, yb, riser[k] + RISER_W / 2, ya)
+            d.label(3, name, riser[k] - RISER_W / 2, ya - 1.0, riser[k] + RISER_W / 2, ya)
+    d.metal(3, riser[-1] - VDD_RISER_W / 2, bottom, riser[-1] + VDD_RISER_W / 2, y_top)
+    d.label(3, "vdd", riser[-1] - VDD_RISER_W / 2, y_top - 1.0, riser[-1] + VDD_RISER_W / 2, y_top)
+    d.metal(3, vss_x - 0.3, bottom, vss_x + 0.3, y_top)
+    d.label(3, "vss", vss_x - 0.3, y_top - 1.0, vss_x + 0.3, y_top)
+
+    # summing-node spines, mirrored about the row centre
+    for side, sx in spine.items():
+        d.metal(5, sx - SPINE_W / 2, rows[-1] + OUT_LINE[0], sx + SPINE_W / 2, y_top)
+        d.label(5, f"out{side}", sx - SPINE_W / 2, y_top - 1.0, sx + SPINE_W / 2, y_top)
+    lengths["spine"] = y_top - rows[-1] - OUT_LINE[0]
+    lengths["out_line"] = xo[1] - xo[0] - 4.0
+    return lengths
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(description="Draw the VGA core.")
+    ap.add_argument("gds", nargs="?", default="build/layout/vga_core.gds")
+    ap.add_argument("--png", help="also write a picture of the layout")
+    args = ap.parse_args(argv)
+    d = Drawing("vga_core")
+    lengths = core(d)
+    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
+    d.layout.write(args.gds)
+    bb = d.top.dbbox()
+    print(f"wrote {args.gds}: {bb.width():.1f} x {bb.height():.1f} um")
+    for name, value in lengths.items():
+        print(f"  {name} length {value:.1f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
