@@ -2,6 +2,8 @@
 #   make sim CORNER=tt   AC over all 64 states at a corner: RMS phase and amplitude error, 8 to 11 GHz
 #   make trim DIE=mc3    the production trim on fixed-seed mismatch die 3 (typical corner)
 #   make logic           the decoder bench (Icarus)
+#   make layout          draw the VGA core, `signoff run` on signoff/vga_core.toml (DRC, LVS,
+#                        extraction, the core bench), then the extracted net capacitances
 #   make test            the measurement code's tests (pytest)
 #   make check           build everything from source, pytest, `signoff run` on each configuration,
 #                        then print signoff/pending
@@ -9,20 +11,26 @@
 CORNER ?= tt
 DIE ?= mc1
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+GDS := build/layout/vga_core.gds
 
 .PHONY: all build sim trim logic test check layout model clean
 
 all: build
 
-# Everything the benches need, from source: the logic's Icarus image for d_cosim, and the
-# generated files checked against their generators.
-build:
+# Everything the benches need, from source: the logic's Icarus image for d_cosim, the
+# generated files checked against their generators, and the VGA core's GDS.
+build: $(GDS)
 	$(PYTHON) scripts/gen_table.py --check
 	$(PYTHON) scripts/gen_code_pwl.py --check
 	bash scripts/build_logic.sh
+
+# PYTHON_EXE is KLayout's Python, with the klayout module
+$(GDS): layout/vga_core.py
+	$(PYTHON_EXE) layout/vga_core.py $@
 
 sim: build
 	$(SIGNOFF) sim signoff/arivec.toml sim --corner $(CORNER)
@@ -42,7 +50,13 @@ check: build test
 	done; \
 	echo "== signoff/pending (the unmet and unbuilt items)"; cat signoff/pending; exit $$status
 
-layout model:
+layout:
+	$(PYTHON_EXE) layout/vga_core.py $(GDS)
+	$(SIGNOFF) run signoff/vga_core.toml
+	$(SIGNOFF) extract signoff/vga_core.toml vga_core
+	$(PYTHON) layout/netcap.py build/extracted/vga_core.spice ip in qp qn outp outn
+
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -207,9 +207,10 @@ def steer_row(d, x0, y0, riser_x):
 
 
 #---- input device, degeneration and tail switch ------------------------------
-def input_stage(d, x0, y0, trunk_x):
+def input_stage(d, x0, y0, trunk_x, tap_end):
     """Q1 (or Q2) left of the row, its rsil, the collector jumper to the strip and the base tap
-    to the trunk. Returns (the emitter band's left end, the rsil's x, its bottom head's y)."""
+    to its trunk. Every tap runs on to tap_end, so that all four trunks carry equal taps.
+    Returns the rsil's x and its bottom head's y."""
     qx = x0 - GAP_Q - NPN_RIGHT - NPN_PITCH * 4
     d.pcell("npn13G2", qx, y0, Nx=5)
     right = qx + NPN_EMIT_X + NPN_PITCH * 4
@@ -224,7 +225,7 @@ def input_stage(d, x0, y0, trunk_x):
     cx = qx + NPN_PITCH * 2
     d.metal(1, cx - 0.3, y0 + NPN_BASE_Y, cx + 0.3, y0 - 5.3)
     d.via(1, 2, cx - 0.3, y0 - 5.3, cx + 0.3, y0 - 4.7)
-    d.metal(2, trunk_x - 0.3, y0 - 5.3, cx + 0.3, y0 - 4.7)
+    d.metal(2, tap_end - 0.3, y0 - 5.3, cx + 0.3, y0 - 4.7)
     d.via(2, 3, trunk_x - 0.3, y0 - 5.3, trunk_x + 0.3, y0 - 4.7)
 
     # degeneration: top head under the emitter band
@@ -303,7 +304,7 @@ def core(d):
             positive = (side == "p") == (v % 2 == 0)
             tx = trunk[0] if positive else trunk[1]
             steer_row(d, 0.0, y0, riser)
-            rx, hy = input_stage(d, 0.0, y0, tx)
+            rx, hy = input_stage(d, 0.0, y0, tx, trunk[0])
             heads.append(hy)
             d.via(1, 2, rx + 0.3, hy - 0.13, rx + 9.7, hy + 0.13, VIA_ENC_SIDE)
             d.metal(2, t_x - 0.3, hy - 0.2, rx + 9.98, hy + 0.2)
@@ -367,6 +368,20 @@ def core(d):
     return lengths
 
 
+def picture(gds, png):
+    """A picture of the layout with the kit's layer colours, for the datasheet."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.path.dirname(PDK_PY), "tech/sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    view.save_image(png, 900, 680)
+
+
 def main(argv):
     ap = argparse.ArgumentParser(description="Draw the VGA core.")
     ap.add_argument("gds", nargs="?", default="build/layout/vga_core.gds")
@@ -380,6 +395,9 @@ def main(argv):
     print(f"wrote {args.gds}: {bb.width():.1f} x {bb.height():.1f} um")
     for name, value in lengths.items():
         print(f"  {name} length {value:.1f} um")
+    if args.png:
+        picture(args.gds, args.png)
+        print(f"wrote {args.png}")
     return 0
 
 
