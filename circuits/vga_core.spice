@@ -42,11 +42,6 @@ XMSIP  tip  sel_ib  tail_i  vss  sg13_hv_nmos  w=200u  l=0.45u  ng=20  ad=38p  a
 XMSIM  tim  sel_i   tail_i  vss  sg13_hv_nmos  w=200u  l=0.45u  ng=20  ad=38p  as=41p  pd=208u  ps=228u
 XMSQP  tqp  sel_qb  tail_q  vss  sg13_hv_nmos  w=200u  l=0.45u  ng=20  ad=38p  as=41p  pd=208u  ps=228u
 XMSQM  tqm  sel_q   tail_q  vss  sg13_hv_nmos  w=200u  l=0.45u  ng=20  ad=38p  as=41p  pd=208u  ps=228u
-
-*---- estimated wire loads ----------------------------------------------------
-* Schematic only: the extracted layout replaces them.
-XCWOP  outp  vss  cparasitic  c=30f   $ 24-collector bus across the four VGAs
-XCWON  outn  vss  cparasitic  c=30f
 .ends vga_core
 
 *******************************************************************************
@@ -67,10 +62,6 @@ XRE2  e2  t  vss  rsil  w=10u  l=3.34u
 *---- steering ----------------------------------------------------------------
 XSP  sp  outp  vdd  vss  b4 b3 b2 b1 b0  d4 d3 d2 d1 d0  bt  vga_steer
 XSN  sn  outn  vdd  vss  b4 b3 b2 b1 b0  d4 d3 d2 d1 d0  bt  vga_steer
-
-*---- estimated wire loads ----------------------------------------------------
-XCWSP  sp  vss  cparasitic  c=5f   $ 14 emitters on one strap
-XCWSN  sn  vss  cparasitic  c=5f
 .ends vga
 
 *******************************************************************************
