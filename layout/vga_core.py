@@ -5,10 +5,12 @@
 # Run with $PYTHON_EXE (KLayout's Python module):
 #   $PYTHON_EXE layout/vga_core.py [build/layout/vga_core.gds] [--png doc/vga_core_layout.png]
 #
-# Eight steering rows, one for each VGA side, stacked in the order I+, I-, Q+, Q- (P side above
-# N side). Every HBT is drawn in one orientation. Along a row the out devices sit in the middle
-# and the dump and trim devices are mirrored about them, so each row's summing-node bus only
-# spans the out devices. The outp and outn spines are mirror images about the row centre.
+# Eight steering rows, one for each VGA side. Every HBT is drawn in one orientation. Along a row
+# the out devices sit in the middle and the dump and trim devices are mirrored about them, so
+# each row's summing-node line only spans the out devices. The outp and outn spines are mirror
+# images about the row centre. The rows are ordered so that the two bases on each PPF output sit
+# in adjacent rows, one above the other: each PPF output is one short straight trunk, and the
+# four trunks are the same shape.
 import argparse
 import os
 import sys
@@ -62,6 +64,7 @@ BASE_PITCH = 1.2                      # 0.9 um apart: the lines' coupling is the
 BASE_H = 0.3
 BASE_NETS = ["b4", "b3", "b2", "b1", "b0", "d4", "d3", "d2", "d1", "d0", "bt"]
 GAP_Q = 2.0                           # input device outline to the first steering device
+TAP_Y = -5.0                          # base strap's via to the trunk, below a row
 RISER_GAP = 1.5
 RISER_PITCH = 1.0
 RISER_W = 0.4
@@ -80,10 +83,13 @@ STEER_ROW = [
     ("QD4B", 8, "vdd", "d4"), ("QTD", 4, "vdd", "bt"),
 ]
 
-# VGAs from the top: (instance, group, tail switch gate, base of Q1 on the trunk A or B)
-VGAS = [("xvip", "i", "sel_ib"), ("xvim", "i", "sel_i"),
-        ("xvqp", "q", "sel_qb"), ("xvqm", "q", "sel_q")]
-TRUNKS = {"i": ("ip", "in"), "q": ("qp", "qn")}
+# Rows from the top: (VGA, side, PPF output on its input base). I- and Q- take their bases
+# crossed, so each PPF output feeds a P row of one VGA and the N row of its partner.
+ROWS = [("xvip", "p", "ip"), ("xvim", "n", "ip"), ("xvip", "n", "in"), ("xvim", "p", "in"),
+        ("xvqp", "p", "qp"), ("xvqm", "n", "qp"), ("xvqp", "n", "qn"), ("xvqm", "p", "qn")]
+# VGAs: (instance, tail line, tail switch gate, first row); each switch sits below that row
+VGAS = [("xvip", "tail_i", "sel_ib", 0), ("xvim", "tail_i", "sel_i", 1),
+        ("xvqp", "tail_q", "sel_qb", 4), ("xvqm", "tail_q", "sel_q", 5)]
 
 
 def um(x):
@@ -207,10 +213,9 @@ def steer_row(d, x0, y0, riser_x):
 
 
 #---- input device, degeneration and tail switch ------------------------------
-def input_stage(d, x0, y0, trunk_x, tap_end):
-    """Q1 (or Q2) left of the row, its rsil, the collector jumper to the strip and the base tap
-    to its trunk. Every tap runs on to tap_end, so that all four trunks carry equal taps.
-    Returns the rsil's x and its bottom head's y."""
+def input_stage(d, x0, y0):
+    """Q1 (or Q2) left of the row, its rsil, the collector jumper to the strip and the base
+    strap up to Metal3. Returns the rsil's x, its bottom head's y and the base's x."""
     qx = x0 - GAP_Q - NPN_RIGHT - NPN_PITCH * 4
     d.pcell("npn13G2", qx, y0, Nx=5)
     right = qx + NPN_EMIT_X + NPN_PITCH * 4
@@ -221,12 +226,10 @@ def input_stage(d, x0, y0, trunk_x, tap_end):
     d.metal(1, jx, y0 - 0.6, jx + 1.0, y0 + 1.46)
     d.via(1, 2, jx, y0 - 0.6, jx + 1.0, y0 + 0.6)
 
-    # base tap
+    # base strap, under the trunk
     cx = qx + NPN_PITCH * 2
-    d.metal(1, cx - 0.3, y0 + NPN_BASE_Y, cx + 0.3, y0 - 5.3)
-    d.via(1, 2, cx - 0.3, y0 - 5.3, cx + 0.3, y0 - 4.7)
-    d.metal(2, tap_end - 0.3, y0 - 5.3, cx + 0.3, y0 - 4.7)
-    d.via(2, 3, trunk_x - 0.3, y0 - 5.3, trunk_x + 0.3, y0 - 4.7)
+    d.metal(1, cx - 0.3, y0 + NPN_BASE_Y, cx + 0.3, y0 + TAP_Y - 0.3)
+    d.via(1, 3, cx - 0.3, y0 + TAP_Y - 0.3, cx + 0.3, y0 + TAP_Y + 0.3)
 
     # degeneration: top head under the emitter band
     rx = x0 - 31.1
@@ -234,7 +237,7 @@ def input_stage(d, x0, y0, trunk_x, tap_end):
     d.pcell("rsil", rx, ry, w="10u", l="3.34u")
     d.metal(2, rx + 0.02, y0 + NPN_EMIT_Y[0], qx - NPN_EMIT_X + 0.5, y0 + NPN_EMIT_Y[1])
     d.via(1, 2, rx + 0.3, ry + RSIL_HEAD_TOP[0], rx + 9.7, ry + RSIL_HEAD_TOP[1], VIA_ENC_SIDE)
-    return rx, ry + (RSIL_HEAD_BOT[0] + RSIL_HEAD_BOT[1]) / 2
+    return rx, ry + (RSIL_HEAD_BOT[0] + RSIL_HEAD_BOT[1]) / 2, cx
 
 
 def tail_switch(d, x, y, tail_x, t_x, gate, head_ys):
@@ -281,74 +284,70 @@ def tail_switch(d, x, y, tail_x, t_x, gate, head_ys):
 
 #---- core --------------------------------------------------------------------
 def core(d):
-    """The four VGAs, their trunks, risers, spines and switches. Returns the port labels' boxes
-    and the wire lengths that the report names."""
+    """The four VGAs, their trunks, risers, spines and switches. Returns the wire lengths that
+    the report names."""
     riser = [ROW_W + RISER_GAP + k * RISER_PITCH for k in range(len(BASE_NETS))]
     riser.append(riser[-1] + 1.0 + VDD_RISER_W / 2)
     xo = out_span()
     centre = (xo[0] + xo[1]) / 2
     spine = {"p": centre - SPINE_OFFSET, "n": centre + SPINE_OFFSET}
-    trunk = (-20.5, -16.5)               # 4 um apart: ip against in is a differential load
-    t_x, sw_x = -32.6, -51.0
+    sw_x = -51.0
     tail_x, vss_x = sw_x - 1.5, sw_x - 3.0
-    rows = []
-    tails = {}
-    lengths = {}
     y_top = VDD_LINE[1] + 2.0
+    heads, trunks, lengths = {}, {}, {}
 
-    for v, (vga, group, gate) in enumerate(VGAS):
-        yp = -2 * v * ROW_PITCH
-        heads = []
-        for side, y0 in (("p", yp), ("n", yp - ROW_PITCH)):
-            # bp (Q1) and bm (Q2): I+ takes ip on Q1, I- takes it on Q2 (crossed bases)
-            positive = (side == "p") == (v % 2 == 0)
-            tx = trunk[0] if positive else trunk[1]
-            steer_row(d, 0.0, y0, riser)
-            rx, hy = input_stage(d, 0.0, y0, tx, trunk[0])
-            heads.append(hy)
+    for r, (vga, side, ppf) in enumerate(ROWS):
+        y0 = -r * ROW_PITCH
+        steer_row(d, 0.0, y0, riser)
+        rx, hy, bx = input_stage(d, 0.0, y0)
+        heads.setdefault(vga, []).append((hy, rx))
+        trunks.setdefault(ppf, []).append((bx, y0 + TAP_Y))
+
+        # summing-node line to its spine
+        sx = spine[side]
+        d.via(2, 5, sx - SPINE_W / 2, y0 + OUT_LINE[0], sx + SPINE_W / 2, y0 + OUT_LINE[1])
+
+        # probed nets: steering node and emitter
+        d.label(2, f"{vga}_s{side}", -1.6, y0 - 0.7, -0.6, y0 + 0.7)
+        e = "e1" if side == "p" else "e2"
+        d.label(2, f"{vga}_{e}", -16.0, y0 + NPN_EMIT_Y[0], -15.0, y0 + NPN_EMIT_Y[1])
+
+    # PPF trunks: one straight Metal3 run over the two input bases of each output
+    for net, ((x, ya), (_, yb)) in trunks.items():
+        d.metal(3, x - 0.3, yb - 0.3, x + 0.3, ya + 0.3)
+        d.label(3, net, x - 0.3, ya - 0.3, x + 0.3, ya + 0.3)
+        lengths["trunk"] = ya - yb + 0.6
+
+    # tail switches; I+ and Q+ take the nearer tail line, I- and Q- the one beside it
+    t_lines = (-32.6, -33.5)
+    tails = {}
+    for v, (vga, tail, gate, first) in enumerate(VGAS):
+        t_x = t_lines[v % 2]
+        (h1, rx1), (h2, rx2) = heads[vga]
+        for hy, rx in heads[vga]:
             d.via(1, 2, rx + 0.3, hy - 0.13, rx + 9.7, hy + 0.13, VIA_ENC_SIDE)
             d.metal(2, t_x - 0.3, hy - 0.2, rx + 9.98, hy + 0.2)
             d.via(2, 3, t_x - 0.3, hy - 0.2, t_x + 0.3, hy + 0.2)
-
-            # summing-node line to its spine
-            sx = spine[side]
-            d.via(2, 5, sx - SPINE_W / 2, y0 + OUT_LINE[0], sx + SPINE_W / 2, y0 + OUT_LINE[1])
-
-            # probed nets: steering node and emitter
-            d.label(2, f"{vga}_s{side}", -1.6, y0 - 0.7, -0.6, y0 + 0.7)
-            e = "e1" if side == "p" else "e2"
-            d.label(2, f"{vga}_{e}", -16.0, y0 + NPN_EMIT_Y[0], -15.0, y0 + NPN_EMIT_Y[1])
-            rows.append(y0)
-
-        # tail switch between the two rows
-        sw_y = yp - ROW_PITCH / 2 - 5.0
-        tie_y, _ = tail_switch(d, sw_x, sw_y, tail_x, t_x, gate, heads)
-        d.label(3, f"t{vga[2:]}", t_x - 0.3, heads[0] - 1.2, t_x + 0.3, heads[0] - 0.2)
+        sw_y = -first * ROW_PITCH - ROW_PITCH / 2 - 5.0
+        tie_y, _ = tail_switch(d, sw_x, sw_y, tail_x, t_x, gate, (h1, h2))
+        d.label(3, f"t{vga[2:]}", t_x - 0.3, h1 - 1.2, t_x + 0.3, h1 - 0.2)
         d.metal(2, vss_x - 0.3, tie_y - 0.3, sw_x + 1.0, tie_y + 0.3)
         d.via(1, 2, sw_x + 0.3, tie_y - 0.25, sw_x + 1.0, tie_y + 0.25)
         d.via(2, 3, vss_x - 0.3, tie_y - 0.3, vss_x + 0.3, tie_y + 0.3)
-        tails.setdefault(group, []).append(sw_y - 1.2)
-
-    # trunks: each spans its group's four rows, so all four have one length
-    for g, (a, b) in TRUNKS.items():
-        g0 = 0 if g == "i" else 4
-        y1, y2 = rows[g0] - 5.0, rows[g0 + 3] - 5.0
-        for net, x in ((a, trunk[0]), (b, trunk[1])):
-            d.metal(3, x - 0.3, y2 - 0.3, x + 0.3, y1 + 0.3)
-            d.label(3, net, x - 0.3, y1 - 0.7, x + 0.3, y1 + 0.3)
-        lengths["trunk"] = y1 - y2 + 0.6
+        tails.setdefault(tail, []).append(sw_y - 1.2)
 
     # tail lines of the I and Q pairs
-    for g, (ya, yb) in tails.items():
+    for tail, (ya, yb) in tails.items():
         d.metal(3, tail_x - 0.3, yb - 0.3, tail_x + 0.3, ya + 0.3)
-        d.label(3, f"tail_{g}", tail_x - 0.3, ya - 0.7, tail_x + 0.3, ya + 0.3)
+        d.label(3, tail, tail_x - 0.3, ya - 0.7, tail_x + 0.3, ya + 0.3)
 
     # base risers of each group, the vdd riser and the vss line
-    bottom = rows[-1] + BASE_TOP - 10 * BASE_PITCH - BASE_H
+    last = -(len(ROWS) - 1) * ROW_PITCH
+    bottom = last + BASE_TOP - 10 * BASE_PITCH - BASE_H
     for g in ("i", "q"):
         g0 = 0 if g == "i" else 4
-        ya = rows[g0] + BASE_TOP
-        yb = rows[g0 + 3] + BASE_TOP - 10 * BASE_PITCH - BASE_H
+        ya = -g0 * ROW_PITCH + BASE_TOP
+        yb = -(g0 + 3) * ROW_PITCH + BASE_TOP - 10 * BASE_PITCH - BASE_H
         for k, net in enumerate(BASE_NETS):
             port = {"b": "bon", "d": "boff"}.get(net[0], "btrim")
             name = f"btrim_{g}" if net == "bt" else f"{port}_{g}{net[1]}"
@@ -361,9 +360,9 @@ def core(d):
 
     # summing-node spines, mirrored about the row centre
     for side, sx in spine.items():
-        d.metal(5, sx - SPINE_W / 2, rows[-1] + OUT_LINE[0], sx + SPINE_W / 2, y_top)
+        d.metal(5, sx - SPINE_W / 2, last + OUT_LINE[0], sx + SPINE_W / 2, y_top)
         d.label(5, f"out{side}", sx - SPINE_W / 2, y_top - 1.0, sx + SPINE_W / 2, y_top)
-    lengths["spine"] = y_top - rows[-1] - OUT_LINE[0]
+    lengths["spine"] = y_top - last - OUT_LINE[0]
     lengths["out_line"] = xo[1] - xo[0] - 4.0
     return lengths
 
