@@ -78,8 +78,11 @@ the failures met, with their attempts, in `docs/failures.md`.
                            configuration in signoff/, then prints signoff/pending
 
 Also: `make trim DIE=mc3` (the production trim on fixed-seed mismatch die 3 at the typical
-corner), `make logic` (the decoder bench), `make test` (pytest). `make layout` and `make model`
-are not built yet and say so.
+corner), `make logic` (the decoder bench), `make test` (pytest), `make layout` (draws the VGA
+core with `layout/vga_core.py`, runs `signoff run signoff/vga_core.toml`, which holds DRC, LVS,
+extraction and the core bench, then prints the extracted capacitance of the PPF outputs and the
+summing nodes). `make model` is not built yet and says so. `make build` draws the core's GDS
+too, so `make check` finds it. The layout script runs under KLayout's Python, `PYTHON_EXE`.
 
 ## Sign-off
 
@@ -100,8 +103,10 @@ that failed is listed in `signoff/pending`; it is not a sign-off.
 | arivec/ | Python: measurement definitions (measure.py), the trim procedure (trimproc.py), the AC benches (acbench.py), review benches, post scripts, the steering table |
 | scripts/ | generators (steering table, code sequences) and the logic build |
 | tests/ | pytest; tests/cases/ holds inputs the project writes itself (with their generator) |
-| signoff/ | sign-off configuration, the locked limits copy, the pending list |
+| layout/ | the VGA core's layout script (klayout.db on the kit's PCells) and the net capacitance report |
+| signoff/ | sign-off configurations (arivec, vga_core), the locked limits copies, the pending list |
 | docs/ | review table, failures |
+| doc/ | the layout picture |
 
 Documents cited: the specification and the architecture plan of this project; "A 5-13 GHz 6-Bit
 Vector-Sum Phase Shifter with +3.5 dBm IP1dB in 0.25-um SiGe BiCMOS" (Cetindogan et al.) for the

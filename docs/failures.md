@@ -110,3 +110,25 @@ yet). "Attempts" counts the recorded tries at a limit still missed.
     in its own plot from scalars and carries it on as a shell variable (same figures at tt and
     slow_cold). If the crash comes back it goes on the pending list as a 'tool:' row.
 
+
+## Drawn VGA core
+
+17. **Summing-node wiring three times the estimate.** Run: `signoff extract
+    signoff/vga_core.toml` on the first floorplan: 109 fF on each summing node against the
+    schematic's 30 fF. Cause: the vdd line ran 0.6 um beside each row's summing-node line
+    (25 fF) and the two spines were 1 um apart (10 fF). Fix: the vdd line moved 2.8 um off and
+    the spines 6 um apart, 89 fF. What is left is the length (four 82.5 um lines and a 197 um
+    spine a side) and 5.8 fF a row of the PCell's own collector-to-emitter metal, which the
+    one-row test cell shows alone. Not fixed: the wiring still costs gain (section on the core
+    bench in the report of this step).
+18. **PPF outputs loaded by 11.4 fF of trunk.** Run: the same extraction with the VGAs' rows in
+    pairs (I+ P and N, then I- P and N): each PPF output's bases sat three rows apart, so each
+    output ran an 81.6 um trunk. Fix: rows ordered so that the two bases of each output sit in
+    adjacent rows under one straight 27.6 um trunk: 5.65 fF on each of ip, in, qp and qn.
+19. **The core row was not measured.** Symptom: "core_rms_phase: ppf, bias, combiner,
+    level_shifter, base_driver has no layout yet; not measured". Cause: a row of kind analog is
+    measured only when every cell of its bench is drawn. Fix: the core bench lists the core
+    alone and includes the other blocks' schematics itself.
+20. **KLU lost an operating point at fast_cold.** Run: the core bench with noopiter and KLU:
+    state 28 at fast_cold ended in "Transient op failed, timestep too small". The same deck
+    without KLU converged every state, so the bench keeps noopiter alone.
