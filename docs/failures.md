@@ -119,12 +119,17 @@ yet). "Attempts" counts the recorded tries at a limit still missed.
     (25 fF) and the two spines were 1 um apart (10 fF). Fix: the vdd line moved 2.8 um off and
     the spines 6 um apart, 89 fF. What is left is the length (four 82.5 um lines and a 197 um
     spine a side) and 5.8 fF a row of the PCell's own collector-to-emitter metal, which the
-    one-row test cell shows alone. Not fixed: the wiring still costs gain (section on the core
-    bench in the report of this step).
+    one-row test cell shows alone. Not fixed: the core bench (`signoff run
+    signoff/vga_core.toml`) prints a mean S21 at 10 GHz of -5.44 dB at tt and -8.21 dB at
+    slow_hot on the extracted core, against -4.42 and -7.12 dB on the schematic with no wire
+    loads (`signoff sim ... --schematic`). The extracted netlist with selft=0 added by hand gave
+    -5.56 and -8.33 dB, so the loss is the wiring, not the self-heating that the extracted
+    HBTs keep (the extraction does not carry the schematic's selft=0).
 18. **PPF outputs loaded by 11.4 fF of trunk.** Run: the same extraction with the VGAs' rows in
     pairs (I+ P and N, then I- P and N): each PPF output's bases sat three rows apart, so each
     output ran an 81.6 um trunk. Fix: rows ordered so that the two bases of each output sit in
-    adjacent rows under one straight 27.6 um trunk: 5.65 fF on each of ip, in, qp and qn.
+    adjacent rows under one straight 27.6 um trunk: 5.65 fF on each of ip, in, qp and qn. The
+    core bench's mean S21 at tt rose from -5.75 to -5.44 dB.
 19. **The core row was not measured.** Symptom: "core_rms_phase: ppf, bias, combiner,
     level_shifter, base_driver has no layout yet; not measured". Cause: a row of kind analog is
     measured only when every cell of its bench is drawn. Fix: the core bench lists the core
