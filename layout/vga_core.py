@@ -75,12 +75,12 @@ SPINE_OFFSET = 4.0                    # each spine's centre from the row centre
 # Steering row, left to right: (instance, Nx, collector, base line). Out devices in the
 # middle; dumps and trim instances mirrored about them by size.
 STEER_ROW = [
-    ("QTA", 4, "vdd", "bt"), ("QD4A", 8, "vdd", "d4"), ("QTB", 4, "vdd", "bt"),
+    ("QTA", 3, "vdd", "bt"), ("QD4A", 8, "vdd", "d4"), ("QTB", 3, "vdd", "bt"),
     ("QD3", 8, "vdd", "d3"), ("QD0", 1, "vdd", "d0"),
     ("QO4A", 8, "out", "b4"), ("QO2", 4, "out", "b2"), ("QO0", 1, "out", "b0"),
     ("QO3", 8, "out", "b3"), ("QO1", 2, "out", "b1"), ("QO4B", 8, "out", "b4"),
-    ("QD1", 2, "vdd", "d1"), ("QD2", 4, "vdd", "d2"), ("QTC", 4, "vdd", "bt"),
-    ("QD4B", 8, "vdd", "d4"), ("QTD", 4, "vdd", "bt"),
+    ("QD1", 2, "vdd", "d1"), ("QD2", 4, "vdd", "d2"), ("QTC", 3, "vdd", "bt"),
+    ("QD4B", 8, "vdd", "d4"), ("QTD", 3, "vdd", "bt"),
 ]
 
 # Rows from the top: (VGA, side, PPF output on its input base). I- and Q- take their bases
