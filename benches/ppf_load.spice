@@ -1,6 +1,6 @@
 * ppf_load: design review R6. The PPF between the bench balun and the VGA inputs, AC 8 to 11 GHz.
 * 50 ohm source -> balun (1:1.4, Q = 10) -> ppf -> one vga_in_load (a biased and an idle
-* Nx = 4 base) on each of the four outputs. Prints at 8, 10 and 11 GHz:
+* Nx = 5 base) on each of the four outputs. Prints at 8, 10 and 11 GHz:
 *   imb_*_db    I/Q imbalance, 20 log10(|VQ| / |VI|), VQ = V(qp) - V(qn), VI = V(ip) - V(in)
 *   qerr_*_deg  quadrature error, arg(VQ / VI) - 90 deg (Q leads I: 0 when it leads by 90)
 * the worst of each over the 0.1 GHz grid (imb_max_db: largest |imbalance|, signed; qerr_max_deg
@@ -14,6 +14,9 @@
 * to use, with the balun's insertion loss into the loaded PPF (power into the PPF input against
 * the source's available power) and the input reflection (50 ohm), for the balun's comment,
 * and the VGA bases' DC from the operating point (vb_i_dc, vb_q_dc: vcm through the PPF).
+* A second copy carries 10 fF more on qp and qn only, an uneven route that the amplitude trim
+* cannot correct, and prints its imbalance and quadrature error at 10 GHz
+* (imb_uneven_10g_db, qerr_uneven_10g_deg).
 * Supplies: {vdd} from the corner; vcm is a bench source (about the bias tree's value).
 .include circuits/ppf.spice
 .include benches/parts/balun.spice
@@ -23,7 +26,7 @@
 VS srcv 0 dc 0 ac 1
 RS srcv src 50
 XBAL src binp binn ct balun
-* vcm into the centre tap: 1.35 V (V_BE of the 4 mA input plus the tail's headroom) through
+* vcm into the centre tap: 1.35 V (V_BE of the 5 mA input plus the tail's headroom) through
 * 10 ohm, decoupled as the bias tree's vcm is
 VCM vcmx 0 dc 1.35
 RCM vcmx ct 10
@@ -40,6 +43,25 @@ XL_I  ip 0 vcol vga_in_load
 XL_IB in 0 vcol vga_in_load
 XL_Q  qp 0 vcol vga_in_load
 XL_QB qn 0 vcol vga_in_load
+
+* uneven load: a second copy, on its own source and supplies, with 10 fF more on qp and qn only
+* (the route to the Q VGAs longer than the one to the I VGAs)
+VS2 srcv2 0 dc 0 ac 1
+RS2 srcv2 src2 50
+XBAL2 src2 inp2 inn2 ct2 balun
+VCM2 vcmx2 0 dc 1.35
+RCM2 vcmx2 ct2 10
+CCM2 ct2 0 100p
+XPPF2 inp2 inn2 ip2 in2 qp2 qn2 0 ppf
+VCOL2 vcolx2 0 dc {vdd-1.2}
+RCOL2 vcolx2 vcol2 1
+CCOL2 vcol2 0 100p
+XU_I  ip2 0 vcol2 vga_in_load
+XU_IB in2 0 vcol2 vga_in_load
+XU_Q  qp2 0 vcol2 vga_in_load
+XU_QB qn2 0 vcol2 vga_in_load
+CUQP qp2 0 10f
+CUQN qn2 0 10f
 
 .control
 set num_threads=1
@@ -70,6 +92,12 @@ meas ac balun_il_8g_db find il at=8e9
 meas ac balun_il_10g_db find il at=10e9
 meas ac balun_il_11g_db find il at=11e9
 meas ac s11_max_db max s11
+let vi2 = v(ip2) - v(in2)
+let vq2 = v(qp2) - v(qn2)
+let imb2 = db(vq2) - db(vi2)
+let qerr2 = 180/pi*cph(vq2/vi2) - 90
+meas ac imb_uneven_10g_db find imb2 at=10e9
+meas ac qerr_uneven_10g_deg find qerr2 at=10e9
 let resid = abs(imb - imb_10g_db)
 meas ac imb_resid_db max resid
 let aimb = abs(imb)
@@ -102,5 +130,7 @@ echo "balun_il_8g_db = $&balun_il_8g_db"
 echo "balun_il_10g_db = $&balun_il_10g_db"
 echo "balun_il_11g_db = $&balun_il_11g_db"
 echo "s11_max_db = $&s11_max_db"
+echo "imb_uneven_10g_db = $&imb_uneven_10g_db"
+echo "qerr_uneven_10g_deg = $&qerr_uneven_10g_deg"
 .endc
 .end
