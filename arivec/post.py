@@ -1,7 +1,8 @@
 """Post scripts of the transient benches: read what a deck wrote in its run folder and print the
 figures that the specification's rows judge (section 5 definitions, in arivec.measure).
 
-    python3 -m arivec.post step        step_err_deg, power_mw        (benches/step.spice)
+    python3 -m arivec.post step        step_err_deg, power_mw, settle_amp_ns, settle_phase_ns
+                                                                     (benches/step.spice)
     python3 -m arivec.post crossings   cross_err_deg, soa_warnings   (benches/crossings.spice)
     python3 -m arivec.post ripple      sideband_dbc                  (benches/ripple.spice)
     python3 -m arivec.post ip1db       ip1db_dbm                     (benches/ip1db.spice)
@@ -16,6 +17,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from arivec import measure
 
@@ -25,6 +27,8 @@ SEQUENCES = {   # the function benches' code sequences (specification, section 5
 }
 FIRST_SLOT_END = 17.5e-9   # code n drives the VGAs from 12.5 + 5 n to 17.5 + 5 n ns
 SLOT = 5e-9
+SETTLE_AMP_DB = 0.1
+SETTLE_PHASE_DEG = 1.0
 
 
 class PostError(RuntimeError):
@@ -53,16 +57,75 @@ def slot_errors(name, data):
     return measure.slot_phase_errors(t, data["vd"], ends, codes)
 
 
+def slot_settling(t, v, launches, ends, f0=10e9, amp_db=SETTLE_AMP_DB, phase_deg=SETTLE_PHASE_DEG):
+    """Amplitude and phase settling of each slot, from the clock edge that launches its code.
+
+    The carrier's envelope is the fundamental over a sliding window of one period (resampled
+    at measure.PTS_PER_PERIOD points a period), from the launch edge t0 to the slot's end t1.
+    The final value is the window that ends at t1. A slot has settled in amplitude (phase) at
+    the end of the last window whose amplitude (phase) lies more than amp_db (phase_deg) from
+    the final value, counted from t0; one period when no window does. The first window after
+    t0 must still differ in phase from the final value, or the code did not arrive through
+    this edge, and the slot is refused.
+
+    Returns ([amplitude settling, s], [phase settling, s], [amplitude change over the last
+    2 ns, dB]), one entry a slot.
+    """
+    t, v = measure._time_record(t, v, "vd")
+    period = 1.0 / f0
+    n = measure.PTS_PER_PERIOD
+    amp_ts, phase_ts, drift = [], [], []
+    for t0, t1 in zip(launches, ends):
+        periods = (t1 - t0) * f0
+        if abs(periods - round(periods)) > 1e-6 or round(periods) < 21:
+            raise PostError(f"slot [{t0 * 1e9:.3f}, {t1 * 1e9:.3f}] ns is not a whole number of "
+                            f"carrier periods over 2 ns")
+        if t[0] > t0 or t[-1] < t1 - 1e-15:
+            raise PostError(f"the record [{t[0] * 1e9:.3f}, {t[-1] * 1e9:.3f}] ns does not cover "
+                            f"the slot [{t0 * 1e9:.3f}, {t1 * 1e9:.3f}] ns")
+        grid = t0 + np.arange(round(periods) * n + 1) * (period / n)
+        grid[-1] = min(grid[-1], t[-1])
+        i0 = max(int(np.searchsorted(t, t0, side="right")) - 3, 0)
+        i1 = min(int(np.searchsorted(t, t1, side="left")) + 3, t.size)
+        z = CubicSpline(t[i0:i1], v[i0:i1])(grid) * np.exp(-2j * np.pi * f0 * grid)
+        c = np.concatenate([[0.0], np.cumsum(z[:-1])])
+        env = 2.0 * (c[n:] - c[:-n]) / n          # window k: samples k .. k + n - 1
+        tend = grid[n:]
+        if np.any(np.abs(env) == 0.0):
+            raise PostError(f"no carrier in the slot from {t0 * 1e9:.3f} ns")
+        amp = 20.0 * np.log10(np.abs(env))
+        ph = np.degrees(np.angle(env))
+        amp_out = np.abs(amp - amp[-1]) > amp_db
+        ph_out = np.abs(measure.wrap_deg(ph - ph[-1])) > phase_deg
+        if not ph_out[0]:
+            raise PostError(f"the slot launched at {t0 * 1e9:.3f} ns already holds its final "
+                            f"phase one period after its edge: its code came before the edge")
+        amp_ts.append(tend[np.flatnonzero(amp_out)[-1]] - t0 if amp_out.any() else period)
+        phase_ts.append(tend[np.flatnonzero(ph_out)[-1]] - t0)
+        drift.append(float(amp[-1] - np.interp(t1 - 2e-9, tend, amp)))
+    return amp_ts, phase_ts, drift
+
+
 def cmd_step():
     d = measure.read_wrdata(_folder() / "step.data", ["vd", "ivdd", "ivddl"])
     worst, errs = slot_errors("step", d)
+    # settling: slot 0 holds code 0, as the outputs do from reset, so the others only
+    codes = SEQUENCES["step"]
+    ends = FIRST_SLOT_END + SLOT * np.arange(1, len(codes))
+    amp_ts, phase_ts, drift = slot_settling(d["time"], d["vd"], ends - SLOT, ends)
     vdd, vdl = float(_env("SIGNOFF_VDD")), float(_env("SIGNOFF_VDD_LOGIC"))
     # settled window with the clock running: from the first measured slot to the last
     p = measure.power_mw(d["time"], d["ivdd"], vdd, d["ivddl"], vdl, 12.5e-9, 92.5e-9)
     print("# slot errors (deg): " + " ".join(f"{c}:{e:+.2f}" for c, e in
                                             zip(SEQUENCES["step"], errs)))
+    print("# slot settling from the launch edge, amplitude / phase (ns), and the amplitude's "
+          "change over the last 2 ns (dB): " + " ".join(
+              f"{c}:{a * 1e9:.3f}/{f * 1e9:.3f}/{m:+.3f}"
+              for c, a, f, m in zip(codes[1:], amp_ts, phase_ts, drift)))
     print(f"step_err_deg = {worst:.4f}")
     print(f"power_mw = {p:.4f}")
+    print(f"settle_amp_ns = {max(amp_ts) * 1e9:.4f}")
+    print(f"settle_phase_ns = {max(phase_ts) * 1e9:.4f}")
     return 0
 
 

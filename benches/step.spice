@@ -2,7 +2,9 @@
 * phase codes clocked in at 200 MHz (specification, section 5, step and crossing errors), a
 * small-signal 10 GHz carrier through the bench balun, and the differential output into the
 * 100 ohm next stage. The post script reads the output record and the supply currents and prints
-* step_err_deg (worst phase error of the last ns of each slot) and power_mw.
+* step_err_deg (worst phase error of the last ns of each slot) and power_mw, and the worst
+* settling of the output's amplitude (to 0.1 dB) and phase (to 1 deg) of the slot's final value,
+* from the clock edge that launches the code (settle_amp_ns, settle_phase_ns).
 *
 * Timing: the clock rises at 2.5 + 5 k ns; code n is captured at 7.5 + 5 n ns and, after the
 * logic's two-clock latency, drives the VGAs in the slot from 12.5 + 5 n to 17.5 + 5 n ns, whose

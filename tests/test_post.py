@@ -244,3 +244,90 @@ def test_ip1db_refuses_short_missing_and_garbled_records(tmp_path, monkeypatch, 
     write(tmp_path, "ip1db.data", rec)
     rc, fig, _, err = run(monkeypatch, capsys, tmp_path, "ip1db")
     assert rc == 1 and not fig and "NaN" in err
+
+
+# -------------------------------------------------------------------------------------- step
+
+STEP_CODES = post.SEQUENCES["step"]
+STEP_LAUNCH = [12.5e-9 + 5e-9 * k for k in range(len(STEP_CODES))]     # benches/step.spice
+
+
+def step_record(slow_slot=None, overshoot=0.06, delay=0.8e-9, tau_amp=0.3e-9, tau_phase=0.1e-9,
+                early=0.0, t_end=92.6e-9, seed=5):
+    """Carrier at F0 whose phase follows the step sequence (5.625 deg a code, plus 40 deg) and
+    whose amplitude overshoots by the factor (1 + overshoot) at each code, both decaying
+    exponentially from delay after each launch edge (less early). The slot slow_slot decays
+    with 1.5 ns in amplitude; a negative overshoot steps down instead."""
+    t = jittered_time(t_end, seed=seed)
+    ph = np.full(t.size, np.radians(40.0))
+    amp = np.full(t.size, 0.1)
+    for k in range(1, len(STEP_CODES)):
+        start = STEP_LAUNCH[k] + delay - early
+        sel = t >= start
+        x = t[sel] - start
+        old = np.radians(40.0 + STEP_CODES[k - 1] * 5.625)
+        new = np.radians(40.0 + STEP_CODES[k] * 5.625)
+        diff = np.angle(np.exp(1j * (old - new)))
+        ph[sel] = new + diff * np.exp(-x / tau_phase)
+        tau = 1.5e-9 if k == slow_slot else tau_amp
+        amp[sel] = 0.1 * (1 + overshoot * np.exp(-x / tau))
+    vd = amp * np.cos(2 * np.pi * F0 * t + ph)
+    return {"time": t, "vd": vd, "ivdd": np.full(t.size, 0.038), "ivddl": np.full(t.size, 1e-3)}
+
+
+def settle_ns(delay, tau, excess):
+    """Time from the edge to where an exponential of initial size excess (over the band it must
+    fall into) reaches the band, plus half the one-period window that the post script's
+    envelope averages over."""
+    return (delay + tau * math.log(excess) + 0.5 / F0) * 1e9
+
+
+def amp_settle_ns(delay, tau, overshoot):
+    """The same for the amplitude 1 + overshoot exp(-x / tau), whose final value (the window
+    at the slot's end) still holds a little of the decay."""
+    final = 1 + overshoot * math.exp(-(5e-9 - delay - 0.5 / F0) / tau)
+    edge = final * 10 ** (math.copysign(0.1, overshoot) / 20) - 1
+    return settle_ns(delay, tau, overshoot / edge)
+
+
+@pytest.mark.parametrize("slow_slot", [1, 15])
+@pytest.mark.parametrize("overshoot", [0.06, -0.06])
+def test_step_settling_known_answer(tmp_path, monkeypatch, capsys, slow_slot, overshoot):
+    write(tmp_path, "step.data", step_record(slow_slot=slow_slot, overshoot=overshoot))
+    rc, fig, out, _ = run(monkeypatch, capsys, tmp_path, "step")
+    assert rc == 0
+    want_amp = amp_settle_ns(0.8e-9, 1.5e-9, overshoot)
+    assert fig["settle_amp_ns"] == pytest.approx(want_amp, abs=0.03)
+    # the largest phase step of the sequence (202.5 deg, wrapped to 157.5) sets the phase figure
+    assert fig["settle_phase_ns"] == pytest.approx(settle_ns(0.8e-9, 0.1e-9, 157.5), abs=0.03)
+    assert fig["step_err_deg"] < 0.05
+    assert fig["power_mw"] == pytest.approx(0.038 * 2500 + 1.2, abs=1e-3)
+    # the per-slot comment names the slow slot's code with its amplitude settling
+    line = next(ln for ln in out.splitlines() if ln.startswith("# slot settling"))
+    per = dict(x.split(":") for x in line.split("(dB): ", 1)[1].split())
+    assert float(per[str(STEP_CODES[slow_slot])].split("/")[0]) == pytest.approx(want_amp, abs=0.03)
+
+
+def test_step_refuses_codes_launched_early(tmp_path, monkeypatch, capsys):
+    # codes that reach the output a clock early hold their final phase at their own edge
+    write(tmp_path, "step.data", step_record(early=5e-9, delay=0.8e-9))
+    rc, fig, _, err = run(monkeypatch, capsys, tmp_path, "step")
+    assert rc == 1 and not fig
+    assert "came before the edge" in err
+
+
+def test_step_refuses_short_missing_and_garbled_records(tmp_path, monkeypatch, capsys):
+    rc, fig, _, err = run(monkeypatch, capsys, tmp_path, "step")
+    assert rc == 1 and not fig and "no such file" in err
+    write(tmp_path, "step.data", step_record(t_end=90e-9))
+    rc, fig, _, err = run(monkeypatch, capsys, tmp_path, "step")
+    assert rc == 1 and not fig and "before the last slot's end" in err
+    rec = step_record()
+    rec["vd"][23456] = np.nan
+    write(tmp_path, "step.data", rec)
+    rc, fig, _, err = run(monkeypatch, capsys, tmp_path, "step")
+    assert rc == 1 and not fig and "NaN" in err
+    rec = step_record()
+    write(tmp_path, "step.data", {"time": rec["time"], "vd": rec["vd"], "ivdd": rec["ivdd"]})
+    rc, fig, _, err = run(monkeypatch, capsys, tmp_path, "step")
+    assert rc == 1 and not fig and "no column 'ivddl'" in err
