@@ -1,4 +1,4 @@
-* base_driver: puts one steering base line at vhi or vlo, locally decoupled.
+* base_driver: puts one steering base line at vhi or vlo, locally decoupled to vhi.
 *
 *   y high, yb low  ->  out = vhi   (the line's HBTs conduct)
 *   y low,  yb high ->  out = vlo   (350 mV lower: an idle cell leaks under 1e-4 at 85 C)
@@ -45,8 +45,13 @@ XML out y vlo vhi sg13_hv_pmos w={wt*1e-6} l=0.4u ng={2*wt}
 + ad={wt*0.19e-12} pd={wt*1.76e-6}
 + as={0.5e-6*(0.68e-6+(wt-1)*0.38e-6)} ps={2*(0.5e-6*(wt+1)+0.68e-6+(wt-1)*0.38e-6)}
 
-* line decoupling: a sqrt(wt) x 6.8 um square MIM to vss, 69.4 fF x wt (+ 1.1 fF x sqrt(wt) of
-* edge): the base of every steering HBT on the line is an AC ground at 10 GHz (230 ohm / wt).
-* The first cut's 84 fF unit gave a tau of 0.35 ns with the 3 um switch.
-XCD out vss cap_cmim w={sqrt(wt)*6.8e-6} l={sqrt(wt)*6.8e-6}
+* line decoupling: a sqrt(wt) x 6.8 um square MIM, 69.4 fF x wt (+ 1.1 fF x sqrt(wt) of edge):
+* the base of every steering HBT on the line is an AC ground at 10 GHz (230 ohm / wt). The
+* first cut's 84 fF unit gave a tau of 0.35 ns with the 3 um switch.
+* The MIM goes to vhi, not vss. A code change draws the lines' charge from vhi, which dips by
+* up to 125 mV and recovers over about 1 ns; to vss, each conducting line lagged vhi by its
+* 0.15 ns while the trim line (decoupled to vhi) did not, and the gain moved 0.3 dB for 1.5 ns
+* (step bench at tt). To vhi, every conducting line and the trim line move with vhi, and the
+* RF base currents of the two sides cancel on it.
+XCD out vhi cap_cmim w={sqrt(wt)*6.8e-6} l={sqrt(wt)*6.8e-6}
 .ends base_driver

@@ -136,11 +136,15 @@ XMPDD ei vdac vss vss sg13_hv_nmos w=3u l=2u ng=3 ad=0.72p as=0.72p pd=5.44u ps=
 XTRI2 ei trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0 trim_h4 trim_h3 trim_h2 trim_h1 trim_h0
 + vdac vdd vss trim_dac
 * Trim line decoupling: 2 pF each (37 um square MIM), 8 ohm at 10 GHz: the trim cells are
-* common-base devices like the steering cells, and their bases want as good an AC ground. (The
-* trimsweep bench at tt gave the same steps, 0.157 to 0.073 dB, with 0.5 pF and with 2 pF on the
-* Q-only first cut: the decoupling was not what compressed that law.)
-XCTI btrim_i vss cap_cmim w=36.5u l=36.5u
-XCTQ btrim_q vss cap_cmim w=36.5u l=36.5u
+* common-base devices like the steering cells, and their bases want as good an AC ground. The
+* capacitors go to vhi, not vss, so btrim - vhi, which sets the trim cell's share, holds when a
+* code change pulls vhi down 40 mV and it recovers over about 1 ns. To vss, the line lagged vhi
+* (QBQ charges it with I_dac alone) and the gain moved 0.14 to 0.35 dB over the last 2 ns of
+* a 5 ns code slot (step bench at tt). (The trimsweep bench at tt gave the same steps, 0.157
+* to 0.073 dB, with 0.5 pF and with 2 pF on the Q-only first cut: the decoupling was not what
+* compressed that law.)
+XCTI btrim_i vhi cap_cmim w=36.5u l=36.5u
+XCTQ btrim_q vhi cap_cmim w=36.5u l=36.5u
 .ends bias
 
 * ---------------------------------------------------------------------------------------------
