@@ -68,9 +68,9 @@ set num_threads=1
 * so far is carried on as a shell variable: the first cut kept the two minima in a vector made
 * before the runs and assigned its elements from each later plot, and one of its runs (ci-2,
 * slow_cold) ended in a segmentation fault after the second transient (docs/failures.md, 16).
-save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xvip.sp) v(xdut.xcore.xvip.sn)
-+ v(xdut.xcore.xvip.e1) v(xdut.xcore.xvip.e2) v(xdut.xcore.xvqp.sp) v(xdut.xcore.xvqp.sn)
-+ v(xdut.xcore.xvqp.e1) v(xdut.xcore.xvqp.e2) v(vddl)
+save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xvip_sp) v(xdut.xcore.xvip_sn)
++ v(xdut.xcore.xvip_e1) v(xdut.xcore.xvip_e2) v(xdut.xcore.xvqp_sp) v(xdut.xcore.xvqp_sn)
++ v(xdut.xcore.xvqp_e1) v(xdut.xcore.xvqp_e2) v(vddl)
 set vmin = 1e9
 foreach k 0 1
   if $k = 1
@@ -87,14 +87,14 @@ foreach k 0 1
   end
   tran 20p 12n
   let n = length(time) - 1
-  let a1 = v(xdut.xcore.xvip.sp)[n] - v(xdut.xcore.xvip.e1)[n]
-  let a2 = v(xdut.xcore.xvip.sn)[n] - v(xdut.xcore.xvip.e2)[n]
-  let a3 = v(xdut.outp)[n] - v(xdut.xcore.xvip.sp)[n]
-  let a4 = v(xdut.outn)[n] - v(xdut.xcore.xvip.sn)[n]
-  let a5 = v(xdut.xcore.xvqp.sp)[n] - v(xdut.xcore.xvqp.e1)[n]
-  let a6 = v(xdut.xcore.xvqp.sn)[n] - v(xdut.xcore.xvqp.e2)[n]
-  let a7 = v(xdut.outp)[n] - v(xdut.xcore.xvqp.sp)[n]
-  let a8 = v(xdut.outn)[n] - v(xdut.xcore.xvqp.sn)[n]
+  let a1 = v(xdut.xcore.xvip_sp)[n] - v(xdut.xcore.xvip_e1)[n]
+  let a2 = v(xdut.xcore.xvip_sn)[n] - v(xdut.xcore.xvip_e2)[n]
+  let a3 = v(xdut.outp)[n] - v(xdut.xcore.xvip_sp)[n]
+  let a4 = v(xdut.outn)[n] - v(xdut.xcore.xvip_sn)[n]
+  let a5 = v(xdut.xcore.xvqp_sp)[n] - v(xdut.xcore.xvqp_e1)[n]
+  let a6 = v(xdut.xcore.xvqp_sn)[n] - v(xdut.xcore.xvqp_e2)[n]
+  let a7 = v(xdut.outp)[n] - v(xdut.xcore.xvqp_sp)[n]
+  let a8 = v(xdut.outn)[n] - v(xdut.xcore.xvqp_sn)[n]
   let m = a1
   if a2 < m
     let m = a2

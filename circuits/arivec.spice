@@ -67,31 +67,32 @@ XBOFQ2 ybq2 yq2 vhi vlo vss boff_q2 base_driver wt=4
 XBOFQ1 ybq1 yq1 vhi vlo vss boff_q1 base_driver wt=2
 XBOFQ0 ybq0 yq0 vhi vlo vss boff_q0 base_driver wt=1
 
-* ---- estimated wire loads of the top-level nets (schematic only) ----
-* Base lines: each runs across the four VGAs of the core, about 200 um of Metal2: 25 fF.
-XCWB0 bon_i4 vss cparasitic c=25f
-XCWB1 bon_i3 vss cparasitic c=25f
-XCWB2 bon_i2 vss cparasitic c=25f
-XCWB3 bon_i1 vss cparasitic c=25f
-XCWB4 bon_i0 vss cparasitic c=25f
-XCWB5 boff_i4 vss cparasitic c=25f
-XCWB6 boff_i3 vss cparasitic c=25f
-XCWB7 boff_i2 vss cparasitic c=25f
-XCWB8 boff_i1 vss cparasitic c=25f
-XCWB9 boff_i0 vss cparasitic c=25f
-XCWB10 bon_q4 vss cparasitic c=25f
-XCWB11 bon_q3 vss cparasitic c=25f
-XCWB12 bon_q2 vss cparasitic c=25f
-XCWB13 bon_q1 vss cparasitic c=25f
-XCWB14 bon_q0 vss cparasitic c=25f
-XCWB15 boff_q4 vss cparasitic c=25f
-XCWB16 boff_q3 vss cparasitic c=25f
-XCWB17 boff_q2 vss cparasitic c=25f
-XCWB18 boff_q1 vss cparasitic c=25f
-XCWB19 boff_q0 vss cparasitic c=25f
-* Tail-switch gate lines, about 150 um each: 20 fF.
-XCWS0 sel_ih vss cparasitic c=20f
-XCWS1 sel_ib vss cparasitic c=20f
-XCWS2 sel_qh vss cparasitic c=20f
-XCWS3 sel_qb vss cparasitic c=20f
+*---- estimated wire loads ----------------------------------------------------
+* Floorplan: base drivers along the core's right edge, where its base-line bus ends; 30 um of
+* Metal3 a line outside the core, 5 fF. The lines' run across the core is in its extraction.
+XCWB0   bon_i4   vss  cparasitic  c=5f
+XCWB1   bon_i3   vss  cparasitic  c=5f
+XCWB2   bon_i2   vss  cparasitic  c=5f
+XCWB3   bon_i1   vss  cparasitic  c=5f
+XCWB4   bon_i0   vss  cparasitic  c=5f
+XCWB5   boff_i4  vss  cparasitic  c=5f
+XCWB6   boff_i3  vss  cparasitic  c=5f
+XCWB7   boff_i2  vss  cparasitic  c=5f
+XCWB8   boff_i1  vss  cparasitic  c=5f
+XCWB9   boff_i0  vss  cparasitic  c=5f
+XCWB10  bon_q4   vss  cparasitic  c=5f
+XCWB11  bon_q3   vss  cparasitic  c=5f
+XCWB12  bon_q2   vss  cparasitic  c=5f
+XCWB13  bon_q1   vss  cparasitic  c=5f
+XCWB14  bon_q0   vss  cparasitic  c=5f
+XCWB15  boff_q4  vss  cparasitic  c=5f
+XCWB16  boff_q3  vss  cparasitic  c=5f
+XCWB17  boff_q2  vss  cparasitic  c=5f
+XCWB18  boff_q1  vss  cparasitic  c=5f
+XCWB19  boff_q0  vss  cparasitic  c=5f
+* Tail-switch gate lines from the level shifters to the core's left edge, about 50 um: 5 fF.
+XCWS0   sel_ih   vss  cparasitic  c=5f
+XCWS1   sel_ib   vss  cparasitic  c=5f
+XCWS2   sel_qh   vss  cparasitic  c=5f
+XCWS3   sel_qb   vss  cparasitic  c=5f
 .ends arivec

@@ -28,4 +28,6 @@ XMEN   sen   ibias_ef  vss  vss  sg13_hv_nmos  w=800u  l=0.5u   ng=80  ad=152p  
 *---- estimated wire loads ----------------------------------------------------
 XCWP  rfop  vss  cparasitic  c=15f   $ 100 um to the macro pins
 XCWN  rfon  vss  cparasitic  c=15f
+XCWSP  outp  vss  cparasitic  c=3f   $ 20 um of Metal5 from the core's spine tops
+XCWSN  outn  vss  cparasitic  c=3f
 .ends combiner

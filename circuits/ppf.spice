@@ -62,12 +62,12 @@ XC2_3 s1_0 qp  cap_cmim w=6.69u l=6.69u
 XRCM_P inp cm vss rppd w=2u l=7.42u
 XRCM_N inn cm vss rppd w=2u l=7.42u
 
-* ---- estimated wire load: the run from each output to its four VGA bases (about 150 um of
-* metal over the VGA core), 15 fF a node. Stood in by a 3.1 um square MIM to vss
-* (14.4 + 0.5 fF; the kit's MIM minimum is 1.14 um wide and 1.3 um^2). These four go when the
-* top-level wiring is extracted.
-XCW_I  ip  vss cap_cmim w=3.1u l=3.1u
-XCW_IB in  vss cap_cmim w=3.1u l=3.1u
-XCW_Q  qp  vss cap_cmim w=3.1u l=3.1u
-XCW_QB qn  vss cap_cmim w=3.1u l=3.1u
+*---- estimated wire loads -----------------------------------------------------
+* Floorplan: the PPF stands along the core's left edge, each output leg beside its core port
+* (ports at x 48 um, y 38 to 200 um of the core). About 50 um of Metal3 a node, 5 fF, stood in
+* by a 1.8 um square MIM to vss (4.9 + 0.3 fF). The route inside the core is in its extraction.
+XCW_I   ip  vss  cap_cmim  w=1.8u  l=1.8u
+XCW_IB  in  vss  cap_cmim  w=1.8u  l=1.8u
+XCW_Q   qp  vss  cap_cmim  w=1.8u  l=1.8u
+XCW_QB  qn  vss  cap_cmim  w=1.8u  l=1.8u
 .ends ppf

@@ -25,15 +25,17 @@
 + btrim_i btrim_q
 
 *---- VGAs --------------------------------------------------------------------
-* I- and Q- take their bases crossed, so their output current is inverted.
+* I- and Q- take their bases crossed, so their output current is inverted. The steering and
+* emitter nodes come out to this level under the names that the layout labels, so a bench
+* probes them alike on the schematic and on the extracted core.
 XVIP  ip  in  tip  outp  outn  vdd  vss  bon_i4 bon_i3 bon_i2 bon_i1 bon_i0
-+ boff_i4 boff_i3 boff_i2 boff_i1 boff_i0  btrim_i  vga
++ boff_i4 boff_i3 boff_i2 boff_i1 boff_i0  btrim_i  xvip_sp xvip_sn xvip_e1 xvip_e2  vga
 XVIM  in  ip  tim  outp  outn  vdd  vss  bon_i4 bon_i3 bon_i2 bon_i1 bon_i0
-+ boff_i4 boff_i3 boff_i2 boff_i1 boff_i0  btrim_i  vga
++ boff_i4 boff_i3 boff_i2 boff_i1 boff_i0  btrim_i  xvim_sp xvim_sn xvim_e1 xvim_e2  vga
 XVQP  qp  qn  tqp  outp  outn  vdd  vss  bon_q4 bon_q3 bon_q2 bon_q1 bon_q0
-+ boff_q4 boff_q3 boff_q2 boff_q1 boff_q0  btrim_q  vga
++ boff_q4 boff_q3 boff_q2 boff_q1 boff_q0  btrim_q  xvqp_sp xvqp_sn xvqp_e1 xvqp_e2  vga
 XVQM  qn  qp  tqm  outp  outn  vdd  vss  bon_q4 bon_q3 bon_q2 bon_q1 bon_q0
-+ boff_q4 boff_q3 boff_q2 boff_q1 boff_q0  btrim_q  vga
++ boff_q4 boff_q3 boff_q2 boff_q1 boff_q0  btrim_q  xvqm_sp xvqm_sn xvqm_e1 xvqm_e2  vga
 
 *---- tail selectors ----------------------------------------------------------
 * 10 mA at Vgs = vdd drops about 80 mV. Twenty 10 um fingers keep the gate resistance low, so
@@ -47,7 +49,7 @@ XMSQM  tqm  sel_q   tail_q  vss  sg13_hv_nmos  w=200u  l=0.45u  ng=20  ad=38p  a
 *******************************************************************************
 * vga  One degenerated VGA; its steering cells form the cascode
 *******************************************************************************
-.subckt vga bp bm t outp outn vdd vss b4 b3 b2 b1 b0 d4 d3 d2 d1 d0 bt
+.subckt vga bp bm t outp outn vdd vss b4 b3 b2 b1 b0 d4 d3 d2 d1 d0 bt sp sn e1 e2
 
 *---- input pair --------------------------------------------------------------
 XQ1  sp  bp  e1  vss  npn13G2  Nx=5  selft=0   $ 1 mA per emitter, near peak fT, under ikf
