@@ -16,6 +16,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 GDS := build/layout/vga_core.gds
+EXTRACTED := build/extracted/vga_core_selft0.spice
 
 .PHONY: all build sim trim logic test check crossings layout model clean
 
@@ -23,7 +24,7 @@ all: build
 
 # Everything the benches need, from source: the logic's Icarus image for d_cosim, the
 # generated files checked against their generators, and the VGA core's GDS.
-build: $(GDS)
+build: $(EXTRACTED)
 	$(PYTHON) scripts/gen_table.py --check
 	$(PYTHON) scripts/gen_code_pwl.py --check
 	bash scripts/build_logic.sh
@@ -31,6 +32,11 @@ build: $(GDS)
 # PYTHON_EXE is KLayout's Python, with the klayout module
 $(GDS): layout/vga_core.py
 	$(PYTHON_EXE) layout/vga_core.py $@
+
+# Magic's extraction through signoff, then selft=0 on its HBTs as in the schematic
+$(EXTRACTED): $(GDS) circuits/vga_core.spice layout/selft0.py
+	$(SIGNOFF) extract signoff/vga_core.toml vga_core
+	$(PYTHON) layout/selft0.py build/extracted/vga_core.spice $@
 
 sim: build
 	$(SIGNOFF) sim signoff/arivec.toml sim --corner $(CORNER)
