@@ -1,0 +1,168 @@
+=====================
+arivec design review
+=====================
+
+1. Scope
+========
+
+This table holds every fault that a review of arivec found, with the fix or the reason for none
+and the test or run that covers it. R1 to R10 come from the review of the architecture plan,
+case 1 from the second review, and V1 to V7 from the review of the first cut on transistors.
+Each figure names the run that made it and whether it comes from the schematic or the extracted
+layout. The runs are listed in section 3.
+
+2. Findings
+===========
+
+The findings are listed in the order in which they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 24 20 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - result
+   * - R1
+     - A fixed dump rail collapses the 5-bit weighting: word 1 sends 97 % of the full current to
+       the output.
+     - high
+     - Out and dump bases of each cell driven as complements between vhi and vlo.
+     - ``words`` bench, row word_weight at tt (under 2 %)
+     - 1.18 % at tt (full-1, schematic)
+   * - R2
+     - Unequal base-line drops skew the weights: word 16 lands below word 15.
+     - high
+     - Driver resistance scaled inversely with the bit weight, MIM decoupling on every line.
+     - ``words`` bench at slow_hot, rows word_weight and word_monotonic
+     - 1.45 %, monotonic (full-1, schematic)
+   * - R3
+     - A mirrored 16-entry table puts code 16 at 180 deg or every odd-quadrant code one step late.
+     - high
+     - Odd quadrants swap the words; signs (+,+), (-,+), (-,-), (+,-); Q leads I.
+     - ``decoder`` bench over all 64 codes; code16_phase_deg from the ``trim`` bench
+     - 0 failures; code 16 at +89.97 to +90.02 deg at the four corners (full-1, schematic)
+   * - R4
+     - The gain budget did not add up; S21 came to about -7.3 to -9.1 dB at slow_hot.
+     - high
+     - Budget redone from a nodal calculation; external R_E beside the internal one.
+     - ``gain`` bench at tt and slow_hot; row s21_mean at every corner
+     - see V1
+   * - R5
+     - A tail-current trim cannot span +-1.5 dB in 0.1 dB steps and moves the Q phase.
+     - high
+     - Ratio trim: trim cells on the steering nodes driven through a translinear offset.
+     - ``trimsweep`` at the four corners, rows trim_span_up, trim_span_down, trim_step,
+       trim_monotonic
+     - see V3
+   * - R6
+     - The VGA input capacitance was counted as PPF cross capacitance.
+     - high
+     - Cross capacitors sized from R x C alone; the VGA input is a load.
+     - ``ppf_load`` at the four corners, row ppf_residue
+     - see V5
+   * - R7
+     - A ripple bench that steps the quadrant codes every clock measures its own stepping.
+     - medium
+     - Each quadrant code held for its settling time plus one whole ripple period.
+     - pytest: test_sideband_reads_minus_40_dbc, test_sideband_refuses_a_code_step_inside_a_window,
+       test_ripple_refuses_codes_launched_early
+     - passed (pytest)
+   * - R8
+     - Code updates were budgeted against the wrong time; the planned codes never switch a tail
+       at a non-zero word.
+     - high
+     - Tails always on with make-before-break switches; base-line tau under 0.25 ns; latency
+       stated; step and crossing codes that switch paths at large words.
+     - ``step`` (row function_tt) and ``crossings`` (row function, every corner)
+     - 1.72 deg at tt; 1.11 to 1.71 deg at the corners (full-1, schematic)
+   * - R9
+     - A code change can push a dump past the model's 1.6 V V_CE at fast_cold.
+     - medium
+     - vhi tracks vdd; make-before-break drive.
+     - ``crossings`` at fast_cold with SOA warnings on
+     - 0 warnings at the four corners (full-1, schematic)
+   * - R10
+     - The trim procedure could clip silently.
+     - high
+     - The procedure applies its word, measures again and stops on an out-of-range die.
+     - pytest: test_out_of_range_imbalance_is_a_failed_die, test_swapped_q_sign_is_reported_and_refused
+     - passed (pytest)
+   * - case 1
+     - No bench checked the trim DAC's range or steps.
+     - high
+     - ``trimsweep`` at every corner with four rows; the I trim cells take the complement word.
+     - ``trimsweep``, rows trim_span_up, trim_span_down, trim_step, trim_monotonic
+     - see V3
+   * - V1
+     - The gain margin at slow_hot is smaller than the layout will take: s21_mean -7.49 dB
+       against -8 dB.
+     - high
+     - Sinks at their design current (V2); summing-node loads 40 to 44 ohm. Larger loads (48 and
+       56 ohm) were tried and dropped because the word weight error passed 2 % (doc/failures.md,
+       item 18). The drawn core keeps the PPF outputs short (5.65 fF each).
+     - ``gain`` bench at slow_hot; row s21_mean at every corner on the extracted core
+     - @V1@
+   * - V2
+     - The 10 mA tails deliver 9.0 mA; the follower sinks run high.
+     - medium
+     - Reference drain held at the tails' V_DS by a stacked device and a tail-switch replica;
+       follower and string sinks cascoded on the same stack.
+     - ``bias`` bench at the four corners, each sink's current and saturation margin
+     - tails 9.91 to 10.23 mA, followers 8.05 to 8.15 mA, least margin 0.053 V (tail_q,
+       slow_hot) (schematic, settle runs)
+   * - V3
+     - The trim span's margin is smaller than its mismatch.
+     - high
+     - Translinear diodes of eight degenerated instances, trim cells of four instances; the
+       trim rows also run on the eight mismatch samples.
+     - ``trimsweep`` at the four corners and on the eight samples (rows trim_*_mc)
+     - @V3@
+   * - V4
+     - The reason given for selft=0 was wrong.
+     - low
+     - Comment corrected in the core's netlist; the effect measured.
+     - ``bias`` and ``words`` benches with selft=1 on the conducting HBTs at slow_cold and
+       slow_hot
+     - headroom 0.626 to 0.619 V (slow_cold), 0.761 to 0.753 V (slow_hot); word error 1.40 to
+       0.91 %, 1.64 to 1.16 % (schematic, settle runs)
+   * - V5
+     - Uneven loading of the PPF outputs makes a quadrature error that the trim cannot remove.
+     - medium
+     - The four PPF outputs drawn as equal straight trunks; ppf_load with the current VGA input
+       and an uneven case.
+     - ``ppf_load`` with +10 fF on qp and qn; extracted capacitance of ip, in, qp, qn
+     - uneven case -1.38 to -1.80 deg (schematic); 5.65 fF on each of the four outputs
+       (extracted layout, ``make layout``)
+   * - V6
+     - CI needs 262 CPU-minutes; a landing may have two cores and 120 minutes.
+     - high
+     - Operating points straight to gmin stepping, no untrimmed sweep on mismatch samples,
+       reltol 1e-3 and KLU in the transients, fewer power steps in ip1db.
+     - ``time .ci/run`` on a clean clone; doc/cpu.md
+     - @V6@
+   * - V7
+     - The output amplitude is still moving at the end of a code slot.
+     - medium
+     - Trim-line and base-line decoupling to vhi instead of vss, so the lines follow vhi's dip
+       on a code change.
+     - ``step`` bench, settle_amp_ns and settle_phase_ns
+     - @V7@
+   * - L1
+     - On the drawn core the PCell's own collector-to-emitter metal couples each steering node
+       to its summing node (5.8 fF): word 0 leaks at -47 dB, single-bit weights are 10 % low and
+       the phase spreads 5 to 6 deg over the words.
+     - high
+     - An equal coupling from each steering node to the opposite summing node cancels it.
+     - ``words`` bench on the extracted core
+     - @L1@
+   * - X1
+     - At the corner crossings (ss MOS at -40 C; ff MOS at 85 C and low supply; passives against
+       transistors) the word weight error reached 2.33 % with 56 ohm loads.
+     - medium
+     - Loads back to 44 ohm (V1).
+     - ``make crossings`` (doc/crossings.md)
+     - @X1@
