@@ -14,7 +14,7 @@ F0 = 10e9
 FM = 50e6
 RIPPLE_ENDS = [32.5e-9, 62.5e-9, 92.5e-9, 122.5e-9]     # benches/ripple.spice
 RIPPLE_CODES = [0, 16, 32, 48]
-IP_STEPS = np.concatenate([np.arange(-30.0, -9.0, 2.0), np.arange(-9.0, 6.0, 1.0)])
+IP_STEPS = np.concatenate([[-30.0, -28.0, -20.0, -14.0, -10.0], np.arange(-9.0, 4.0, 1.0)])
 IP_HOLD = 3e-9                                            # benches/ip1db.spice
 
 
@@ -192,7 +192,7 @@ def test_ip1db_known_answer(tmp_path, monkeypatch, capsys):
     pairs = [tuple(float(x) for x in s.split(":")) for s in line.split("(dB): ", 1)[1].split()]
     assert [p for p, _ in pairs] == pytest.approx(list(IP_STEPS), abs=0.005)
     assert pairs[0][1] == pytest.approx(0.0, abs=0.005)
-    assert pairs[-1][1] == pytest.approx(-0.3 * 15, abs=0.005)
+    assert pairs[-1][1] == pytest.approx(-0.3 * (IP_STEPS[-1] + 10.0), abs=0.005)
 
 
 def test_ip1db_known_answer_later_knee(tmp_path, monkeypatch, capsys):
@@ -232,7 +232,7 @@ def test_ip1db_refuses_a_record_that_does_not_compress(tmp_path, monkeypatch, ca
 def test_ip1db_refuses_short_missing_and_garbled_records(tmp_path, monkeypatch, capsys):
     rc, fig, _, err = run(monkeypatch, capsys, tmp_path, "ip1db")
     assert rc == 1 and not fig and "no such file" in err
-    rec = ip1db_record(knee(-10.0, 0.3), t_end=70e-9)
+    rec = ip1db_record(knee(-10.0, 0.3), t_end=IP_STEPS.size * IP_HOLD - 6e-9)
     write(tmp_path, "ip1db.data", rec)
     rc, fig, _, err = run(monkeypatch, capsys, tmp_path, "ip1db")
     assert rc == 1 and not fig and "before the last step's end" in err
