@@ -75,10 +75,15 @@ RT2 t2 trim2 50
 RT1 t1 trim1 50
 RT0 t0 trim0 50
 
+* KLU: the sparse solver that suits a circuit of this size
+.options klu
+
 .control
 set num_threads=1
 * the output record, and the logic supply so that the post script can check the ripple is there
 save v(rfop) v(rfon) v(vddl)
+* reltol 1e-3 in the transient, where the 2 ps step then sets the time points
+option reltol=1e-3
 tran 2p 122.6n 0 2p
 let vd = v(rfop) - v(rfon)
 let vlogic = v(vddl)

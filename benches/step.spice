@@ -46,8 +46,13 @@ RT2 t2 trim2 50
 RT1 t1 trim1 50
 RT0 t0 trim0 50
 
+* KLU: the sparse solver that suits a circuit of this size
+.options klu
+
 .control
 save v(rfop) v(rfon) vdd#branch vddl#branch
+* reltol 1e-3 in the transient, where the 2 ps step then sets the time points
+option reltol=1e-3
 tran 2p 92.6n 0 2p
 let vd = v(rfop) - v(rfon)
 let ivdd = -vdd#branch
