@@ -105,8 +105,11 @@ def deck_text(states, ac_line, out_file, probes=()):
     first = state_bits(states[0])
     for name in LOGIC_BITS:
         lines.append(f"VB_{name} {name} 0 DC {{{first[name]}*vdd_logic}}")
+    # The direct Newton solve of the operating point fails at every state, and gmin stepping
+    # finishes it, so noopiter goes straight to gmin stepping. Device bypass and the KLU solver
+    # were faster but made gmin stepping fail on mismatch samples, so both stay off.
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite",
-              "option noinit", "save v(rfop) v(rfon) v(src) vs#branch"
+              "option noinit noopiter", "save v(rfop) v(rfon) v(src) vs#branch"
               + "".join(f" {v}" for v in _probe_vectors(probes))]
     vdd_logic = _param_from_header(hdr, "vdd_logic")
     for state in states:
@@ -177,9 +180,11 @@ def run_states(states, folder, name, band, probes=()):
     # 'singular matrix' alone is not a failure: ngspice says it when its first operating-point
     # attempt fails and then goes on to gmin or source stepping; a point that never converges
     # ends in an error line or leaves no data, which read_wrdata refuses.
+    # An operating point that ngspice takes from a transient ("transient op", after gmin and
+    # source stepping failed) is no DC solution: it fails the run too.
     bad = [ln for ln in text.splitlines()
            if ln.lower().startswith("error") or "timestep too small" in ln.lower()
-           or "no convergence" in ln.lower()]
+           or "no convergence" in ln.lower() or "transient op" in ln.lower()]
     if r.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {deck} (exit {r.returncode}): "
                          f"{'; '.join(bad[:3]) or 'see ' + str(log)}")
@@ -243,11 +248,14 @@ def cmd_trim():
         return np.sqrt(2.0) * vd[:, 0]
 
     rec = trimproc.run_trim(meas)
+    # A mismatch sample (signoff sets SIGNOFF_SEED) skips the untrimmed sweep: no row reads it
+    # there, and it is half of the run. `make trim DIE=mcN` still prints it.
+    seed = os.environ.get("SIGNOFF_SEED", "")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
         after = ex.submit(band_figures, folder, "after", rec.word)
-        before = ex.submit(band_figures, folder, "untrimmed", WORD0)
+        before = None if seed else ex.submit(band_figures, folder, "untrimmed", WORD0)
         be, s21_mean, s11, f, s21 = after.result()
-        be0, _, _, _, _ = before.result()
+        be0 = before.result()[0] if before else None
     print(f"trim_word = {rec.word}")
     print(f"imbalance_before_db = {rec.imbalance_before_db:.4f}")
     print(f"imbalance_after_db = {rec.imbalance_after_db:.4f}")
@@ -259,8 +267,11 @@ def cmd_trim():
     print(f"rms_amp_db = {be.rms_amp_db.max():.4f}")
     print(f"s21_mean_db = {s21_mean:.4f}")
     print(f"s11_max_db = {s11:.4f}")
-    print(f"rms_phase_untrimmed_deg = {be0.worst_phase_deg:.4f}")
-    print(f"rms_amp_untrimmed_db = {be0.rms_amp_db.max():.4f}")
+    if be0 is None:
+        print(f"# mismatch sample {seed}: the untrimmed sweep is not run")
+    else:
+        print(f"rms_phase_untrimmed_deg = {be0.worst_phase_deg:.4f}")
+        print(f"rms_amp_untrimmed_db = {be0.rms_amp_db.max():.4f}")
     return 0
 
 

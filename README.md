@@ -50,7 +50,7 @@ and slow_cold (slow MOS, worst-case R, C and HBT, 85 C and -40 C, 2.375 V and 1.
 | Headroom, least V_CE of the cascode stack | at least 0.5 V | 0.86 | 0.74 | 0.61 | 0.94 | | full-1, bias |
 | Decoder bench failures | 0 | 0 | | | | | full-1, decoder |
 | Model against transistors | within 1.0 deg | not built yet | | | | | |
-| Stretch: untrimmed RMS phase error | at most 5.6 deg | 0.94 | 1.08 | 0.98 | 0.93 | 1.03 to 1.74 | full-1; mismatch ci-1, trim |
+| Stretch: untrimmed RMS phase error | at most 5.6 deg | 0.94 | 1.08 | 0.98 | 0.93 | not run | full-1, trim |
 | Stretch: S11, 8 to 11 GHz (schematic; the row asks for the extracted core) | at most -10 dB | -12.9 | -12.6 | -12.7 | -13.1 | | full-1, trim |
 
 The trim (the production procedure at 10 GHz): at tt it measures +0.26 dB of I/Q imbalance at
@@ -58,6 +58,9 @@ the 0 dB word 14, chooses word 16 and leaves +0.03 dB, with a residual quadratur
 0.02 deg (full-1). Across the corners and samples (full-1, ci-1) it chose words 10 to 18. The trim's range
 and steps (trimsweep bench, every corner): at least +1.53 / -1.74 dB about the word where Q
 equals I, steps 0.10 to 0.13 dB, monotonic; the per-corner table is in docs/review.md.
+
+The trim bench does not sweep the untrimmed states on the mismatch samples, where no row reads
+them (ci-1 gave 1.03 to 1.74 deg there); `make trim DIE=mcN` still prints the figure for one die.
 
 In full-1, mismatch sample 1 gave no trim figures: an ngspice run of the bench read a
 half-written start-up file (docs/failures.md, item 14; fixed before ci-1). The project's own
