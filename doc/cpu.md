@@ -93,6 +93,12 @@ The figures below are each row's figure from the old and the new benches.
 | s21_mean_db | tt | -4.73 | full-1 | -4.7325 | cpu-tt |
 | rms_phase_untrimmed_deg | tt | 0.94 | full-1 | 0.9424 | cpu-tt |
 | s11_max_db | tt | -12.9 | full-1 | -12.8907 | cpu-tt |
+| rms_phase_deg, rms_amp_db, s21_mean_db | slow_hot | 1.11, 0.155, -7.49 | full-1 | 1.1134, 0.1547, -7.4920 | cpu-corners |
+| rms_phase_deg, rms_amp_db, s21_mean_db | slow_cold | 0.98, 0.137, -5.29 | full-1 | 0.9816, 0.1367, -5.2912 | cpu-corners |
+| rms_phase_deg, rms_amp_db, s21_mean_db | fast_cold | 1.12, 0.163, -1.67 | full-1 | 1.1209, 0.1626, -1.6706 | cpu-corners |
+| rms_phase_untrimmed_deg, s11_max_db | slow_hot | 1.08, -12.6 | full-1 | 1.0794, -12.5544 | cpu-corners |
+| rms_phase_untrimmed_deg, s11_max_db | slow_cold | 0.98, -12.7 | full-1 | 0.9816, -12.6590 | cpu-corners |
+| rms_phase_untrimmed_deg, s11_max_db | fast_cold | 0.93, -13.1 | full-1 | 0.9311, -13.0870 | cpu-corners |
 | rms_phase_deg, mismatch samples 1 to 7 | tt | 0.863 to 1.281 | base-tt | the same to 1e-4 | cpu-tt |
 | word_err_pct | tt | 1.1841 | tt-dev | 1.1841 | cpu-corners |
 | word_err_pct | slow_hot | 1.45 | full-1 | 1.4479 | cpu-corners |
