@@ -52,6 +52,7 @@ RT0 t0 trim0 50
 .options klu
 
 .control
+set num_threads=1
 save v(rfop) v(rfon)
 * reltol 1e-3 in the transient, where the 2 ps step then sets the time points
 option reltol=1e-3
