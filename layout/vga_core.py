@@ -8,9 +8,9 @@
 # Eight steering rows, one for each VGA side. Every HBT is drawn in one orientation. Along a row
 # the out devices sit in the middle and the dump and trim devices are mirrored about them, so
 # each row's summing-node line only spans the out devices. The outp and outn spines are mirror
-# images about the row centre. The rows are ordered so that the two bases on each PPF output sit
-# in adjacent rows, one above the other: each PPF output is one short straight trunk, and the
-# four trunks are the same shape.
+# images about the row centre, and so are the neutralizing stubs that run from them. The rows
+# are ordered so that the two bases on each PPF output sit in adjacent rows, one above the
+# other: each PPF output is one short straight trunk, and the four trunks are the same shape.
 import argparse
 import os
 import sys
@@ -71,6 +71,8 @@ RISER_W = 0.4
 VDD_RISER_W = 3.0
 SPINE_W = 2.0
 SPINE_OFFSET = 4.0                    # each spine's centre from the row centre
+STUB_L = 51.0                         # stub beyond its spine: extracted 5.8 fF, as the PCell
+STUB_VIA_Y = (-0.7, 0.7)              # inside the strip, centred on the 5 nm grid (Offgrid)
 
 # Steering row, left to right: (instance, Nx, collector, base line). Out devices in the
 # middle; dumps and trim instances mirrored about them by size.
@@ -307,6 +309,17 @@ def core(d):
         sx = spine[side]
         d.via(2, 5, sx - SPINE_W / 2, y0 + OUT_LINE[0], sx + SPINE_W / 2, y0 + OUT_LINE[1])
 
+        # neutralizing stub
+        # The PCell's own collector Metal1 couples the steering node to its summing node by
+        # 5.8 fF. The other summing node runs over the strip for an equal coupling, which
+        # cancels it because the two steering nodes of a VGA swing in antiphase.
+        other = spine["n" if side == "p" else "p"]
+        outward = 1 if other > centre else -1
+        end = other + outward * (SPINE_W / 2 + STUB_L)
+        d.via(3, 5, other - SPINE_W / 2, y0 + STUB_VIA_Y[0],
+              other + SPINE_W / 2, y0 + STUB_VIA_Y[1])
+        d.metal(3, other - outward * SPINE_W / 2, y0 + NPN_EMIT_Y[0], end, y0 + NPN_EMIT_Y[1])
+
         # probed nets: steering node and emitter
         d.label(2, f"{vga}_s{side}", -1.6, y0 - 0.7, -0.6, y0 + 0.7)
         e = "e1" if side == "p" else "e2"
@@ -358,11 +371,12 @@ def core(d):
     d.metal(3, vss_x - 0.3, bottom, vss_x + 0.3, y_top)
     d.label(3, "vss", vss_x - 0.3, y_top - 1.0, vss_x + 0.3, y_top)
 
-    # summing-node spines, mirrored about the row centre
+    # summing-node spines, mirrored about the row centre, down to the last stub
     for side, sx in spine.items():
-        d.metal(5, sx - SPINE_W / 2, last + OUT_LINE[0], sx + SPINE_W / 2, y_top)
+        d.metal(5, sx - SPINE_W / 2, last + NPN_EMIT_Y[0], sx + SPINE_W / 2, y_top)
         d.label(5, f"out{side}", sx - SPINE_W / 2, y_top - 1.0, sx + SPINE_W / 2, y_top)
-    lengths["spine"] = y_top - last - OUT_LINE[0]
+    lengths["spine"] = y_top - last - NPN_EMIT_Y[0]
+    lengths["stub"] = SPINE_W + STUB_L
     lengths["out_line"] = xo[1] - xo[0] - 4.0
     return lengths
 

@@ -178,3 +178,16 @@ yet). "Attempts" counts the recorded tries at a limit still missed.
 23. **KLU lost an operating point at fast_cold.** Run: the core bench with noopiter and KLU:
     state 28 at fast_cold ended in "Transient op failed, timestep too small". The same deck
     without KLU converged every state, so the bench keeps noopiter alone.
+24. **Steering nodes fed through to the summing nodes.** Run: the words bench on the
+    extracted core: bit 0 weight -10 %, word 0 leak -47 dB and a phase spread of 5.4 to 6.5 deg
+    over the words. Cause: the PCell's own collector Metal1 couples each steering node to its
+    summing node by 5.8 fF, which carries the steering node's swing into the output whatever
+    the word. A schematic with 5.7 fF MIMs in its place showed the same fault, and equal MIMs
+    to the other summing node removed it. Fix: a Metal3 stub of the other summing node over
+    each steering strip, 51 um beyond its spine, extracted at 5.79 fF against the direct
+    5.80 fF. The two steering nodes of a VGA swing in antiphase, so the couplings cancel. Words
+    on the extracted core (`signoff sim signoff/arivec.toml words --corner tt,slow_hot`):
+    0.92 % and 1.32 %, leak -74.2 and -68.6 dB, phase spread 0.43 and 0.45 deg. Each summing
+    node rises from 89 to 126 fF: 23 fF is the cross coupling itself and 11 fF the stubs'
+    fringe to the substrate. That load costs 0.5 dB of VGA gain: S21 at code 0 at slow_hot
+    went from -7.14 to -7.64 dB on the extracted core (`signoff sim signoff/arivec.toml gain`).
