@@ -33,10 +33,11 @@ build: $(EXTRACTED)
 $(GDS): layout/vga_core.py
 	$(PYTHON_EXE) layout/vga_core.py $@
 
-# Magic's extraction through signoff, then selft=0 on its HBTs as in the schematic
+# Magic's extraction through signoff (core_netlist emptied, so it is Magic's and not the copy
+# below), then selft=0 on its HBTs as in the schematic
 $(EXTRACTED): $(GDS) circuits/vga_core.spice layout/selft0.py
-	$(SIGNOFF) extract signoff/vga_core.toml vga_core
-	$(PYTHON) layout/selft0.py build/extracted/vga_core.spice $@
+	$(SIGNOFF) extract -D core_netlist= signoff/vga_core.toml vga_core --to build/extracted/magic
+	$(PYTHON) layout/selft0.py build/extracted/magic/vga_core.spice $@
 
 sim: build
 	$(SIGNOFF) sim signoff/arivec.toml sim --corner $(CORNER)
@@ -65,9 +66,9 @@ crossings: build
 
 layout:
 	$(PYTHON_EXE) layout/vga_core.py $(GDS)
+	$(MAKE) -B $(EXTRACTED)
 	$(SIGNOFF) run signoff/vga_core.toml
-	$(SIGNOFF) extract signoff/vga_core.toml vga_core
-	$(PYTHON) layout/netcap.py build/extracted/vga_core.spice ip in qp qn outp outn
+	$(PYTHON) layout/netcap.py build/extracted/magic/vga_core.spice ip in qp qn outp outn
 
 model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
