@@ -67,7 +67,7 @@ set num_threads=1
 * Each state's least V_CE is formed in its own plot with scalars and 'if' only, and the least
 * so far is carried on as a shell variable: the first cut kept the two minima in a vector made
 * before the runs and assigned its elements from each later plot, and one of its runs (ci-2,
-* slow_cold) ended in a segmentation fault after the second transient (docs/failures.md, 16).
+* slow_cold) ended in a segmentation fault after the second transient (doc/failures.md, 16).
 save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xvip_sp) v(xdut.xcore.xvip_sn)
 + v(xdut.xcore.xvip_e1) v(xdut.xcore.xvip_e2) v(xdut.xcore.xvqp_sp) v(xdut.xcore.xvqp_sn)
 + v(xdut.xcore.xvqp_e1) v(xdut.xcore.xvqp_e2) v(vddl)

@@ -1,7 +1,8 @@
 # Design failures met
 
-Each: symptom, cause, fix, and the run that showed it. All runs are schematic (no block is drawn
-yet). "Attempts" counts the recorded tries at a limit still missed.
+Each: symptom, cause, fix, and the run that showed it. Items 1 to 19 are schematic runs. From
+item 20 on the VGA core is drawn, and each item says whether its run used the extracted core.
+"Attempts" counts the recorded tries at a limit still missed.
 
 ## VGA core
 
@@ -15,7 +16,7 @@ yet). "Attempts" counts the recorded tries at a limit still missed.
    the 6 mA emitter followers give less gain than the plan's budget (VGA +1.7 dB against +3.6 dB
    at tt; EF -2.0 dB against -1.3 dB). Fix: tails 10 mA (5 mA a side, Nx = 5) and EFs 8 mA
    (Nx = 10); the power stays near 95 mW against 110 mW. The VGA's low-frequency gain still sits
-   about 1.9 dB under the hand figure; not located yet (listed in docs/review.md, R4).
+   about 1.9 dB under the hand figure; not located yet (doc/design_review.rst, R4).
 3. **Degeneration resistor over the resistor model's current density.** Symptom: r3_cmc
    "Irb current density is greater than specified by jmax" warnings on the 6 um rsil at 5 mA.
    Fix: 10 um x 3.34 um, same 3.2 ohm: 0.5 mA/um, a quarter of the 2 mA/um that the kit's own
@@ -91,7 +92,7 @@ yet). "Attempts" counts the recorded tries at a limit still missed.
     trim command runs its two band decks in parallel threads in one folder, and each rewrote the
     folder's .spiceinit (which loads the kit's OSDI models) as it started; one ngspice read it
     half-written. Fix: .spiceinit is written once, under a temporary name, and moved into place.
-15. **Benches over the plan's CI time budget.** Run: full-1 (docs/review.md), at tt with about
+15. **Benches over the plan's CI time budget.** Run: full-1, at tt with about
     15 simulations sharing 8 cores: trim 7.7 min a run (budget 2), step 27.2 min (10), crossings
     11.3 min (4), ripple 33.8 min (12), ip1db 17.9 min (6); the whole run 41.5 min against the
     aim of 30. In ci-1, CI on a clean clone: 5.9, 22.0, 9.6, 26.6 and 14.3 min; 32.8 min in all. Cause: the cost of a time point. A 10 ns piece of the step deck alone took 144 s
