@@ -62,7 +62,7 @@ check: build test
 CROSSINGS := ss_cold,ff_hot_low,ss_fastrc,ff_slowrc
 crossings: build
 	$(SIGNOFF) sim benches/crossings/arivec_crossings.toml words gain ppf_load bias level_shifter \
-	  base_driver --corner $(CROSSINGS) -j 2 --out build/crossings
+	  base_driver --corner $(CROSSINGS) -j 1 --out build/crossings
 
 layout:
 	$(PYTHON_EXE) layout/vga_core.py $(GDS)

@@ -84,7 +84,9 @@ The findings are listed in the order in which they were raised.
      - medium
      - vhi tracks vdd; make-before-break drive.
      - ``crossings`` at fast_cold with SOA warnings on
-     - 0 warnings at the four corners (full-1, schematic)
+     - 0 warnings at the four corners (full-1, schematic); 20 at fast_cold on the I- and Q- input
+       pairs during one tail switch, up to 1.63 V (ci-5, extracted core). Open, in
+       signoff/pending.
    * - R10
      - The trim procedure could clip silently.
      - high
@@ -105,7 +107,8 @@ The findings are listed in the order in which they were raised.
        56 ohm) were tried and dropped because the word weight error passed 2 % (doc/failures.md,
        item 18). The drawn core keeps the PPF outputs short (5.65 fF each).
      - ``gain`` bench at slow_hot; row s21_mean at every corner on the extracted core
-     - @V1@
+     - s21_mean -7.83 dB at slow_hot (ci-5, extracted core): met, but 0.17 dB from the limit,
+       not the 1 dB asked for. Open.
    * - V2
      - The 10 mA tails deliver 9.0 mA; the follower sinks run high.
      - medium
@@ -120,7 +123,8 @@ The findings are listed in the order in which they were raised.
      - Translinear diodes of eight degenerated instances, trim cells of four instances; the
        trim rows also run on the eight mismatch samples.
      - ``trimsweep`` at the four corners and on the eight samples (rows trim_*_mc)
-     - @V3@
+     - corners: spans at least +1.64 / -1.69 dB, steps at most 0.139 dB; samples: span
+       down 1.09 and 1.49 dB on two of eight (ci-5, extracted core). Open, in signoff/pending.
    * - V4
      - The reason given for selft=0 was wrong.
      - low
@@ -143,14 +147,16 @@ The findings are listed in the order in which they were raised.
      - Operating points straight to gmin stepping, no untrimmed sweep on mismatch samples,
        reltol 1e-3 and KLU in the transients, fewer power steps in ip1db.
      - ``time .ci/run`` on a clean clone; doc/cpu.md
-     - @V6@
+     - 217 CPU-minutes and 35.6 minutes on 8 cores for the whole ``.ci/run`` (ci-5), against 150:
+       open, in signoff/pending (doc/cpu.md, section 5)
    * - V7
      - The output amplitude is still moving at the end of a code slot.
      - medium
      - Trim-line and base-line decoupling to vhi instead of vss, so the lines follow vhi's dip
        on a code change.
      - ``step`` bench, settle_amp_ns and settle_phase_ns
-     - @V7@
+     - amplitude to 0.1 dB in 2.20 ns, phase to 1 deg in 1.76 ns after the launch edge
+       (ci-5, extracted core; 4.46 ns before, schematic)
    * - L1
      - On the drawn core the PCell's own collector-to-emitter metal couples each steering node
        to its summing node (5.8 fF): word 0 leaks at -47 dB, single-bit weights are 10 % low and
@@ -158,11 +164,40 @@ The findings are listed in the order in which they were raised.
      - high
      - An equal coupling from each steering node to the opposite summing node cancels it.
      - ``words`` bench on the extracted core
-     - @L1@
+     - leak -74.0 dB, phase spread 0.48 deg, weight error 1.44 % at tt and 1.84 % at
+       slow_hot (extracted layout, ``signoff sim ... words``); the summing nodes grow from 89 to
+       126 fF
    * - X1
      - At the corner crossings (ss MOS at -40 C; ff MOS at 85 C and low supply; passives against
        transistors) the word weight error reached 2.33 % with 56 ohm loads.
      - medium
      - Loads back to 44 ohm (V1).
      - ``make crossings`` (doc/crossings.md)
-     - @X1@
+     - all rows met at the four crossings, weight error 1.29 to 1.61 % (crossings-1,
+       extracted core)
+
+3. Runs
+=======
+
+The runs named in the table are listed below. Every run of the first cut used the schematic;
+from this step on, the whole-circuit benches run on the extracted VGA core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - run
+     - what
+   * - full-1
+     - The first whole ``signoff run signoff/arivec.toml`` of the first cut (2026-12-20, schematic).
+   * - settle
+     - ``signoff sim signoff/arivec.toml BENCH --corner CORNER`` on the review repairs V2, V4, V5 and
+       V7 (schematic), before the core was drawn.
+   * - make layout
+     - ``make layout``: the drawn core, signoff's DRC, LVS and extraction, the core bench and the
+       extracted capacitances.
+   * - ci-5
+     - ``time .ci/run`` with an empty HOME on a clean clone of the commit that holds this table's
+       circuits, on the 8-core machine of this session (extracted core).
+   * - crossings-1
+     - ``make crossings`` on the same commit (extracted core).

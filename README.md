@@ -27,65 +27,81 @@ complement the I cells, so the Q/I ratio moves in near-equal 0.13 dB steps: a pu
 
 ## Results
 
-Every figure below is from the **schematic** (transistors, with estimated wire loads; nothing is
-drawn yet) and names the run that made it. Runs are `signoff sim signoff/arivec.toml BENCH
---corner CORNER` unless a full `signoff run` is named; the limits are the specification's.
+The VGA core is drawn (`make layout`): 62,336 um^2, zero DRC errors, an LVS match, and the
+whole-circuit benches below simulate its extraction. The other blocks are still schematics with
+wire loads estimated from the core's floorplan. Every figure names the run that made it. Run
+**ci-5** is `.ci/run` with an empty HOME on a clean clone of the commit that holds these
+circuits (2026-12-21); the runs are listed in doc/design_review.rst, section 3. Corners: tt
+(27 C, 2.5 V and 1.2 V); slow_hot and slow_cold (slow MOS, worst-case R, C and HBT, 85 C and
+-40 C, 2.375 V and 1.08 V); fast_cold (fast MOS, best case, -40 C, 2.625 V and 1.32 V).
+Mismatch: eight fixed seeds at tt. The limits are the specification's.
 
-Run **full-1** is the first whole `signoff run signoff/arivec.toml` (2026-12-20, every bench at
-every corner; docs/review.md says what it held); run **ci-1** is `.ci/run` on a clean clone of
-the next commit, which gave the same figures and the mismatch sample that full-1 lost. Corners: tt (27 C, 2.5 V and 1.2 V); slow_hot
-and slow_cold (slow MOS, worst-case R, C and HBT, 85 C and -40 C, 2.375 V and 1.08 V); fast_cold
-(fast MOS, best case, -40 C, 2.625 V and 1.32 V). Mismatch: eight fixed seeds at tt.
-
-| row | limit | tt | slow_hot | slow_cold | fast_cold | mismatch, tt | run |
+| row | limit | tt | slow_hot | slow_cold | fast_cold | mismatch, tt | netlist |
 |---|---|---|---|---|---|---|---|
-| RMS phase error after trim, 64 states, 8 to 11 GHz | at most 4.0 deg | 0.62 | 1.11 | 0.98 | 1.12 | 0.95 to 1.31 | full-1; mismatch ci-1, trim |
-| RMS amplitude error after trim | at most 1.0 dB | 0.077 | 0.155 | 0.137 | 0.163 | 0.12 to 0.20 | full-1; mismatch ci-1, trim |
-| Mean S21 at 10 GHz, balun included | at least -8 dB | -4.73 | -7.49 | -5.29 | -1.67 | -5.07 to -4.33 | full-1; mismatch ci-1, trim |
-| IP1dB at 10 GHz, state 0 | at least -10 dBm | -2.96 | -1.10 | | | | full-1, ip1db |
-| Carrier sideband, 20 mVpp 50 MHz on 1.2 V | at most -40 dBc | -60.5 | -61.0 | | | | full-1, ripple |
-| Power | at most 110 mW | 98.0 | | | | | full-1, step |
-| Function: 16 codes through the logic (step) | at most 5.6 deg | 1.72 | | | | | full-1, step |
-| Function: path-switching crossings | at most 5.6 deg | 1.57 | 1.17 | 1.11 | 1.71 | | full-1, crossings |
-| Headroom, least V_CE of the cascode stack | at least 0.5 V | 0.86 | 0.74 | 0.61 | 0.94 | | full-1, bias |
-| Decoder bench failures | 0 | 0 | | | | | full-1, decoder |
+| RMS phase error after trim, 64 states, 8 to 11 GHz | at most 4.0 deg | 0.65 | 0.98 | 1.01 | 0.98 | 1.00 to 1.60 | extracted core |
+| RMS amplitude error after trim | at most 1.0 dB | 0.089 | 0.137 | 0.143 | 0.141 | 0.13 to 0.32 | extracted core |
+| Mean S21 at 10 GHz, balun included | at least -8 dB | -4.95 | -7.83 | -5.68 | -1.68 | -5.02 to -4.79 | extracted core |
+| IP1dB at 10 GHz, state 0 | at least -10 dBm | -2.35 | -0.50 | | | | extracted core |
+| Carrier sideband, 20 mVpp 50 MHz on 1.2 V | at most -40 dBc | -74.1 | -73.8 | | | | extracted core |
+| Power | at most 110 mW | 102.0 | | | | | extracted core |
+| Function: 16 codes through the logic (step) | at most 5.6 deg | 1.79 | | | | | extracted core |
+| Function: path-switching crossings | at most 5.6 deg | 1.72 | 0.95 | 0.87 | 1.88 | | extracted core |
+| Headroom, least V_CE of the cascode stack | at least 0.5 V | 0.815 | 0.763 | 0.629 | 0.863 | | extracted core |
+| Decoder bench failures | 0 | 0 | | | | | logic |
 | Model against transistors | within 1.0 deg | not built yet | | | | | |
-| Stretch: untrimmed RMS phase error | at most 5.6 deg | 0.94 | 1.08 | 0.98 | 0.93 | not run | full-1, trim |
-| Stretch: S11, 8 to 11 GHz (schematic; the row asks for the extracted core) | at most -10 dB | -12.9 | -12.6 | -12.7 | -13.1 | | full-1, trim |
+| Stretch: untrimmed RMS phase error | at most 5.6 deg | 1.04 | 0.98 | 1.01 | 1.04 | not run | extracted core |
+| Stretch: S11, 8 to 11 GHz | at most -10 dB | -12.9 | -12.5 | -12.7 | -13.1 | | extracted core |
+| RMS phase error of the core alone, 10 GHz (vga_core.toml) | at most 4.0 deg | 0.92 | 0.58 | 0.54 | 0.98 | | extracted core |
 
-The trim (the production procedure at 10 GHz): at tt it measures +0.26 dB of I/Q imbalance at
-the 0 dB word 14, chooses word 16 and leaves +0.03 dB, with a residual quadrature error of
-0.02 deg (full-1). Across the corners and samples (full-1, ci-1) it chose words 10 to 18. The trim's range
-and steps (trimsweep bench, every corner): at least +1.53 / -1.74 dB about the word where Q
-equals I, steps 0.10 to 0.13 dB, monotonic; the per-corner table is in docs/review.md.
+All figures are from ci-5, which was green (SIGNOFF OPEN for arivec with only the items of
+signoff/pending open, SIGNOFF PASS for vga_core, both planted faults caught) in 35.6 minutes and
+217 CPU-minutes on 8 cores. The mean S21 meets its limit at slow_hot by 0.17 dB only. The
+design review asked for 1 dB there; doc/failures.md, item 18, gives the attempts.
+
+The trim (the production procedure at 10 GHz): at tt it measures +0.31 dB of I/Q imbalance at
+the 0 dB word 14, chooses word 17 and leaves -0.02 dB, with a residual quadrature error of
++0.03 deg. Across the corners and samples it chose words 14 to 18, and the residual quadrature
+error stayed within 0.83 deg (ci-5, extracted core). The trim's range and steps (trimsweep
+bench): at least +1.64 / -1.69 dB about the word where Q equals I at the four corners, steps
+0.10 to 0.14 dB, monotonic. On the eight mismatch samples the span up is 1.64 to 2.53 dB and the
+span down 1.09 to 2.19 dB: two samples miss the 1.5 dB below their zero word, which stays in
+signoff/pending. After a code change the output settles to 0.1 dB in 2.20 ns and to 1 deg in
+1.76 ns from the launch edge (step bench at tt, ci-5).
 
 The trim bench does not sweep the untrimmed states on the mismatch samples, where no row reads
-them (ci-1 gave 1.03 to 1.74 deg there); `make trim DIE=mcN` still prints the figure for one die.
+them; `make trim DIE=mcN` still prints the figure for one die.
 
-In full-1, mismatch sample 1 gave no trim figures: an ngspice run of the bench read a
-half-written start-up file (docs/failures.md, item 14; fixed before ci-1). The project's own
-rows (design review tests, docs/review.md) are all met but for the stretch row of the plan's
-VGA gain budget (+3.37 dB at tt, +1.47 dB at slow_hot, against +3.6 dB), which gates nothing;
-the row ppf_residue, added after full-1, is met in ci-1 (0.38 dB worst, at slow_hot, limit
-0.5 dB).
+The crossings bench at fast_cold printed 20 V_CE warnings (up to 1.63 V, over the model's
+1.6 V) on the I- and Q- input pairs during one tail switch; the design review's R9 asks for
+none. It is listed in signoff/pending.
 
 The unmet rows and everything not yet built are listed in `signoff/pending`, which `make check`
-prints. The design review's findings and the tests that show each fix are in `docs/review.md`;
-the failures met, with their attempts, in `docs/failures.md`.
+prints. The design review's findings and the tests that show each fix are in
+doc/design_review.rst; the failures met, with their attempts, in doc/failures.md; CI's CPU time
+in doc/cpu.md; the corner crossings in doc/crossings.md.
 
 ## Commands
 
     make sim CORNER=tt     AC over all 64 states at one corner: prints the RMS phase and amplitude
                            error from 8 to 11 GHz (and mean S21, S11), at the trim word's 0 dB code
+    make trim DIE=mc3      the production trim on fixed-seed mismatch die 3 at the typical corner
+    make layout            draws the VGA core (layout/vga_core.py), extracts it, runs
+                           `signoff run signoff/vga_core.toml` (DRC, LVS, extraction, the core
+                           bench) and prints the extracted capacitance of the PPF outputs and the
+                           summing nodes
     make check             builds everything from source, runs pytest, runs `signoff run` on each
                            configuration in signoff/, then prints signoff/pending
 
-Also: `make trim DIE=mc3` (the production trim on fixed-seed mismatch die 3 at the typical
-corner), `make logic` (the decoder bench), `make test` (pytest), `make layout` (draws the VGA
-core with `layout/vga_core.py`, runs `signoff run signoff/vga_core.toml`, which holds DRC, LVS,
-extraction and the core bench, then prints the extracted capacitance of the PPF outputs and the
-summing nodes). `make model` is not built yet and says so. `make build` draws the core's GDS
-too, so `make check` finds it. The layout script runs under KLayout's Python, `PYTHON_EXE`.
+Also: `make logic` (the decoder bench), `make test` (pytest) and `make crossings` (each block's
+shortest bench at the corner crossings, outside CI; doc/crossings.md). `make model` is not built
+yet and says so. `make build` draws the core's GDS and writes its extracted netlist, so `make
+check` finds them. The layout script runs under KLayout's Python, `PYTHON_EXE`.
+
+The whole-circuit benches simulate the extracted core: signoff's extraction of the layout, with
+selft=0 added to its HBTs as the schematic has it (layout/selft0.py). With the kit's thermal
+network on, the operating point of every AC state stalls on the idle VGAs. Runs with selft=1 on
+the conducting devices moved the headroom by 7 to 8 mV and the word weight error by 0.5 points
+(doc/design_review.rst, V4).
 
 ## Sign-off
 
@@ -99,17 +115,16 @@ that failed is listed in `signoff/pending`; it is not a sign-off.
 
 | folder | what |
 |---|---|
-| circuits/ | one block a file: vga_core (the block to be drawn), ppf, bias, combiner, level_shifter, base_driver, and the top arivec |
+| circuits/ | one block a file: vga_core (drawn), ppf, bias, combiner, level_shifter, base_driver, and the top arivec |
+| layout/ | the VGA core's layout script (klayout.db on the kit's PCells), the net capacitance report, the selft=0 copy of the extraction |
 | rtl/ | the logic (arivec_ctrl.sv), its generated table, the d_cosim wrapper |
 | tb/ | the decoder bench and its reference model |
-| benches/ | plain ngspice decks (step, crossings, ripple, ip1db, bias, ppf_load), bench parts (balun, next stage, logic, code sequences) and dev checks |
-| arivec/ | Python: measurement definitions (measure.py), the trim procedure (trimproc.py), the AC benches (acbench.py), review benches, post scripts, the steering table |
+| benches/ | plain ngspice decks (step, crossings, ripple, ip1db, bias, ppf_load), bench parts (balun, next stage, logic, code sequences), dev checks and the corner-crossing configuration |
+| arivec/ | Python: measurement definitions (measure.py), the trim procedure (trimproc.py), the AC benches (acbench.py), the core bench, review benches, post scripts, the steering table |
 | scripts/ | generators (steering table, code sequences) and the logic build |
-| tests/ | pytest; tests/cases/ holds inputs the project writes itself (with their generator) |
-| layout/ | the VGA core's layout script (klayout.db on the kit's PCells) and the net capacitance report |
+| tests/ | pytest; tests/cases/ holds inputs the project writes itself (with their generator); tests/faults/ the planted faults |
 | signoff/ | sign-off configurations (arivec, vga_core), the locked limits copies, the pending list |
-| docs/ | review table, failures |
-| doc/ | the layout picture |
+| doc/ | the design review table, failures, CPU time, corner crossings, the layout picture |
 
 Documents cited: the specification and the architecture plan of this project; "A 5-13 GHz 6-Bit
 Vector-Sum Phase Shifter with +3.5 dBm IP1dB in 0.25-um SiGe BiCMOS" (Cetindogan et al.) for the

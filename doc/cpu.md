@@ -124,3 +124,35 @@ each with its own mismatch.
 - **tt-dev**: `signoff sim signoff/arivec.toml BENCH --corner tt` on commit 396c938 before
   any change, 2026-12-21.
 - **full-1**: the first whole `signoff run`, 2026-12-20 (the project's design review table).
+
+## 5. The whole CI on the extracted core
+
+Run ci-5 is `time .ci/run` with an empty HOME on a clean clone, on this session's 8-core
+machine, with the VGA core drawn and every whole-circuit bench on its extraction. It was green
+in 35.6 minutes of wall time and 217.3 CPU-minutes of user time (59 s of system time), against
+the 150 CPU-minutes that a two-core landing allows. The limit is missed and listed in
+signoff/pending.
+
+The share of each bench below is estimated from the wall time of its run folders (the first to
+the last file written) in ci-5, scaled by 217.3 / 301.1 so that the shares add up to the user
+time, because up to 8 simulations ran at once and no bench's user time is printed alone. The
+build, pytest, DRC, LVS and extraction are inside these figures' margin.
+
+| bench | runs | wall time of its runs (min) | share of user time (CPU-min) |
+|---|---|---|---|
+| crossings | 4 corners | 80.9 | 58 |
+| trim | 4 corners, 8 samples | 67.7 | 49 |
+| ripple | tt, slow_hot | 51.6 | 37 |
+| trimsweep | 4 corners, 8 samples | 32.1 | 23 |
+| step | tt | 27.3 | 20 |
+| ip1db | tt, slow_hot | 22.0 | 16 |
+| core (vga_core.toml) | 4 corners | 12.0 | 9 |
+| words, bias, gain, ppf_load, decoder | | 7.4 | 5 |
+| total | | 301.1 | 217 |
+
+The transients took about 60 % of the CPU time. On the extracted core a crossings run took
+about 18.5 minutes of wall time against 5 to 6 CPU-minutes alone on the schematic (section 3);
+how much of that is the extraction's extra nodes and how much is sharing the cores was not
+measured. What is left to try: the transients' time points with the extracted core's coupling
+capacitances merged to ground where they join two AC-quiet nets, shorter ripple settling
+windows, and reusing the trim procedure's states in the band sweeps.

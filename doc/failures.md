@@ -123,15 +123,21 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
     the same cascoded stack. Afterwards 9.91 to 10.23 mA (tails) and 8.05 to 8.15 mA (followers);
     the headroom row 0.626 V at slow_cold (was 0.607 V).
 18. **Gain margin at slow_hot under 1 dB (design review V1).** Run: the gain bench at tt and
-    slow_hot (schematic). Symptom: S21 of code 0 at -7.62 dB at slow_hot against the -8 dB limit
-    of the mean. Changes and what each gave at slow_hot: the sink fix of item 17, about +0.35 dB
-    (tails at 10 mA); summing-node loads 40 to 50 ohm, +0.82 dB; 50 to 56 ohm, +0.28 dB, to
-    -6.17 dB. The words bench then gave a weight error of 2.12 % at tt and 2.21 % at slow_hot
-    (48 ohm), against 2 %: the full word comes out compressed against the single bits, and the
-    compression grows with the load (1.18 % at 40 ohm before the sink fix). Four times the
-    base-line decoupling took only 0.1 to 0.2 points off it, and an Nx = 8 follower lost 0.2 dB
-    of gain. Kept: 44 ohm, code 0 at -6.72 dB at slow_hot (gain bench) and a weight error of
-    1.48 % (tt) and 1.93 % (slow_hot) (words bench, schematic).
+    slow_hot. Symptom: S21 of code 0 at -7.62 dB at slow_hot (schematic) against the -8 dB limit
+    of the mean. Attempts and what each gave at slow_hot:
+    1. The sink fix of item 17: about +0.35 dB (tails at 10 mA).
+    2. Summing-node loads 40 to 50 ohm, +0.82 dB; 50 to 56 ohm, +0.28 dB, to -6.17 dB
+       (schematic). The words bench then gave a weight error of 2.12 % at tt and 2.21 % at
+       slow_hot at 48 ohm, against 2 %: the full word comes out compressed against the single
+       bits, more so as the load grows. Four times the base-line decoupling took only 0.1 to
+       0.2 points off it. Kept: 44 ohm, -6.72 dB (schematic).
+    3. Followers of Nx 8 lost 0.2 dB; followers at 9 mA gained nothing on the extracted core
+       (-7.73 dB either way), since the larger sinks and follower load the summing node too.
+    On the extracted core the summing nodes carry 126 fF (item 24: 37 fF of it is the
+    neutralization), and code 0 comes to -7.73 dB at slow_hot (gain bench, extracted core,
+    44 ohm). 50 ohm gave -7.43 dB there but a weight error of 2.21 % at slow_hot (words bench,
+    extracted core). The margin of the mean S21 at slow_hot is what the CI run gives
+    (doc/design_review.rst, V1); it is under the 1 dB that the review asked for.
 19. **Trim span margin under its mismatch (design review V3).** Runs: the trimsweep bench at
     tt, slow_hot and fast_cold, then at every corner and on the eight mismatch samples
     (schematic). The kit draws a 10 % area error per HBT instance whatever its Nx, so the span's
@@ -151,7 +157,14 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
     Probing the four paths of eight dies showed about 0.15 to 0.2 dB of gain spread between the
     two VGAs of a pair, which no trim word can cancel. Five Nx = 1 input devices a side instead
     of one Nx = 5 narrowed it a little on eight dies (0.21 to 0.16 dB), not enough to redraw the
-    core for, and was not kept. The span down on one sample (1.43 dB) stays in signoff/pending.
+    core for, and was not kept. On the extracted core (trimsweep, 8 samples at tt, after item
+    24) the spread is wider: the zero word runs from 13 to 22, span up 1.64 to 2.53 dB, span down
+    1.09 to 2.19 dB, steps up to 0.141 dB. At the four corners the spans are at least +1.64 /
+    -1.69 dB and the steps at most 0.139 dB (extracted core). The span down on samples 2 and 6
+    stays in signoff/pending. Note that trimsweep finds its zero word from I+ and Q+ alone,
+    while the trim procedure fits all four paths: on sample 2 trimsweep's zero word is 22 and
+    the procedure chose 18 (ci-5), so part of the miss is the spread between the two VGAs of a
+    pair, which the procedure averages.
 
 ## Drawn VGA core
 
@@ -190,5 +203,35 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
     on the extracted core (`signoff sim signoff/arivec.toml words --corner tt,slow_hot`):
     0.92 % and 1.32 %, leak -74.2 and -68.6 dB, phase spread 0.43 and 0.45 deg. Each summing
     node rises from 89 to 126 fF: 23 fF is the cross coupling itself and 11 fF the stubs'
-    fringe to the substrate. That load costs 0.5 dB of VGA gain: S21 at code 0 at slow_hot
+    fringe to the substrate. These words figures ran with the extraction's own selft=1; with
+    selft=0 (item 27) they are 1.44 % and 1.84 %, leak -74.0 and -68.4 dB, phase spread 0.48 and
+    0.51 deg. That load costs 0.5 dB of VGA gain: S21 at code 0 at slow_hot
     went from -7.14 to -7.64 dB on the extracted core (`signoff sim signoff/arivec.toml gain`).
+25. **Amplitude still moving at the end of each code slot (design review V7).** Run: the step
+    bench at tt (schematic). Symptom: 0.14 to 0.35 dB over the last 2 ns of a slot; settling to
+    0.1 dB took 4.46 ns from the launch edge. Cause: a code change draws the base lines' charge
+    from vhi, which dips by up to 125 mV and recovers in about 1 ns. The trim lines, decoupled
+    to vss and recharged by I_dac alone, lagged it, and so did the conducting base lines (0.15 ns).
+    Fix: trim-line and base-line decoupling to vhi. Settling 2.04 ns, -0.06 to +0.004 dB over the
+    last 2 ns. More vhi and vlo decoupling (8 pF) and 8 pF between them did not help.
+26. **ppf_load ran on a stale VGA input model (design review V5).** The bench part was Nx 4 at
+    4 mA over rppd with self-heating on. As the core draws it (Nx 5 at 5 mA, rsil, selft=0) the
+    port-to-base gain fell 0.5 dB (schematic). The uneven case (+10 fF on qp and qn) gives -1.38
+    to -1.80 deg of quadrature error and -0.16 to -0.50 dB of imbalance.
+27. **The extracted core ran with self-heating on, and a trim run took twice as long.** Run: the
+    trim bench at tt on signoff's extraction: about 10 s a state against 4.8 s. Cause: Magic's
+    extraction drops instance parameters, so the extracted HBTs took the kit's selft=1, and the
+    operating point stalls on the idle VGAs. Fix: layout/selft0.py writes the extraction with
+    selft=0 on every HBT, as the schematic has it, and both configurations simulate that copy.
+    Taken with the project's netlist in place, `signoff extract` wrote back the copy itself, so
+    make takes Magic's extraction with the [vars] entry emptied.
+
+28. **CI over its CPU budget (design review V6).** Run: ci-5, `time .ci/run` on a clean clone:
+    217 CPU-minutes against 150. The benches' own settings (doc/cpu.md, sections 2 and 3) took
+    the schematic benches from about 219 to about 110 CPU-minutes, but the extracted core, its
+    configuration, the trim rows on eight samples and the two faults added more than that.
+    Not fixed; listed in signoff/pending.
+29. **V_CE warnings at fast_cold on the extracted core.** Run: ci-5, crossings at fast_cold:
+    20 warnings, |V_CE| up to 1.63 V against the model's 1.6 V, on the input pairs of I- and Q-
+    for about 8 ps at 23.2 ns, as a tail switch changes over. full-1 (schematic, before the
+    sink, load and decoupling changes) had none. Cause not found yet; listed in signoff/pending.
