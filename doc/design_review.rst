@@ -147,7 +147,8 @@ The findings are listed in the order in which they were raised.
      - Operating points straight to gmin stepping, no untrimmed sweep on mismatch samples,
        reltol 1e-3 and KLU in the transients, fewer power steps in ip1db.
      - ``time .ci/run`` on a clean clone; doc/cpu.md
-     - 217 CPU-minutes and 35.6 minutes on 8 cores for the whole ``.ci/run`` (ci-5), against 150:
+     - 217 CPU-minutes and 35.6 minutes on 8 cores for the whole ``.ci/run`` (ci-5), 199 and 30.9
+       in ci-6, against 150:
        open, in signoff/pending (doc/cpu.md, section 5)
    * - V7
      - The output amplitude is still moving at the end of a code slot.
@@ -201,3 +202,5 @@ from this step on, the whole-circuit benches run on the extracted VGA core.
        circuits, on the 8-core machine of this session (extracted core).
    * - crossings-1
      - ``make crossings`` on the same commit (extracted core).
+   * - ci-6
+     - ``time .ci/run`` likewise on the next commit, which changed documents and pending rows only.

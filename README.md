@@ -55,7 +55,9 @@ Mismatch: eight fixed seeds at tt. The limits are the specification's.
 
 All figures are from ci-5, which was green (SIGNOFF OPEN for arivec with only the items of
 signoff/pending open, SIGNOFF PASS for vga_core, both planted faults caught) in 35.6 minutes and
-217 CPU-minutes on 8 cores. The mean S21 meets its limit at slow_hot by 0.17 dB only. The
+217 CPU-minutes on 8 cores. Run ci-6, the same on the final commit (which changed only
+documents, pending rows and the crossings target), was green with the same verdicts in 30.9
+minutes and 199 CPU-minutes. The mean S21 meets its limit at slow_hot by 0.17 dB only. The
 design review asked for 1 dB there; doc/failures.md, item 18, gives the attempts.
 
 The trim (the production procedure at 10 GHz): at tt it measures +0.31 dB of I/Q imbalance at

@@ -130,8 +130,9 @@ each with its own mismatch.
 Run ci-5 is `time .ci/run` with an empty HOME on a clean clone, on this session's 8-core
 machine, with the VGA core drawn and every whole-circuit bench on its extraction. It was green
 in 35.6 minutes of wall time and 217.3 CPU-minutes of user time (59 s of system time), against
-the 150 CPU-minutes that a two-core landing allows. The limit is missed and listed in
-signoff/pending.
+the 150 CPU-minutes that a two-core landing allows. Run ci-6, the same on the next commit
+(documents and pending rows only), took 30.9 minutes and 198.5 CPU-minutes with fewer other
+simulations sharing the machine. The limit is missed and listed in signoff/pending.
 
 The share of each bench below is estimated from the wall time of its run folders (the first to
 the last file written) in ci-5, scaled by 217.3 / 301.1 so that the shares add up to the user
