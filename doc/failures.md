@@ -136,8 +136,20 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
     On the extracted core the summing nodes carry 126 fF (item 24: 37 fF of it is the
     neutralization), and code 0 comes to -7.73 dB at slow_hot (gain bench, extracted core,
     44 ohm). 50 ohm gave -7.43 dB there but a weight error of 2.21 % at slow_hot (words bench,
-    extracted core). The margin of the mean S21 at slow_hot is what the CI run gives
-    (doc/design_review.rst, V1); it is under the 1 dB that the review asked for.
+    extracted core). In ci-5 the mean S21 at slow_hot was -7.83 dB, 0.17 dB from its limit.
+    4. A frequency sweep of code 0 at slow_hot (AC deck of the gain bench, 1 to 23 GHz,
+       extracted core) showed the VGA gain 3 dB down at 6.5 GHz and 5.2 dB down at 10 GHz: a
+       single pole of the 44 ohm load with about 0.55 pF on each summing node. A peaking
+       inductor of 444 pH in series with each load gave -5.24 dB at slow_hot (+2.5 dB), but
+       the word weight error rose to 1.88 % at tt and 2.31 % at slow_hot, because the gain at
+       10 GHz became more sensitive to the summing node's capacitance, which grows with the
+       word (the on devices' C_bc and the DC drop).
+    5. Kept: 30 ohm with 283 pH (the kit's inductor2, 2 turns, 64 um across, modelled from its
+       geometry). The lower resistor keeps that sensitivity below that of 44 ohm alone and
+       halves the word-dependent DC drop. Code 0 at 10 GHz: -6.01 dB at slow_hot, -3.07 dB at
+       tt, +0.43 dB at fast_cold (gain bench); word weight error 0.91 % at tt and 1.21 % at
+       slow_hot (words bench); mean S21 -6.04 dB at slow_hot (trim bench), all on the extracted
+       core (runs v1-peak). Power at tt 101.9 mW (step bench).
 19. **Trim span margin under its mismatch (design review V3).** Runs: the trimsweep bench at
     tt, slow_hot and fast_cold, then at every corner and on the eight mismatch samples
     (schematic). The kit draws a 10 % area error per HBT instance whatever its Nx, so the span's
