@@ -103,12 +103,14 @@ The findings are listed in the order in which they were raised.
      - The gain margin at slow_hot is smaller than the layout will take: s21_mean -7.49 dB
        against -8 dB.
      - high
-     - Sinks at their design current (V2); summing-node loads 40 to 44 ohm. Larger loads (48 and
-       56 ohm) were tried and dropped because the word weight error passed 2 % (doc/failures.md,
-       item 18). The drawn core keeps the PPF outputs short (5.65 fF each).
+     - Sinks at their design current (V2). Summing-node loads of 30 ohm with a 283 pH peaking
+       inductor, in place of 44 ohm alone, whose pole sat near 6.5 GHz. Larger resistors (48 and
+       56 ohm) and a larger inductor with 44 ohm were tried and dropped because the word weight
+       error passed 2 % (doc/failures.md, item 18). The drawn core keeps the PPF outputs short
+       (5.65 fF each).
      - ``gain`` bench at slow_hot; row s21_mean at every corner on the extracted core
-     - s21_mean -7.83 dB at slow_hot (ci-5, extracted core): met, but 0.17 dB from the limit,
-       not the 1 dB asked for. Open.
+     - s21_mean -6.04 dB at slow_hot (v1-peak, extracted core), 1.96 dB from the limit; word
+       weight error 0.91 % at tt and 1.21 % at slow_hot (v1-peak); -7.83 dB before (ci-5)
    * - V2
      - The 10 mA tails deliver 9.0 mA; the follower sinks run high.
      - medium
@@ -172,10 +174,10 @@ The findings are listed in the order in which they were raised.
      - At the corner crossings (ss MOS at -40 C; ff MOS at 85 C and low supply; passives against
        transistors) the word weight error reached 2.33 % with 56 ohm loads.
      - medium
-     - Loads back to 44 ohm (V1).
+     - Loads back to 44 ohm, then 30 ohm with a peaking inductor (V1).
      - ``make crossings`` (doc/crossings.md)
-     - all rows met at the four crossings, weight error 1.29 to 1.61 % (crossings-1,
-       extracted core)
+     - all rows met at the four crossings, weight error 0.82 to 1.04 % (crossings-2,
+       extracted core; 1.29 to 1.61 % with 44 ohm in crossings-1)
 
 3. Runs
 =======
@@ -202,5 +204,11 @@ from this step on, the whole-circuit benches run on the extracted VGA core.
        circuits, on the 8-core machine of this session (extracted core).
    * - crossings-1
      - ``make crossings`` on the same commit (extracted core).
+   * - v1-peak
+     - ``signoff sim signoff/arivec.toml BENCH --corner CORNER`` for the gain, words, trim, step
+       and ip1db benches on the peaked loads (extracted core).
+   * - crossings-2
+     - The words, gain and bias benches of ``make crossings`` on the peaked loads (extracted
+       core).
    * - ci-6
      - ``time .ci/run`` likewise on the next commit, which changed documents and pending rows only.
