@@ -1,5 +1,5 @@
 * header for stand-alone runs, corner fast_cold: ff, bcs passives and HBT, 2.625 V, 1.32 V, -40 C
-* (the kit's model files are found on ngspice's sourcepath; see build/blocks/NOTES.md)
+* (set ngspice's sourcepath to $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models in .spiceinit)
 .lib cornerMOSlv.lib mos_ff
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_bcs

@@ -1,5 +1,5 @@
 * header for stand-alone runs, corner rc_wcs: typical MOS and HBT, worst-case rppd and MIM (high R, high C), 2.5 V, 27 C
-* (the kit's model files are found on ngspice's sourcepath; see build/blocks/NOTES.md)
+* (set ngspice's sourcepath to $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models in .spiceinit)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_wcs

@@ -1,5 +1,5 @@
 * header for stand-alone runs, corner slow_hot: ss, wcs passives and HBT, 2.375 V, 1.08 V, 85 C
-* (the kit's model files are found on ngspice's sourcepath; see build/blocks/NOTES.md)
+* (set ngspice's sourcepath to $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models in .spiceinit)
 .lib cornerMOSlv.lib mos_ss
 .lib cornerMOShv.lib mos_ss
 .lib cornerRES.lib res_wcs

@@ -1,5 +1,5 @@
 * header for stand-alone runs, corner tt: typical models, 2.5 V, 1.2 V, 27 C
-* (the kit's model files are found on ngspice's sourcepath; see build/blocks/NOTES.md)
+* (set ngspice's sourcepath to $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models in .spiceinit)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
