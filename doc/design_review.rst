@@ -110,7 +110,7 @@ The findings are listed in the order in which they were raised.
        (5.65 fF each).
      - ``gain`` bench at slow_hot; row s21_mean at every corner on the extracted core
      - s21_mean -6.04 dB at slow_hot (v1-peak, extracted core), 1.96 dB from the limit; word
-       weight error 0.91 % at tt and 1.21 % at slow_hot (v1-peak); -7.83 dB before (ci-5)
+       weight error 0.92 % at tt and 1.21 % at slow_hot (v1-peak); -7.83 dB before (ci-5)
    * - V2
      - The 10 mA tails deliver 9.0 mA; the follower sinks run high.
      - medium

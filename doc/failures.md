@@ -146,8 +146,8 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
        word (the on devices' C_bc and the DC drop).
     5. Kept: 30 ohm with 283 pH (the kit's inductor2, 2 turns, 64 um across, modelled from its
        geometry). The lower resistor keeps that sensitivity below that of 44 ohm alone and
-       halves the word-dependent DC drop. Code 0 at 10 GHz: -6.01 dB at slow_hot, -3.07 dB at
-       tt, +0.43 dB at fast_cold (gain bench); word weight error 0.91 % at tt and 1.21 % at
+       halves the word-dependent DC drop. Code 0 at 10 GHz: -5.96 dB at slow_hot, -3.02 dB at
+       tt, +0.47 dB at fast_cold (gain bench); word weight error 0.92 % at tt and 1.21 % at
        slow_hot (words bench); mean S21 -6.04 dB at slow_hot (trim bench), all on the extracted
        core (runs v1-peak). Power at tt 101.9 mW (step bench).
 19. **Trim span margin under its mismatch (design review V3).** Runs: the trimsweep bench at
