@@ -9,7 +9,7 @@
 * larger resistor buys gain but compresses the full word: its DC drop and the on devices'
 * larger C_bc lower the node's pole as the word grows (48 ohm gave 2.2 % of word weight error
 * at slow_hot). 30 ohm with 283 pH keeps the gain's sensitivity to the node capacitance at
-* 10 GHz below that of 44 ohm alone and lifts the band by 1.7 to 2.3 dB.
+* 10 GHz below that of 44 ohm alone and lifts the band by 1.8 to 2.3 dB.
 XRLP  vdd  lp    vss  rppd  w=13u  l=1.2u   $ 29 ohm: 260 ohm/sq x l/w plus 5 ohm of heads
 XRLN  vdd  ln    vss  rppd  w=13u  l=1.2u
 XLP   lp   outp  vss  load_inductor          $ 1 ohm more at 10 GHz
