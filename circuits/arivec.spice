@@ -1,19 +1,12 @@
-* arivec: the phase shifter macro's analog top. It wires the blocks; the logic (rtl/arivec_ctrl.sv)
-* enters through its 17 outputs at 1.2 V logic levels, which the level shifters carry into the
-* 2.5 V domain (architecture, section 2).
-*
-* Ports:
-*   rf_in_p rf_in_n     from the balun secondary (DC at vcm through the balun centre tap)
-*   vcm                 balun centre-tap bias (output)
-*   rf_out_p rf_out_n   emitter-follower outputs into the 100 ohm differential next stage
-*   iref                bias reference: the bench draws 100 uA out of it
-*   vdd vdd_logic vss   2.5 V analog, 1.2 V logic, ground
-*   wi4..0 wq4..0       |I| and |Q| steering words (logic outputs, 1.2 V levels)
-*   sel_i sel_q         path signs: high selects I- (Q-)
-*   tq4..0              trim word (higher word: lower Q gain, higher I gain; 14 is the 0 dB code)
+*******************************************************************************
+* arivec.spice  Analog top of the phase shifter macro
+*******************************************************************************
+* The logic enters through its 17 outputs at 1.2 V levels. sel_i and sel_q high select I- and
+* Q-; a higher trim word lowers the Q gain and raises the I gain, with 14 the 0 dB code.
 .subckt arivec rf_in_p rf_in_n vcm rf_out_p rf_out_n iref vdd vdd_logic vss
 + wi4 wi3 wi2 wi1 wi0 wq4 wq3 wq2 wq1 wq0 sel_i sel_q tq4 tq3 tq2 tq1 tq0
 
+*---- blocks ------------------------------------------------------------------
 XPPF rf_in_p rf_in_n ip in qp qn vss ppf
 
 XCORE ip in qp qn outp outn vdd vss tail_i tail_q sel_ih sel_ib sel_qh sel_qb
@@ -26,7 +19,7 @@ XCOMB outp outn rf_out_p rf_out_n vdd vss ibias_ef vcas combiner
 XBIAS iref vdd vss vcm tail_i tail_q ibias_ef vcas vhi vlo
 + th4 th3 th2 th1 th0 thb4 thb3 thb2 thb1 thb0 btrim_i btrim_q bias
 
-* ---- level shifters: 10 word bits, 2 signs, 5 trim bits ----
+*---- level shifters ----------------------------------------------------------
 XLSI4 wi4 vdd_logic vdd vss yi4 ybi4 level_shifter
 XLSI3 wi3 vdd_logic vdd vss yi3 ybi3 level_shifter
 XLSI2 wi2 vdd_logic vdd vss yi2 ybi2 level_shifter
@@ -45,7 +38,8 @@ XLST2 tq2 vdd_logic vdd vss th2 thb2 level_shifter
 XLST1 tq1 vdd_logic vdd vss th1 thb1 level_shifter
 XLST0 tq0 vdd_logic vdd vss th0 thb0 level_shifter
 
-* ---- base drivers: out lines follow the bit, dump lines its complement; wt = bit weight ----
+*---- base drivers ------------------------------------------------------------
+* out lines follow the bit, dump lines its complement
 XBONI4 yi4 ybi4 vhi vlo vss bon_i4 base_driver wt=16
 XBONI3 yi3 ybi3 vhi vlo vss bon_i3 base_driver wt=8
 XBONI2 yi2 ybi2 vhi vlo vss bon_i2 base_driver wt=4
@@ -68,8 +62,8 @@ XBOFQ1 ybq1 yq1 vhi vlo vss boff_q1 base_driver wt=2
 XBOFQ0 ybq0 yq0 vhi vlo vss boff_q0 base_driver wt=1
 
 *---- estimated wire loads ----------------------------------------------------
-* Floorplan: base drivers along the core's right edge, where its base-line bus ends; 30 um of
-* Metal3 a line outside the core, 5 fF. The lines' run across the core is in its extraction.
+* Base drivers stand along the core's right edge, where its base-line bus ends: 30 um of Metal3
+* a line outside the core. The run across the core is in its extraction.
 XCWB0   bon_i4   vss  cparasitic  c=5f
 XCWB1   bon_i3   vss  cparasitic  c=5f
 XCWB2   bon_i2   vss  cparasitic  c=5f
@@ -90,7 +84,7 @@ XCWB16  boff_q3  vss  cparasitic  c=5f
 XCWB17  boff_q2  vss  cparasitic  c=5f
 XCWB18  boff_q1  vss  cparasitic  c=5f
 XCWB19  boff_q0  vss  cparasitic  c=5f
-* Tail-switch gate lines from the level shifters to the core's left edge, about 50 um: 5 fF.
+* tail-switch gate lines, 50 um to the core's left edge
 XCWS0   sel_ih   vss  cparasitic  c=5f
 XCWS1   sel_ib   vss  cparasitic  c=5f
 XCWS2   sel_qh   vss  cparasitic  c=5f
