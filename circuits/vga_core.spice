@@ -44,6 +44,16 @@ XMSIP  tip  sel_ib  tail_i  vss  sg13_hv_nmos  w=200u  l=0.45u  ng=20  ad=38p  a
 XMSIM  tim  sel_i   tail_i  vss  sg13_hv_nmos  w=200u  l=0.45u  ng=20  ad=38p  as=41p  pd=208u  ps=228u
 XMSQP  tqp  sel_qb  tail_q  vss  sg13_hv_nmos  w=200u  l=0.45u  ng=20  ad=38p  as=41p  pd=208u  ps=228u
 XMSQM  tqm  sel_q   tail_q  vss  sg13_hv_nmos  w=200u  l=0.45u  ng=20  ad=38p  as=41p  pd=208u  ps=228u
+
+* keep-alive bleeds
+* About 2 uA holds an idle VGA's steering nodes near 1.7 V and its emitters near 0.7 V. Left
+* floating, the emitters rise to the base level, the switch's make edge kicks them, and the pair
+* conducts with its collectors still near vdd, past the model's 1.6 V V_CE limit. The active
+* tail gains about 1.5 uA.
+XRKIP  tip  vss  vss  rhigh  w=0.5u  l=120u   $ 261 squares of 1.36 kohm: 355 kohm
+XRKIM  tim  vss  vss  rhigh  w=0.5u  l=120u
+XRKQP  tqp  vss  vss  rhigh  w=0.5u  l=120u
+XRKQM  tqm  vss  vss  rhigh  w=0.5u  l=120u
 .ends vga_core
 
 *******************************************************************************

@@ -11,6 +11,7 @@
 # images about the row centre, and so are the neutralizing stubs that run from them. The rows
 # are ordered so that the two bases on each PPF output sit in adjacent rows, one above the
 # other: each PPF output is one short straight trunk, and the four trunks are the same shape.
+# The four keep-alive bleeds stand in columns left of the vss line, clear of all of this.
 import argparse
 import os
 import sys
@@ -54,6 +55,8 @@ RSIL_HEAD_BOT = (-0.33, -0.07)
 NMOS_STRIP = (0.07, 0.83, 0.16)       # nmosHV source/drain Metal1: first x, pitch, width
 NMOS_GATE = (0.34, 0.83, 0.45)        # nmosHV gate fingers: first x, pitch, length
 NMOS_POLY_END = 0.18                  # gate extension beyond Activ
+RHIGH_HEAD_X = (0.02, 0.48)           # rhigh head Metal1, w = 0.5 um
+RHIGH_PAD = (0.5, 1.0)                # via pad beyond a head's end
 
 #---- floorplan (um) ----------------------------------------------------------
 ROW_PITCH = 27.0
@@ -73,6 +76,9 @@ SPINE_W = 2.0
 SPINE_OFFSET = 4.0                    # each spine's centre from the row centre
 STUB_L = 51.0                         # stub beyond its spine: extracted 5.8 fF, as the PCell
 STUB_VIA_Y = (-0.7, 0.7)              # inside the strip, centred on the 5 nm grid (Offgrid)
+BLEED_L = 120.0                       # rhigh length: 355 kohm at w = 0.5 um
+BLEED_X = -59.5                       # first bleed column, clear of the gate labels
+BLEED_PITCH = 2.0
 
 # Steering row, left to right: (instance, Nx, collector, base line). Out devices in the
 # middle; dumps and trim instances mirrored about them by size.
@@ -284,6 +290,33 @@ def tail_switch(d, x, y, tail_x, t_x, gate, head_ys):
     return y - 3.3 + 0.39, width
 
 
+def bleed(d, x, y_tail, up, t_x, vss_x):
+    """Keep-alive rhigh in a column left of the vss line. Its tail end is centred on y_tail
+    and joins the tail line t_x on Metal4. The body runs up or down from there, and its far
+    end joins the vss line on Metal2."""
+    x1, x2 = x + RHIGH_HEAD_X[0], x + RHIGH_HEAD_X[1]
+    near, far = RHIGH_PAD
+    y0 = y_tail + (near + far) / 2 if up else y_tail - BLEED_L - (near + far) / 2
+    d.pcell("rhigh", x, y0, w="0.5u", l=f"{BLEED_L:g}u")
+
+    # head Metal1 out to the pads
+    top = (y0 + BLEED_L + near, y0 + BLEED_L + far)
+    bottom = (y0 - far, y0 - near)
+    d.metal(1, x1, y0 + BLEED_L + 0.15, x2, top[1])
+    d.metal(1, x1, bottom[0], x2, y0 - 0.15)
+    tail_pad, vss_pad = (bottom, top) if up else (top, bottom)
+
+    # tail end
+    d.via(1, 4, x1, tail_pad[0], x2, tail_pad[1])
+    d.metal(4, x1, tail_pad[0], t_x + 0.3, tail_pad[1])
+    d.via(3, 4, t_x - 0.3, tail_pad[0], t_x + 0.3, tail_pad[1])
+
+    # vss end
+    d.via(1, 2, x1, vss_pad[0], x2, vss_pad[1])
+    d.metal(2, x1, vss_pad[0], vss_x + 0.3, vss_pad[1])
+    d.via(2, 3, vss_x - 0.3, vss_pad[0], vss_x + 0.3, vss_pad[1])
+
+
 #---- core --------------------------------------------------------------------
 def core(d):
     """The four VGAs, their trunks, risers, spines and switches. Returns the wire lengths that
@@ -348,6 +381,14 @@ def core(d):
         d.via(1, 2, sw_x + 0.3, tie_y - 0.25, sw_x + 1.0, tie_y + 0.25)
         d.via(2, 3, vss_x - 0.3, tie_y - 0.3, vss_x + 0.3, tie_y + 0.3)
         tails.setdefault(tail, []).append(sw_y - 1.2)
+
+        # keep-alive bleed
+        # The I bleeds hang down from their upper heads and the Q bleeds rise from their lower
+        # heads, so all four fit the core's height. Their tail ends miss the switch's via2s.
+        if first < 4:
+            bleed(d, BLEED_X - v * BLEED_PITCH, h1 - 2.25, False, t_x, vss_x)
+        else:
+            bleed(d, BLEED_X - v * BLEED_PITCH, h2 + 2.75, True, t_x, vss_x)
 
     # tail lines of the I and Q pairs
     for tail, (ya, yb) in tails.items():
