@@ -82,11 +82,12 @@ The findings are listed in the order in which they were raised.
    * - R9
      - A code change can push a dump past the model's 1.6 V V_CE at fast_cold.
      - medium
-     - vhi tracks vdd; make-before-break drive.
-     - ``crossings`` at fast_cold with SOA warnings on
-     - 0 warnings at the four corners (full-1, schematic); 20 at fast_cold on the I- and Q- input
-       pairs during one tail switch, up to 1.63 V (ci-5, extracted core). Open, in
-       signoff/pending.
+     - vhi tracks vdd; make-before-break drive. A 355 kohm rhigh bleed from each tail node to
+       vss keeps an idle VGA's nodes near their operating levels, so a tail switch's make edge
+       no longer lifts its pair's V_CE over the limit.
+     - ``crossings`` at every corner with SOA warnings on
+     - 0 warnings at the four corners (r9-ka, extracted core with the bleeds); 20 at fast_cold
+       on the I- and Q- input pairs before the bleeds, up to 1.63 V (ci-5)
    * - R10
      - The trim procedure could clip silently.
      - high
@@ -207,6 +208,10 @@ from this step on, the whole-circuit benches run on the extracted VGA core.
    * - v1-peak
      - ``signoff sim signoff/arivec.toml BENCH --corner CORNER`` for the gain, words, trim, step
        and ip1db benches on the peaked loads (extracted core).
+   * - r9-ka
+     - ``signoff sim signoff/arivec.toml BENCH --corner CORNER -j 1`` for crossings at the four
+       corners, step at tt, bias at fast_cold and slow_cold and words at tt and slow_hot, on the
+       core redrawn with the keep-alive bleeds (``make layout``: SIGNOFF PASS for vga_core).
    * - crossings-2
      - The words, gain and bias benches of ``make crossings`` on the peaked loads (extracted
        core).

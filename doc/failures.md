@@ -243,7 +243,24 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
     the schematic benches from about 219 to about 110 CPU-minutes, but the extracted core, its
     configuration, the trim rows on eight samples and the two faults added more than that.
     Not fixed; listed in signoff/pending.
-29. **V_CE warnings at fast_cold on the extracted core.** Run: ci-5, crossings at fast_cold:
-    20 warnings, |V_CE| up to 1.63 V against the model's 1.6 V, on the input pairs of I- and Q-
-    for about 8 ps at 23.2 ns, as a tail switch changes over. full-1 (schematic, before the
-    sink, load and decoupling changes) had none. Cause not found yet; listed in signoff/pending.
+29. **V_CE warnings at fast_cold on the extracted core (design review R9).** Run: ci-5,
+    crossings at fast_cold: 20 warnings, |V_CE| up to 1.63 V against the model's 1.6 V, on the
+    input pairs of I- and Q- for about 8 ps at 23.2 ns, where code 40 hands both tails to I- and
+    Q-. Cause, from a probed copy of the bench's deck: an idle VGA carries no current, so its
+    steering nodes float to 0.23 V under vhi (2.13 V at fast_cold) and its tail node up to the
+    base level (1.40 V). The make edge lifts the tail node to 1.82 V through the switch's
+    gate-drain capacitance, then the opening channel pulls it to 0.47 V in about 80 ps. The
+    falling emitters pull the PPF outputs down 75 mV through C_be, and the pair conducts while
+    its collectors still sit at 2.12 V. The same probe gave 1.61 V on the schematic core, and the
+    peak follows vhi almost one for one; which change after full-1 took it over the limit was
+    not isolated. Attempts outside the core:
+    1. 3 kohm in series with each selector gate line: no warning, but a peak of 1.58 V, and the
+       step bench at tt settled in 2.85 ns (amplitude) and 2.10 ns (phase) against 2.20 and
+       1.76 ns. Not kept.
+    2. 8 pF on vcm in place of 2 pF: 10 mV less. Not kept.
+    3. Kept: a 355 kohm rhigh bleed (w 0.5 um, l 120 um) from each tail node to vss, drawn in the
+       core. An idle pair carries about 2 uA and the active tail gains 1.4 uA. On the extracted
+       core with the bleeds (run r9-ka): no warning at the four corners, cross_err 1.789, 1.683,
+       0.925 and 0.738 deg (fast_cold, tt, slow_hot, slow_cold); step at tt 1.76 deg, 101.96 mW,
+       settling 2.17 and 1.74 ns; headroom 0.628 V at slow_cold; word weight error 0.91 and
+       1.21 % at tt and slow_hot.
