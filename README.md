@@ -3,7 +3,7 @@
 arivec is a 6-bit vector-sum phase shifter hard macro for the beamforming front end of an X-band
 (8 to 11 GHz) phased-array radio on IHP SG13G2, with production I/Q gain trim. A balun and a
 second-order RC polyphase filter (PPF) make I and Q; four emitter-degenerated npn13G2 VGAs
-(I+, I-, Q+, Q-) weight them with 5-bit current-steering words and sum them on resistive loads;
+(I+, I-, Q+, Q-) weight them with 5-bit current-steering words and sum them on shunt-peaked loads;
 emitter followers drive the next stage. The logic takes a 6-bit phase code on a 200 MHz clock
 and decodes it into the quadrant signs and two steering words.
 
@@ -18,7 +18,7 @@ complement the I cells, so the Q/I ratio moves in near-equal 0.13 dB steps: a pu
 
 ```
  50 ohm   balun 1:1.4     2-stage RC PPF       four VGAs (degenerated pair + 5-bit steering)     combiner     EF
- source --[ Q = 10 ]--+--[ rppd/cap_cmim ]--I--[VGA I+]--+  I+/I- share one 10 mA tail,            RL to vdd
+ source --[ Q = 10 ]--+--[ rppd/cap_cmim ]--I--[VGA I+]--+  I+/I- share one 10 mA tail,            RL + L to vdd
  (bench)   (bench)    |  Q leads I 90 deg  I--[VGA I-]--+  Q+/Q- likewise (make-before-break)
                       |                    Q--[VGA Q+]--+--- outp/outn (summing node) --------------[EF]--> 100 ohm diff
                 vcm (centre tap)           Q--[VGA Q-]--+                                                 (bench)
@@ -73,9 +73,9 @@ signoff/pending. After a code change the output settles to 0.1 dB in 2.20 ns and
 The trim bench does not sweep the untrimmed states on the mismatch samples, where no row reads
 them; `make trim DIE=mcN` still prints the figure for one die.
 
-The crossings bench at fast_cold printed 20 V_CE warnings (up to 1.63 V, over the model's
-1.6 V) on the I- and Q- input pairs during one tail switch; the design review's R9 asks for
-none. It is listed in signoff/pending.
+A tail switch's make edge used to push the idle input pair's V_CE to 1.63 V at fast_cold, over
+the model's 1.6 V. A 355 kohm bleed from each tail node to vss now keeps an idle VGA near its
+operating levels, and the crossings bench prints no safe-operating-area warning at any corner.
 
 The unmet rows and everything not yet built are listed in `signoff/pending`, which `make check`
 prints. The design review's findings and the tests that show each fix are in
