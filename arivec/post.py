@@ -25,7 +25,7 @@ SEQUENCES = {   # the function benches' code sequences (specification, section 5
     "step": [0, 36, 8, 44, 16, 52, 24, 60, 32, 4, 40, 12, 48, 20, 56, 28],
     "crossings": [0, 8, 40, 24, 56],
 }
-FIRST_SLOT_END = 17.5e-9   # code n drives the VGAs from 12.5 + 5 n to 17.5 + 5 n ns
+FIRST_SLOT_END = 12.5e-9   # code n drives the VGAs from 7.5 + 5 n to 12.5 + 5 n ns
 SLOT = 5e-9
 SETTLE_AMP_DB = 0.1
 SETTLE_PHASE_DEG = 1.0
@@ -115,7 +115,7 @@ def cmd_step():
     amp_ts, phase_ts, drift = slot_settling(d["time"], d["vd"], ends - SLOT, ends)
     vdd, vdl = float(_env("SIGNOFF_VDD")), float(_env("SIGNOFF_VDD_LOGIC"))
     # settled window with the clock running: from the first measured slot to the last
-    p = measure.power_mw(d["time"], d["ivdd"], vdd, d["ivddl"], vdl, 12.5e-9, 92.5e-9)
+    p = measure.power_mw(d["time"], d["ivdd"], vdd, d["ivddl"], vdl, 7.5e-9, 87.5e-9)
     print("# slot errors (deg): " + " ".join(f"{c}:{e:+.2f}" for c, e in
                                             zip(SEQUENCES["step"], errs)))
     print("# slot settling from the launch edge, amplitude / phase (ns), and the amplitude's "

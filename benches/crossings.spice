@@ -6,8 +6,8 @@
 * soa_warnings, ngspice's safe-operating-area warnings of the run (review R9: kept at 0; the
 * model's vce_max is 1.6 V).
 *
-* Timing as in the step bench: code n is captured at 7.5 + 5 n ns and drives the VGAs from
-* 12.5 + 5 n to 17.5 + 5 n ns.
+* Timing as in the step bench: code n is captured at 2.5 + 5 n ns and drives the VGAs from
+* 7.5 + 5 n to 12.5 + 5 n ns.
 .option warn=1 maxwarns=1000
 .include circuits/arivec.spice
 .include benches/parts/balun.spice
@@ -56,7 +56,7 @@ set num_threads=1
 save v(rfop) v(rfon)
 * reltol 1e-3 in the transient, where the 2 ps step then sets the time points
 option reltol=1e-3
-tran 2p 37.6n 0 2p
+tran 2p 32.6n 0 2p
 let vd = v(rfop) - v(rfon)
 set wr_singlescale
 set wr_vecnames

@@ -6,9 +6,11 @@
 * settling of the output's amplitude (to 0.1 dB) and phase (to 1 deg) of the slot's final value,
 * from the clock edge that launches the code (settle_amp_ns, settle_phase_ns).
 *
-* Timing: the clock rises at 2.5 + 5 k ns; code n is captured at 7.5 + 5 n ns and, after the
-* logic's two-clock latency, drives the VGAs in the slot from 12.5 + 5 n to 17.5 + 5 n ns, whose
-* last nanosecond is measured.
+* Timing: the clock rises at 2.5 + 5 k ns; code n is captured at 2.5 + 5 n ns and, after the
+* logic's two-clock latency, drives the VGAs in the slot from 7.5 + 5 n to 12.5 + 5 n ns, whose
+* last nanosecond is measured. Code 0 is captured under reset, which holds it on the outputs
+* from t = 0, so the first measured nanosecond starts 11.5 ns after the operating point (its
+* phase is within 0.02 deg of its value 5 ns later).
 .include circuits/arivec.spice
 .include benches/parts/balun.spice
 .include benches/parts/load100.spice
@@ -56,7 +58,7 @@ set num_threads=1
 save v(rfop) v(rfon) vdd#branch vddl#branch
 * reltol 1e-3 in the transient, where the 2 ps step then sets the time points
 option reltol=1e-3
-tran 2p 92.6n 0 2p
+tran 2p 87.6n 0 2p
 let vd = v(rfop) - v(rfon)
 let ivdd = -vdd#branch
 let ivddl = -vddl#branch

@@ -249,11 +249,11 @@ def test_ip1db_refuses_short_missing_and_garbled_records(tmp_path, monkeypatch, 
 # -------------------------------------------------------------------------------------- step
 
 STEP_CODES = post.SEQUENCES["step"]
-STEP_LAUNCH = [12.5e-9 + 5e-9 * k for k in range(len(STEP_CODES))]     # benches/step.spice
+STEP_LAUNCH = [7.5e-9 + 5e-9 * k for k in range(len(STEP_CODES))]     # benches/step.spice
 
 
 def step_record(slow_slot=None, overshoot=0.06, delay=0.8e-9, tau_amp=0.3e-9, tau_phase=0.1e-9,
-                early=0.0, t_end=92.6e-9, seed=5):
+                early=0.0, t_end=87.6e-9, seed=5):
     """Carrier at F0 whose phase follows the step sequence (5.625 deg a code, plus 40 deg) and
     whose amplitude overshoots by the factor (1 + overshoot) at each code, both decaying
     exponentially from delay after each launch edge (less early). The slot slow_slot decays
@@ -319,7 +319,7 @@ def test_step_refuses_codes_launched_early(tmp_path, monkeypatch, capsys):
 def test_step_refuses_short_missing_and_garbled_records(tmp_path, monkeypatch, capsys):
     rc, fig, _, err = run(monkeypatch, capsys, tmp_path, "step")
     assert rc == 1 and not fig and "no such file" in err
-    write(tmp_path, "step.data", step_record(t_end=90e-9))
+    write(tmp_path, "step.data", step_record(t_end=85e-9))
     rc, fig, _, err = run(monkeypatch, capsys, tmp_path, "step")
     assert rc == 1 and not fig and "before the last slot's end" in err
     rec = step_record()
