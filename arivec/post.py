@@ -192,7 +192,7 @@ def cmd_ip1db():
     """ip1db row (benches/ip1db.spice): input 1 dB compression at 10 GHz in state 0
     (specification, section 5, IP1dB), by measure.ip1db_dbm.
 
-    The deck steps the available power in 18 steps of 3 ns (step k from 3 k to 3 (k + 1) ns,
+    The deck steps the available power in 18 steps of 2 ns (step k from 2 k to 2 (k + 1) ns,
     rising); each step's analysed window is its last nanosecond (ten carrier periods). For each
     step: Vs = |fundamental of the source's open-circuit voltage vsrc|, P_avail = Vs^2 / (8 x
     50 ohm) by measure.p_avail_dbm, and the output fundamental of vd. A step is refused if the
@@ -200,7 +200,7 @@ def cmd_ip1db():
     looks: 0.001 dB between the window's halves) or if the output has not settled (0.02 dB
     between the halves). Prints each step's P_avail and |S21| as comments, then ip1db_dbm.
     """
-    n_steps, hold, tmeas, f0 = 18, 3e-9, 1e-9, 10e9
+    n_steps, hold, tmeas, f0 = 18, 2e-9, 1e-9, 10e9
     src_flat_db, settle_db = 0.001, 0.02
     d = measure.read_wrdata(_folder() / "ip1db.data", ["vd", "vsrc"])
     t = d["time"]

@@ -10,27 +10,28 @@
 * The source: a 10 GHz sine whose open-circuit peak amplitude Vs follows the available power
 * P = Vs^2 / (8 x 50 ohm) set by the PWL pdbm (in dBm), through 50 ohm. 18 steps: -30 and
 * -28 dBm, the small-signal pair, then -20, -14 and -10 dBm, where the gain is flat, then -9
-* to +3 dBm in 1 dB steps through the compression (-3.0 dBm at tt, -1.1 dBm at slow_hot; the
+* to +3 dBm in 1 dB steps through the compression (-2.4 dBm at tt, -0.5 dBm at slow_hot; the
 * post script refuses a record that has not compressed by 1 dB at its last step). Each step is
-* held 3 ns: a 0.1 ns ramp from the previous level (one carrier period), 1.9 ns to settle, then
+* held 2 ns: a 0.1 ns ramp from the previous level (one carrier period), 0.9 ns to settle, then
 * the last 1 ns (ten periods), which the post script analyses.
 * Settling: the balun's Q of 10 gives its envelope a 0.3 ns time constant; the slowest bias
 * node that large signal moves is vcm (2 pF behind about 600 ohm, 1.2 ns), whose pull by the
 * bases' rectified current shifts only the input pair's common mode, not its tail current.
 * The post script refuses a step whose fundamental moves by more than 0.02 dB between the two
-* halves of its analysed nanosecond.
-*   step k = 0..17 runs from 3 k to 3 (k + 1) ns; the analysed window is its last nanosecond.
+* halves of its analysed nanosecond. In steps of 3 ns, analysing 1 ns earlier (0.9 ns after the
+* ramp, as here) moved the figure by 0.0014 dB at tt.
+*   step k = 0..17 runs from 2 k to 2 (k + 1) ns; the analysed window is its last nanosecond.
 .include circuits/arivec.spice
 .include benches/parts/balun.spice
 .include benches/parts/load100.spice
 
 * available power in dBm, step by step (ramps of 0.1 ns between levels)
 VPDBM pdbm 0 PWL(0 -30
-+  3.0n -30  3.1n -28   6.0n -28  6.1n -20   9.0n -20  9.1n -14  12.0n -14 12.1n -10
-+ 15.0n -10 15.1n  -9  18.0n  -9 18.1n  -8  21.0n  -8 21.1n  -7  24.0n  -7 24.1n  -6
-+ 27.0n  -6 27.1n  -5  30.0n  -5 30.1n  -4  33.0n  -4 33.1n  -3  36.0n  -3 36.1n  -2
-+ 39.0n  -2 39.1n  -1  42.0n  -1 42.1n   0  45.0n   0 45.1n   1  48.0n   1 48.1n   2
-+ 51.0n   2 51.1n   3)
++  2.0n -30  2.1n -28   4.0n -28  4.1n -20   6.0n -20  6.1n -14   8.0n -14  8.1n -10
++ 10.0n -10 10.1n  -9  12.0n  -9 12.1n  -8  14.0n  -8 14.1n  -7  16.0n  -7 16.1n  -6
++ 18.0n  -6 18.1n  -5  20.0n  -5 20.1n  -4  22.0n  -4 22.1n  -3  24.0n  -3 24.1n  -2
++ 26.0n  -2 26.1n  -1  28.0n  -1 28.1n   0  30.0n   0 30.1n   1  32.0n   1 32.1n   2
++ 34.0n   2 34.1n   3)
 * the source's open-circuit voltage: Vs = sqrt(8 x 50 ohm x 1 mW x 10^(P/10)) times the 10 GHz
 * sine (a bench source; the post script takes Vs of each step from this node's fundamental)
 BS src0 0 V = sqrt(0.4 * pow(10, v(pdbm) / 10)) * sin(2 * pi * 10e9 * time)
@@ -76,7 +77,7 @@ set num_threads=1
 save v(rfop) v(rfon) v(src0)
 * reltol 1e-3 in the transient, where the 2 ps step then sets the time points
 option reltol=1e-3
-tran 2p 54.05n 0 2p
+tran 2p 36.05n 0 2p
 let vd = v(rfop) - v(rfon)
 let vsrc = v(src0)
 set wr_singlescale

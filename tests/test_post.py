@@ -15,7 +15,7 @@ FM = 50e6
 RIPPLE_ENDS = [32.5e-9, 62.5e-9, 92.5e-9, 122.5e-9]     # benches/ripple.spice
 RIPPLE_CODES = [0, 16, 32, 48]
 IP_STEPS = np.concatenate([[-30.0, -28.0, -20.0, -14.0, -10.0], np.arange(-9.0, 4.0, 1.0)])
-IP_HOLD = 3e-9                                            # benches/ip1db.spice
+IP_HOLD = 2e-9                                            # benches/ip1db.spice
 
 
 def jittered_time(t_end, h=2e-12, seed=5):
