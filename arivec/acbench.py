@@ -34,6 +34,7 @@ from arivec import measure, table, trimproc
 ROOT = Path(__file__).resolve().parent.parent
 F_BAND = (8e9, 11e9, 31)       # 0.1 GHz grid including both ends
 F_TRIM = 10e9
+TRIM_POINT = 20                # F_TRIM on the band grid
 WORD0 = trimproc.WORD0         # the trim word's 0 dB code
 LOGIC_BITS = ([f"wi{b}" for b in range(4, -1, -1)] + [f"wq{b}" for b in range(4, -1, -1)]
               + ["sel_i", "sel_q"] + [f"tq{b}" for b in range(4, -1, -1)])
@@ -197,10 +198,23 @@ def run_states(states, folder, name, band, probes=()):
     return res
 
 
-def band_figures(folder, name, word):
+def band_states(folder, name, word, solved=None):
+    """The 64 states at one trim word over 8 to 11 GHz: (freqs, vd, vin, iin), each (64, n_freqs)
+    but freqs. solved: {code: (vd, vin, iin)} of states at this word already solved over the
+    band, which are taken as they are and not solved again."""
+    rows = dict(solved or {})
+    todo = [(k, word) for k in range(64) if k not in rows]
+    f, vd, vin, iin = run_states(todo, folder, name, band=True)
+    rows.update({k: (vd[i], vin[i], iin[i]) for i, (k, _) in enumerate(todo)})
+    for k, (vd_k, _, _) in rows.items():
+        if np.shape(vd_k) != f.shape:
+            raise BenchError(f"state {k} at word {word} is not solved over the band grid")
+    return (f,) + tuple(np.array([rows[k][j] for k in range(64)]) for j in range(3))
+
+
+def band_figures(folder, name, word, solved=None):
     """64 states over 8 to 11 GHz at one trim word: the band errors, mean S21 at 10 GHz, S11."""
-    states = [(k, word) for k in range(64)]
-    f, vd, vin, iin = run_states(states, folder, name, band=True)
+    f, vd, vin, iin = band_states(folder, name, word, solved)
     s21 = np.sqrt(2.0) * vd / 1.0                      # V_source = 1 (AC 1, open circuit)
     be = measure.band_errors(f, s21.T)
     i10 = int(np.argmin(np.abs(f - F_TRIM)))
@@ -239,21 +253,30 @@ def cmd_sim():
 
 def cmd_trim():
     folder = _folder()
-    count = [0]
+    solved = {}                 # trim word -> {code: (vd, vin, iin)} over the band
 
+    # The procedure reads 10 GHz only, but its states are solved over the band, so that the
+    # band sweeps at the 0 dB word and at the chosen word reuse them. A word measured again
+    # reuses its first solution, which is the same deck and operating point.
     def meas(codes, word):
-        count[0] += 1
-        f, vd, _, _ = run_states([(c, word) for c in codes], folder, f"trim{count[0]}",
-                                 band=False)
-        return np.sqrt(2.0) * vd[:, 0]
+        rows = solved.setdefault(word, {})
+        todo = [c for c in codes if c not in rows]
+        if todo:
+            f, vd, vin, iin = run_states([(c, word) for c in todo], folder,
+                                         f"trim{len(solved)}_{word}", band=True)
+            if abs(f[TRIM_POINT] - F_TRIM) > 1e6:
+                raise BenchError("the band grid has no 10 GHz point")
+            rows.update({c: (vd[i], vin[i], iin[i]) for i, c in enumerate(todo)})
+        return np.sqrt(2.0) * np.array([rows[c][0][TRIM_POINT] for c in codes])
 
     rec = trimproc.run_trim(meas)
     # A mismatch sample (signoff sets SIGNOFF_SEED) skips the untrimmed sweep: no row reads it
     # there, and it is half of the run. `make trim DIE=mcN` still prints it.
     seed = os.environ.get("SIGNOFF_SEED", "")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-        after = ex.submit(band_figures, folder, "after", rec.word)
-        before = None if seed else ex.submit(band_figures, folder, "untrimmed", WORD0)
+        after = ex.submit(band_figures, folder, "after", rec.word, solved.get(rec.word))
+        before = None if seed else ex.submit(band_figures, folder, "untrimmed", WORD0,
+                                             solved.get(WORD0))
         be, s21_mean, s11, f, s21 = after.result()
         be0 = before.result()[0] if before else None
     print(f"trim_word = {rec.word}")
