@@ -273,14 +273,19 @@ def cmd_trim():
 
     rec = trimproc.run_trim(meas)
     # A mismatch sample (signoff sets SIGNOFF_SEED) skips the untrimmed sweep: no row reads it
-    # there, and it is half of the run. `make trim DIE=mcN` still prints it.
+    # there, and it is half of the run. `make trim DIE=mcN` still prints it. When the trim keeps
+    # the 0 dB word, the sweep after trim is the untrimmed sweep as well.
     seed = os.environ.get("SIGNOFF_SEED", "")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
         after = ex.submit(band_figures, folder, "after", rec.word, solved.get(rec.word))
-        before = None if seed else ex.submit(band_figures, folder, "untrimmed", WORD0,
-                                             solved.get(WORD0))
+        before = None
+        if not seed and rec.word != WORD0:
+            before = ex.submit(band_figures, folder, "untrimmed", WORD0, solved.get(WORD0))
         be, s21_mean, s11, f, s21 = after.result()
-        be0 = before.result()[0] if before else None
+        if before:
+            be0 = before.result()[0]
+        else:
+            be0 = None if seed else be
     print(f"trim_word = {rec.word}")
     print(f"imbalance_before_db = {rec.imbalance_before_db:.4f}")
     print(f"imbalance_after_db = {rec.imbalance_after_db:.4f}")

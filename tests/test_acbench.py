@@ -1,17 +1,22 @@
 """Tests of the trim bench's bookkeeping (arivec.acbench.cmd_trim) with a model phase shifter in
 place of ngspice: every state is solved once, and the figures are those of full band sweeps."""
 
+import sys
+
 import numpy as np
 import pytest
 
 from arivec import acbench, table, trimproc
 
 
+IMBALANCE_DB = 0.4
+
+
 def model_s21(code, word, f):
-    """A phase shifter with the design law's trim, 0.4 dB of I/Q imbalance and some slope over
-    the band."""
+    """A phase shifter with the design law's trim, IMBALANCE_DB of I/Q imbalance and some slope
+    over the band."""
     wi, wq, sel_i, sel_q = table.words(code)
-    q_gain = 10 ** ((0.4 + trimproc.law_gain_db(word)) / 20)
+    q_gain = 10 ** ((IMBALANCE_DB + trimproc.law_gain_db(word)) / 20)
     tilt = np.exp(1j * 0.3 * (f - 10e9) / 1e9) * (1 - 0.02 * (f - 10e9) / 1e9)
     i = (-1 if sel_i else 1) * wi / 31
     q = (-1 if sel_q else 1) * wq / 31 * q_gain * np.exp(1j * np.radians(91.0))
@@ -63,3 +68,14 @@ def test_trim_figures_match_full_sweeps(fake_ngspice, monkeypatch, capsys):
         be = acbench.measure.band_errors(f, s21.T)
         assert fig[f"rms_phase{name}_deg"] == pytest.approx(be.worst_phase_deg, abs=1e-4)
         assert fig[f"rms_amp{name}_db"] == pytest.approx(be.rms_amp_db.max(), abs=1e-4)
+
+
+def test_a_die_that_keeps_the_0db_word_is_swept_once(fake_ngspice, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    monkeypatch.setattr(sys.modules[__name__], "IMBALANCE_DB", 0.02)
+    acbench.cmd_trim()
+    fig = figures(capsys.readouterr().out)
+    assert fig["trim_word"] == trimproc.WORD0
+    assert len(fake_ngspice) == len(set(fake_ngspice)) == 64
+    assert fig["rms_phase_untrimmed_deg"] == fig["rms_phase_deg"]
+    assert fig["rms_amp_untrimmed_db"] == fig["rms_amp_db"]
