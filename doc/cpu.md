@@ -2,158 +2,248 @@
 
 ## 1. Description
 
-The sign-off of arivec simulates the whole macro on transistors in every bench, and the CI's
-`signoff run` spent 262 CPU-minutes (user time) in run ci-1. A landing's CI may have two cores
-and 120 minutes, so the whole `.ci/run` must stay within 150 CPU-minutes, drawn VGA core and
-model included. This page gives the simulator settings that cut the benches' CPU time, the CPU
-time of each bench before and after, and the figures before and after at every corner where
-their rows run. Every figure here is from the schematic.
+The sign-off of arivec simulates the whole macro on transistors in every bench, with the VGA
+core on its extraction. A landing's CI may have two cores and 120 minutes, so the whole
+`.ci/run` must stay within 150 CPU-minutes of user time, with room left for the Verilog-A model
+and the OpenROAD flow of the next step. This page gives the simulator settings, simulated
+windows and reused states that cut the benches' CPU time, the CPU time of each bench before and
+after in runs of one simulation at a time, the figures before and after at every corner where
+their rows run, and the CPU time expected in CI. Every figure here is from the extracted core.
 
 ## 2. Simulator settings
 
-The settings below are each bench's own; the `[spice]` options of the configuration (gear
+The settings below are each bench's own. The `[spice]` options of the configuration (gear
 integration, reltol 1e-4) still apply to every operating point and to the other benches.
 
 | bench | setting | effect |
 |---|---|---|
-| trim, sim, words, gain, trimsweep | `option noopiter` | each state's operating point goes straight to dynamic gmin stepping |
-| trim | no untrimmed sweep on a mismatch sample | 64 of about 80 states fewer on each of the 8 samples |
+| trim, sim, words, gain, trimsweep, core | `option noopiter` | each state's operating point goes straight to dynamic gmin stepping |
+| trim, sim, words, gain, trimsweep, core | `option gminfactor=4` | gmin falls by at most 4x a step in place of 10x, and each step converges in fewer iterations |
 | step, crossings, ripple, ip1db | `option reltol=1e-3` before `tran` | the 2 ps maximum step sets the time points, and none is rejected |
 | step, crossings, ripple, ip1db | `.options klu` | the KLU sparse solver in place of SPARSE 1.3 |
-| ip1db | 18 power steps in place of 26 | -26 to -12 dBm and +4, +5 dBm dropped |
 
 The direct Newton solve of an AC state's operating point never converges, so every state used
-to spend 100 iterations on it before dynamic gmin stepping found the solution in about 135. Two
-causes were found by removing blocks from the deck. The trim loops' emitter nodes (eq and ei in
-the bias block) stall at 0 V while their diode-connected HBTs are held back by junction
-limiting, and the HBTs with self-heating (the emitter followers, the vcm diode, the trim
-diodes) read a NaN temperature in the first iterations. Nodesets on about 35 nets made the
-direct solve converge in about 50 iterations where the Q+ path is enabled, but not where Q- is,
-and cost as much CPU time as gmin stepping, because the early iterations evaluate every device
-in full. They were dropped in favour of noopiter, which gives the same figures to 1e-4.
+to spend 100 iterations on it before gmin stepping. Two causes were found by removing blocks
+from the deck. The trim loops' emitter nodes (eq and ei in the bias block) stall at 0 V while
+their diode-connected HBTs are held back by junction limiting, and the HBTs with self-heating
+(the emitter followers, the vcm diode, the trim diodes) read a NaN temperature in the first
+iterations. Nodesets on about 35 nets made the direct solve converge in about 50 iterations
+where the Q+ path is enabled, but not where Q- is, and cost as much CPU time as gmin stepping.
+They were dropped in favour of noopiter, which gives the same figures to 1e-4.
 
-Two faster settings were tried and rejected because they made gmin stepping fail on mismatch
-samples (the operating point then came from ngspice's transient fallback, which the bench now
-refuses): device bypass (sample 1) and KLU in the AC benches (samples 3 and 8). The maximum
-transient step stays at 2 ps: at 4 ps, gear integration would misstate each capacitor's
-admittance at 10 GHz by 2 % and 0.2 deg.
+Gmin stepping then takes most of an AC state's CPU time: eight trim states at tt (codes 0 to 56
+at trim word 14, run opx) took 3063 iterations and 19.5 s with the default gminfactor of 10, and 2282
+iterations and 13.9 s with 4, with S21 of every state within 1e-6 of the old value. Factors of
+1.5, 2, 3, 30 and 100 took 2329, 2387, 2344, 2941 and 2920 iterations, and 1000 took 3728.
 
-## 3. CPU time per bench
+The transient's maximum step stays at 2 ps. At 4 ps, gear integration would misstate each
+capacitor's admittance at 10 GHz by 2 % and 0.2 deg, against 0.5 % and 0.03 deg at 2 ps.
 
-The table below gives the user time of each bench, in CPU-minutes for one run at one corner,
-measured with `time` around `signoff sim` while other simulations shared the 8 cores.
+## 3. Simulated windows and states
 
-| bench | runs in CI | before | after | runs |
+The table below gives each bench's simulated time or solved states before and after.
+
+| bench | before | after | change |
+|---|---|---|---|
+| crossings | 37.6 ns | 32.6 ns | code sequence 5 ns earlier |
+| step | 92.6 ns | 87.6 ns | code sequence 5 ns earlier |
+| ip1db | 54.05 ns | 36.05 ns | 18 power steps of 2 ns in place of 3 ns |
+| ripple | 122.6 ns | 122.6 ns | none |
+| trim, tt | 152 states (trim word 17) | 136 states | the procedure's states reused by both sweeps |
+| trim, slow_hot and slow_cold | 144 states (trim word 14) | 64 states | the procedure's states reused, and one sweep for both |
+| trim, fast_cold | 144 states (trim word 17) | 128 states | the procedure's states reused by both sweeps |
+| trim, mismatch sample | 80 states | 72 states (64 on sample 3) | the procedure's states reused by the sweep after trim |
+
+The function benches held code 0 on the VGAs from reset and captured it again at 7.5 ns, so
+its slot was measured from 16.5 ns. The code lines now change 5 ns sooner, code 0 is captured
+at 2.5 ns under reset and every slot is measured 5 ns earlier. On run base-crossings-tt the
+phase of code 0 in the nanosecond ending at 12.5 ns is within 0.017 deg of its value at
+17.5 ns, and within 0.07 deg at 7.5 ns, which was not taken.
+
+The ip1db bench analyses the last nanosecond of each power step. With steps of 2 ns it is
+0.9 ns after the ramp, where it was 1.9 ns. On the records of base-ip1db-tt and
+base-ip1db-sh, analysing 1 ns earlier moved ip1db_dbm by 0.0014 and 0.0015 dB, and the
+largest change between the halves of an analysed nanosecond was 0.0022 dB, against the post
+script's 0.02 dB.
+
+The ripple bench keeps its windows. Each code's window is one whole ripple period that ends at
+the launch of the next code, so the settling can only shrink by whole clock periods. On the
+records of base-ripple-tt and base-ripple-sh, a window starting 2.5 ns earlier reads sidebands
+1 to 9 dB higher (code 32 at slow_hot: -67.8 dBc against -76.9 dBc), and one starting 5 ns
+earlier is refused as a code step. At tt the code-0 window reads -69.5, -73.2 and -74.1 dBc
+with 7.5, 10 and 12.5 ns from the operating point, so sideband_dbc still carries the codes'
+settling tails.
+
+The trim procedure measures eight states at 10 GHz at each word it tries. It now solves them
+over the band's 31 frequencies (about 7 % more CPU time for those states), so the sweeps at the
+0 dB word and at the chosen word solve 56 states each, and a word measured again is not
+simulated again. Where the trim keeps the 0 dB word (slow_hot and slow_cold on the extracted
+core), the sweep after trim serves as the untrimmed sweep, where the bench used to solve the
+same 64 states twice. A state's operating point does not depend on the deck around it, because
+gmin stepping starts every state from zero, so the figures are unchanged.
+
+## 4. CPU time per bench
+
+The table below gives the user time of each bench in CPU-minutes, measured with `time` around
+`signoff sim signoff/arivec.toml BENCH --corner C -j 1` (`signoff/vga_core.toml` for core)
+while other simulations shared the 8 cores. The trim runs took their two band sweeps one after
+the other (a measurement copy with one worker thread), which leaves the user time unchanged.
+The same bench varies by about 10 % in user time with the machine's load.
+
+| bench | corners | before | after | runs |
 |---|---|---|---|---|
-| trim, tt and its 8 samples together | tt, 8 samples | 53 (ci-1, wall time) | 18.9 | base-tt, cpu-tt |
-| words and gain together | tt, slow_hot | | 3.1 | cpu-corners |
-| trimsweep, 4 corners together | 4 corners | 9.2 (ci-1, wall time) | 7.2 | cpu-corners |
-| step | tt | 21.8 | 12.2 | base-tt, cpu-tt |
-| crossings | 4 corners | 8.9 (tt) | 5.9 (tt), 5.0 (each other corner) | base-tt, cpu-tt, cpu-corners |
-| ripple | tt, slow_hot | 25.4 (tt) | 12.5 (tt), 11.2 (slow_hot) | base-tt, cpu-tt, cpu-corners |
-| ip1db | tt, slow_hot | 12.7 (tt) | 6.1 (tt), 6.5 (slow_hot) | base-tt, cpu-tt, cpu-corners |
+| crossings | tt, slow_hot, slow_cold, fast_cold | 7.21, 6.83, 6.87, 7.08 | 5.89, 5.68, 5.30, 5.11 | base-crossings-C, after-crossings-C |
+| step | tt | 15.85 | 13.99 | base-step-tt, after-step-tt |
+| ip1db | tt, slow_hot | 9.36, 7.92 | 5.61, 5.83 | base-ip1db-C, after-ip1db-C |
+| ripple | tt, slow_hot | 15.79, 15.27 | unchanged | base-ripple-C |
+| trim | tt and its 8 samples | 37.01 | 27.58 | base-trim-tt, after-trim-tt |
+| trim | slow_hot, slow_cold, fast_cold | 8.53, 5.25, 3.20 | 3.91, 1.50, 3.68 | base-trim-C, after2-trim-C (after-trim-fast_cold) |
+| trimsweep | tt and its 8 samples | 25.71 | 23.24 | base-trimsweep-tt, after-trimsweep-tt |
+| trimsweep | slow_hot, slow_cold, fast_cold | 4.05, 1.82, 1.37 | 3.37, 1.05, 1.72 | base-trimsweep-C, after-trimsweep-C |
+| core (vga_core.toml) | 4 corners together | 9.41 | 8.98 | base-core-all, after-core-all |
+| words | tt, slow_hot | 1.21, 2.17 | 1.11, 2.16 | base-words-C, after-words-C |
+| gain | tt, slow_hot | 0.17, 0.19 | 0.14, 0.19 | base-gain-C, after-gain-C |
+| bias | 4 corners together | 1.79 | unchanged | base-bias-all |
+| ppf_load, decoder | 4 corners, tt | 0.04, 0.08 | unchanged | base-ppf_load-all, base-decoder-tt |
 
-The benches' whole CPU time in CI is estimated below from these runs, in CPU-minutes, taking
-the trim at the three other corners at the tt run's share (about 3 each) and the benches not
-changed here (bias, ppf_load, decoder, about 2 in all) from run ci-1.
-
-| part | before | after |
-|---|---|---|
-| trim, 4 corners and 8 samples | 71 | 28 |
-| step | 22 | 12 |
-| crossings, 4 corners | 37 | 21 |
-| ripple, 2 corners | 48 | 24 |
-| ip1db, 2 corners | 27 | 13 |
-| trimsweep, words, gain | 12 | 10 |
-| bias, ppf_load, decoder | 2 | 2 |
-| total | 219 | 110 |
-
-The rest of `.ci/run` (installation, build, pytest and the sign-off tool's own work) is not
-changed here. The benches are still over the 100 CPU-minutes that leave room for the drawn VGA
-core, its configuration and the faults.
-
-## 4. Figures before and after
-
-The figures below are each row's figure from the old and the new benches.
-
-| figure | corner | before | run | after | run |
-|---|---|---|---|---|---|
-| ip1db_dbm | tt | -2.9587 | base-tt | -2.9586 | cpu-tt |
-| ip1db_dbm | slow_hot | -1.10 | full-1 | -1.1056 | cpu-corners |
-| sideband_dbc | tt | -60.4767 | base-tt | -60.4749 | cpu-tt |
-| sideband_dbc | slow_hot | -61.0 | full-1 | -60.8504 | cpu-corners |
-| step_err_deg | tt | 1.7220 | base-tt | 1.6901 | cpu-tt |
-| power_mw | tt | 97.9916 | base-tt | 97.9918 | cpu-tt |
-| cross_err_deg | tt | 1.5674 | base-tt | 1.5355 | cpu-tt |
-| cross_err_deg | slow_hot | 1.17 | full-1 | 1.2204 | cpu-corners |
-| cross_err_deg | slow_cold | 1.11 | full-1 | 1.1646 | cpu-corners |
-| cross_err_deg | fast_cold | 1.71 | full-1 | 1.6761 | cpu-corners |
-| rms_phase_deg | tt | 0.62 | full-1 | 0.6209 | cpu-tt |
-| rms_amp_db | tt | 0.077 | full-1 | 0.0768 | cpu-tt |
-| s21_mean_db | tt | -4.73 | full-1 | -4.7325 | cpu-tt |
-| rms_phase_untrimmed_deg | tt | 0.94 | full-1 | 0.9424 | cpu-tt |
-| s11_max_db | tt | -12.9 | full-1 | -12.8907 | cpu-tt |
-| rms_phase_deg, rms_amp_db, s21_mean_db | slow_hot | 1.11, 0.155, -7.49 | full-1 | 1.1134, 0.1547, -7.4920 | cpu-corners |
-| rms_phase_deg, rms_amp_db, s21_mean_db | slow_cold | 0.98, 0.137, -5.29 | full-1 | 0.9816, 0.1367, -5.2912 | cpu-corners |
-| rms_phase_deg, rms_amp_db, s21_mean_db | fast_cold | 1.12, 0.163, -1.67 | full-1 | 1.1209, 0.1626, -1.6706 | cpu-corners |
-| rms_phase_untrimmed_deg, s11_max_db | slow_hot | 1.08, -12.6 | full-1 | 1.0794, -12.5544 | cpu-corners |
-| rms_phase_untrimmed_deg, s11_max_db | slow_cold | 0.98, -12.7 | full-1 | 0.9816, -12.6590 | cpu-corners |
-| rms_phase_untrimmed_deg, s11_max_db | fast_cold | 0.93, -13.1 | full-1 | 0.9311, -13.0870 | cpu-corners |
-| rms_phase_deg, mismatch samples 1 to 7 | tt | 0.863 to 1.281 | base-tt | the same to 1e-4 | cpu-tt |
-| word_err_pct | tt | 1.1841 | tt-dev | 1.1841 | cpu-corners |
-| word_err_pct | slow_hot | 1.45 | full-1 | 1.4479 | cpu-corners |
-| vga_gain_db | tt | 3.3736 | tt-dev | 3.3736 | cpu-corners |
-| vga_gain_db | slow_hot | 1.47 | full-1 | 1.4654 | cpu-corners |
-| trim_span_up_db, down, step max, step min | tt | 1.91, 1.83, 0.129, 0.106 | full-1 | 1.9071, 1.8261, 0.1285, 0.1056 | cpu-corners |
-| trim_span_up_db, down, step max, step min | slow_hot | 1.53, 2.13, 0.126, 0.101 | full-1 | 1.5351, 2.1267, 0.1257, 0.1009 | cpu-corners |
-| trim_span_up_db, down, step max, step min | slow_cold | 1.57, 2.17, 0.130, 0.104 | full-1 | 1.5661, 2.1741, 0.1302, 0.1038 | cpu-corners |
-| trim_span_up_db, down, step max, step min | fast_cold | 2.06, 1.74, 0.132, 0.108 | full-1 | 2.0596, 1.7403, 0.1324, 0.1084 | cpu-corners |
-
-On mismatch samples 1 to 7 the trim words (17, 19, 16, 20, 19, 15, 17), rms_phase_deg,
-rms_amp_db and s21_mean_db of runs base-tt and cpu-tt agree to the fourth decimal. They differ
-from run ci-1 (0.95 to 1.31 deg) because commit 396c938 drew the trim cell as four instances,
-each with its own mismatch.
-
-## 5. Runs
-
-- **base-tt**: `signoff sim signoff/arivec.toml BENCH --corner tt -j 1` on commit 396c938 (the
-  benches before this change), 2026-12-21; for trim, its 8 mismatch samples too.
-- **cpu-tt**: the same command on branch cpu with the changes.
-- **cpu-corners**: `signoff sim signoff/arivec.toml BENCH --corner C -j 1` on branch cpu at the
-  other corners where each bench's rows run.
-- **tt-dev**: `signoff sim signoff/arivec.toml BENCH --corner tt` on commit 396c938 before
-  any change, 2026-12-21.
-- **full-1**: the first whole `signoff run`, 2026-12-20 (the project's design review table).
+The shorter transients gained more than their simulated time alone (crossings 21 % against
+13 %, step 12 % against 5 %), because the later runs shared the machine with fewer
+simulations. Gminfactor 4 saved most at slow_cold and little at tt, and cost 20 to 30 % more a
+state at fast_cold (trim and trimsweep there).
 
 ## 5. The whole CI on the extracted core
 
 Run ci-5 is `time .ci/run` with an empty HOME on a clean clone, on this session's 8-core
 machine, with the VGA core drawn and every whole-circuit bench on its extraction. It was green
-in 35.6 minutes of wall time and 217.3 CPU-minutes of user time (59 s of system time), against
-the 150 CPU-minutes that a two-core landing allows. Run ci-6, the same on the next commit
-(documents and pending rows only), took 30.9 minutes and 198.5 CPU-minutes with fewer other
-simulations sharing the machine. The limit is missed and listed in signoff/pending.
+in 35.6 minutes of wall time and 217.3 CPU-minutes of user time (59 s of system time). Run
+ci-6, the same on the next commit (documents and pending rows only), took 30.9 minutes and
+198.5 CPU-minutes with fewer other simulations sharing the machine.
 
-The share of each bench below is estimated from the wall time of its run folders (the first to
-the last file written) in ci-5, scaled by 217.3 / 301.1 so that the shares add up to the user
-time, because up to 8 simulations ran at once and no bench's user time is printed alone. The
-build, pytest, DRC, LVS and extraction are inside these figures' margin.
+The earlier estimate of each bench's share of ci-5 came from the wall time of its run folders,
+which up to eight simulations (and the trim's two sweeps) shared, and it put crossings at 58
+and ip1db at 16 CPU-minutes. The runs of section 4 measure each bench alone instead. Every bench
+and fault that CI runs adds up to 197.6 CPU-minutes in those runs (the planted circuit fault
+runs words again at tt and slow_hot), against 217.3 for the whole ci-5 and 198.5 for ci-6. The
+extracted core takes 1.15 to 1.4 times the schematic's CPU time in a transient (7.2 against
+6.3 CPU-minutes for crossings at tt, and 105 s against 76 s for its first 8 ns, with the same
+4036 time points, none rejected, and about 3 iterations a point). Its 80 tail-switch fingers
+are each a PSP instance where the schematic has four, and PSP's own code took 43 % of a profile
+of the ripple run, with much of the 16 % in the maths library. The 18.5 minutes of wall time
+of a crossings run in ci-5 were therefore the sharing of the cores, not rejected time points.
 
-| bench | runs | wall time of its runs (min) | share of user time (CPU-min) |
+## 6. Figures before and after
+
+The table below gives each row's figures from the old and the new benches, at every corner and
+mismatch sample where the row runs, with the largest difference. The runs are named in
+section 8: base-BENCH-C before, after-BENCH-C (after2-trim-C at slow_hot and slow_cold) after.
+Every figure agrees within 0.1 deg, 0.05 dB, 0.5 dBm and 1 dBc (0.05 % points for word
+weights). The AC benches agree to the fourth decimal, as they solve the same states. The ripple
+bench was not changed and has no second run.
+
+| bench | corner | rows | before | after | largest difference |
+|---|---|---|---|---|---|
+| crossings | tt | function | 1.7204 | 1.6962 | 0.0242 |
+| crossings | slow_hot | function | 0.951 | 0.923 | 0.0280 |
+| crossings | slow_cold | function | 0.8679 | 0.8511 | 0.0168 |
+| crossings | fast_cold | function | 1.8772 | 1.8655 | 0.0117 |
+| step | tt | function_tt, power | 1.7949, 101.987 | 1.7776, 101.9772 | 0.0173 |
+| ip1db | tt | ip1db | -2.3517 | -2.347 | 0.0047 |
+| ip1db | slow_hot | ip1db | -0.4985 | -0.4964 | 0.0021 |
+| trim | tt | rms_amp, rms_phase, rms_phase_untrimmed, s11, s21_mean | 0.089, 0.6472, 1.0436, -12.8868, -4.9462 | 0.089, 0.6472, 1.0436, -12.8868, -4.9462 | 0.0000 |
+| trim | tt sample 1 | rms_amp_mc, rms_phase_mc | 0.2612, 1.1678 | 0.2612, 1.1678 | 0.0000 |
+| trim | tt sample 2 | rms_amp_mc, rms_phase_mc | 0.1847, 1.0212 | 0.1847, 1.0212 | 0.0000 |
+| trim | tt sample 3 | rms_amp_mc, rms_phase_mc | 0.185, 1.0472 | 0.185, 1.0472 | 0.0000 |
+| trim | tt sample 4 | rms_amp_mc, rms_phase_mc | 0.1884, 1.2373 | 0.1884, 1.2373 | 0.0000 |
+| trim | tt sample 5 | rms_amp_mc, rms_phase_mc | 0.3157, 1.6043 | 0.3157, 1.6043 | 0.0000 |
+| trim | tt sample 6 | rms_amp_mc, rms_phase_mc | 0.1287, 0.9991 | 0.1287, 0.9991 | 0.0000 |
+| trim | tt sample 7 | rms_amp_mc, rms_phase_mc | 0.162, 1.0187 | 0.162, 1.0187 | 0.0000 |
+| trim | tt sample 8 | rms_amp_mc, rms_phase_mc | 0.1923, 1.3157 | 0.1923, 1.3157 | 0.0000 |
+| trim | slow_hot | rms_amp, rms_phase, rms_phase_untrimmed, s11, s21_mean | 0.1367, 0.9809, 0.9809, -12.5494, -7.8259 | 0.1367, 0.9809, 0.9809, -12.5494, -7.8259 | 0.0000 |
+| trim | slow_cold | rms_amp, rms_phase, rms_phase_untrimmed, s11, s21_mean | 0.1427, 1.0078, 1.0078, -12.6543, -5.6772 | 0.1427, 1.0078, 1.0078, -12.6543, -5.6772 | 0.0000 |
+| trim | fast_cold | rms_amp, rms_phase, rms_phase_untrimmed, s11, s21_mean | 0.1412, 0.98, 1.0352, -13.0872, -1.6817 | 0.1412, 0.98, 1.0352, -13.0872, -1.6817 | 0.0000 |
+| trimsweep | tt | trim_monotonic, trim_span_down, trim_span_up, trim_step | 1.0, 1.6938, 2.0031, 0.1307 | 1.0, 1.6938, 2.0031, 0.1307 | 0.0000 |
+| trimsweep | tt sample 1 | trim_monotonic_mc, trim_span_down_mc, trim_span_up_mc, trim_step_mc | 1.0, 1.5249, 2.3263, 0.1408 | 1.0, 1.5249, 2.3263, 0.1408 | 0.0000 |
+| trimsweep | tt sample 2 | trim_monotonic_mc, trim_span_down_mc, trim_span_up_mc, trim_step_mc | 1.0, 1.094, 2.5324, 0.1301 | 1.0, 1.094, 2.5324, 0.1301 | 0.0000 |
+| trimsweep | tt sample 3 | trim_monotonic_mc, trim_span_down_mc, trim_span_up_mc, trim_step_mc | 1.0, 2.1913, 1.6449, 0.1395 | 1.0, 2.1913, 1.6449, 0.1395 | 0.0000 |
+| trimsweep | tt sample 4 | trim_monotonic_mc, trim_span_down_mc, trim_span_up_mc, trim_step_mc | 1.0, 1.8107, 1.7285, 0.1269 | 1.0, 1.8107, 1.7285, 0.1269 | 0.0000 |
+| trimsweep | tt sample 5 | trim_monotonic_mc, trim_span_down_mc, trim_span_up_mc, trim_step_mc | 1.0, 1.9726, 1.8273, 0.1359 | 1.0, 1.9726, 1.8273, 0.1359 | 0.0000 |
+| trimsweep | tt sample 6 | trim_monotonic_mc, trim_span_down_mc, trim_span_up_mc, trim_step_mc | 1.0, 1.4893, 1.999, 0.1301 | 1.0, 1.4893, 1.999, 0.1301 | 0.0000 |
+| trimsweep | tt sample 7 | trim_monotonic_mc, trim_span_down_mc, trim_span_up_mc, trim_step_mc | 1.0, 1.7389, 1.6633, 0.1202 | 1.0, 1.7389, 1.6633, 0.1202 | 0.0000 |
+| trimsweep | tt sample 8 | trim_monotonic_mc, trim_span_down_mc, trim_span_up_mc, trim_step_mc | 1.0, 1.7099, 2.0198, 0.1344 | 1.0, 1.7099, 2.0198, 0.1344 | 0.0000 |
+| trimsweep | slow_hot | trim_monotonic, trim_span_down, trim_span_up, trim_step | 1.0, 1.9958, 1.6392, 0.1293 | 1.0, 1.9958, 1.6392, 0.1293 | 0.0000 |
+| trimsweep | slow_cold | trim_monotonic, trim_span_down, trim_span_up, trim_step | 1.0, 2.0516, 1.6762, 0.1389 | 1.0, 2.0516, 1.6762, 0.1389 | 0.0000 |
+| trimsweep | fast_cold | trim_monotonic, trim_span_down, trim_span_up, trim_step | 1.0, 1.7126, 2.0273, 0.1321 | 1.0, 1.7126, 2.0273, 0.1321 | 0.0000 |
+| core | tt | core_rms_phase | 0.9151 | 0.9151 | 0.0000 |
+| core | slow_hot | core_rms_phase | 0.5755 | 0.5755 | 0.0000 |
+| core | slow_cold | core_rms_phase | 0.5406 | 0.5406 | 0.0000 |
+| core | fast_cold | core_rms_phase | 0.9787 | 0.9787 | 0.0000 |
+| words | tt | word_monotonic, word_weight | 1.0, 1.4432 | 1.0, 1.4432 | 0.0000 |
+| words | slow_hot | word_monotonic, word_weight | 1.0, 1.8413 | 1.0, 1.8413 | 0.0000 |
+| gain | tt | vga_gain_budget | 3.0081 | 3.0081 | 0.0000 |
+| gain | slow_hot | vga_gain_budget | 0.978 | 0.978 | 0.0000 |
+
+The crossings bench at fast_cold printed the same 20 V_CE warnings before and after, now 5 ns
+earlier in the run (about 18.2 ns in place of 23.2 ns).
+
+## 7. Settings tried and rejected
+
+The settings below were tried on the extracted core and rejected.
+
+| setting | run | result |
+|---|---|---|
+| trapezoidal integration with a 4 ps maximum step in the transients | crossings at tt, ngspice on the deck of base-crossings-tt | 2.5x fewer CPU-seconds a nanosecond, but 'timestep too small' at 32.5 ns on the current of the logic supply |
+| device bypass in the transients | the first 8 ns of crossings at tt | the transient's operating point failed ('timestep too small' on an HBT of the I- VGA) |
+| reltol 2e-3 in the transients | the first 8 ns of crossings at tt | 12445 iterations against 11990: no fewer |
+| ripple windows starting 2.5 or 5 ns after the launch edge | records of base-ripple-tt and base-ripple-sh | sidebands 1 to 9 dB higher, or the window refused as a code step |
+| gminfactor 100 or 1000 in the AC benches | eight trim states at tt | 2920 and 3728 iterations against 3063 |
+| no gmin stepping (gminsteps=0) in the AC benches | eight trim states at tt | source stepping failed and ngspice fell back to a transient operating point, which the bench refuses |
+| device bypass in the AC benches | trim on mismatch sample 1, schematic | gmin stepping failed |
+| KLU in the AC benches | trim on mismatch samples 3 and 8, schematic | gmin stepping failed |
+
+## 8. Runs
+
+Every signoff run below is `signoff sim` with `-j 1` at the named corner, from a copy of the
+named commit with the built core, its GDS and the logic image, on 2026-12-21. The trim runs used a
+copy whose trim bench takes its two sweeps one after the other, which leaves the user time
+unchanged. Runs at slow_hot, slow_cold and fast_cold of trim and trimsweep used `--samples 0`,
+as CI runs the samples at tt only.
+
+| run | commit | what |
+|---|---|---|
+| base-BENCH-C | 1cb9c3b | the benches before this change |
+| after-BENCH-C | 186cacd | crossings, step and ip1db windows, trim reuse and gminfactor 4 |
+| after2-trim-C | 405cd87 | as after, and one sweep when the trim keeps the 0 dB word (slow_hot, slow_cold) |
+| stat-ext, stat-sch | 1cb9c3b | the first 8 ns of crossings at tt, extracted core and schematic, with `rusage all` |
+| opx | 1cb9c3b | eight trim states at tt (codes 0 to 56, trim word 14) in one deck, ngspice alone, with each gminfactor |
+
+## 9. CPU time expected in CI
+
+The table below gives the CPU-minutes per bench expected in the next whole CI run, taken as the
+-j 1 runs of section 4 after the change. Since those runs added up to 197.6 CPU-minutes
+before, against 198.5 (ci-6) and 217.3 (ci-5) for the whole `.ci/run`, the installation,
+build, pytest, DRC, LVS, extraction and the sharing of the cores add up to 20 CPU-minutes,
+which is taken from ci-5.
+
+| bench | runs in CI | before | expected |
 |---|---|---|---|
-| crossings | 4 corners | 80.9 | 58 |
-| trim | 4 corners, 8 samples | 67.7 | 49 |
-| ripple | tt, slow_hot | 51.6 | 37 |
-| trimsweep | 4 corners, 8 samples | 32.1 | 23 |
-| step | tt | 27.3 | 20 |
-| ip1db | tt, slow_hot | 22.0 | 16 |
-| core (vga_core.toml) | 4 corners | 12.0 | 9 |
-| words, bias, gain, ppf_load, decoder | | 7.4 | 5 |
-| total | | 301.1 | 217 |
+| trim | 4 corners, 8 samples | 54.0 | 36.7 |
+| ripple | tt, slow_hot | 31.1 | 31.1 |
+| trimsweep | 4 corners, 8 samples | 33.0 | 29.4 |
+| crossings | 4 corners | 28.0 | 22.0 |
+| ip1db | tt, slow_hot | 17.3 | 11.4 |
+| step | tt | 15.9 | 14.0 |
+| core (vga_core.toml) | 4 corners | 9.4 | 9.0 |
+| words, with the planted fault's rerun | tt, slow_hot, twice | 6.8 | 6.5 |
+| bias, gain, ppf_load, decoder | | 2.3 | 2.2 |
+| benches | | 197.6 | 162.3 |
+| the rest of `.ci/run` | | 19.7 | 19.7 |
+| total | | 217.3 | 182.0 |
 
-The transients took about 60 % of the CPU time. On the extracted core a crossings run took
-about 18.5 minutes of wall time against 5 to 6 CPU-minutes alone on the schematic (section 3);
-how much of that is the extraction's extra nodes and how much is sharing the cores was not
-measured. What is left to try: the transients' time points with the extracted core's coupling
-capacitances merged to ground where they join two AC-quiet nets, shorter ripple settling
-windows, and reusing the trim procedure's states in the band sweeps.
+The whole `.ci/run` is still expected over the 150 CPU-minutes, by about 32. The ripple bench
+(31 CPU-minutes) and the trim and trimsweep benches at tt with their 8 samples (51) are now the
+largest parts. The transients after the change ran with fewer other simulations on the
+machine than before (section 4), so their expected figures may be up to 10 % low. What is left to try: an operating point from the previous state's solution in the AC
+benches, which ngspice's `ac` does not offer (every `ac` starts gmin stepping from zero), a
+gmin target of 1e-10 in place of 1e-12 for gmin stepping (not tried), and the 80 tail-switch
+fingers of the extraction merged into the schematic's four devices, which the layout's flow
+would have to do.
