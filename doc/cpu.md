@@ -34,7 +34,10 @@ They were dropped in favour of noopiter, which gives the same figures to 1e-4.
 Gmin stepping then takes most of an AC state's CPU time: eight trim states at tt (codes 0 to 56
 at trim word 14, run opx) took 3063 iterations and 19.5 s with the default gminfactor of 10, and 2282
 iterations and 13.9 s with 4, with S21 of every state within 1e-6 of the old value. Factors of
-1.5, 2, 3, 30 and 100 took 2329, 2387, 2344, 2941 and 2920 iterations, and 1000 took 3728.
+1.5, 2, 3, 30 and 100 took 2329, 2387, 2344, 2941 and 2920 iterations, and 1000 took 3728. A
+factor of 5 took 1560, found after the runs of section 4 and not run on the corners and
+samples, so it is not taken; the count depends on the factor in no simple way, and at
+fast_cold 4 was slower than 10 (section 4).
 
 The transient's maximum step stays at 2 ps. At 4 ps, gear integration would misstate each
 capacitor's admittance at 10 GHz by 2 % and 0.2 deg, against 0.5 % and 0.03 deg at 2 ps.
@@ -243,7 +246,8 @@ The whole `.ci/run` is still expected over the 150 CPU-minutes, by about 32. The
 (31 CPU-minutes) and the trim and trimsweep benches at tt with their 8 samples (51) are now the
 largest parts. The transients after the change ran with fewer other simulations on the
 machine than before (section 4), so their expected figures may be up to 10 % low. What is left to try: an operating point from the previous state's solution in the AC
-benches, which ngspice's `ac` does not offer (every `ac` starts gmin stepping from zero), a
-gmin target of 1e-10 in place of 1e-12 for gmin stepping (not tried), and the 80 tail-switch
-fingers of the extraction merged into the schematic's four devices, which the layout's flow
-would have to do.
+benches, which ngspice's `ac` does not offer (every `ac` starts gmin stepping from zero),
+gminfactor 5 on every corner and sample (section 2), and the 80 tail-switch fingers of the
+extraction merged into the schematic's four devices, which the layout's flow would have to do.
+A gmin of 1e-10 in place of 1e-12 saved little (2136 iterations against 2282 with gminfactor 4)
+and moved S21 by 3e-5.
