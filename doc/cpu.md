@@ -245,9 +245,11 @@ which is taken from ci-5.
 The whole `.ci/run` is still expected over the 150 CPU-minutes, by about 32. The ripple bench
 (31 CPU-minutes) and the trim and trimsweep benches at tt with their 8 samples (51) are now the
 largest parts. The transients after the change ran with fewer other simulations on the
-machine than before (section 4), so their expected figures may be up to 10 % low. What is left to try: an operating point from the previous state's solution in the AC
-benches, which ngspice's `ac` does not offer (every `ac` starts gmin stepping from zero),
-gminfactor 5 on every corner and sample (section 2), and the 80 tail-switch fingers of the
-extraction merged into the schematic's four devices, which the layout's flow would have to do.
+machine than before (section 4), so their expected figures may be up to 10 % low.
+
+What is left to try: an operating point from the previous state's solution in the AC benches,
+which ngspice's `ac` does not offer (every `ac` starts gmin stepping from zero), gminfactor 5
+on every corner and sample (section 2), and the 80 tail-switch fingers of the extraction merged
+into the schematic's four devices, which the layout's flow would have to do.
 A gmin of 1e-10 in place of 1e-12 saved little (2136 iterations against 2282 with gminfactor 4)
 and moved S21 by 3e-5.
