@@ -25,7 +25,7 @@ SEQUENCES = {   # the function benches' code sequences (specification, section 5
     "step": [0, 36, 8, 44, 16, 52, 24, 60, 32, 4, 40, 12, 48, 20, 56, 28],
     "crossings": [0, 8, 40, 24, 56],
 }
-FIRST_SLOT_END = 17.5e-9   # code n drives the VGAs from 12.5 + 5 n to 17.5 + 5 n ns
+FIRST_SLOT_END = 12.5e-9   # code n drives the VGAs from 7.5 + 5 n to 12.5 + 5 n ns
 SLOT = 5e-9
 SETTLE_AMP_DB = 0.1
 SETTLE_PHASE_DEG = 1.0
@@ -115,7 +115,7 @@ def cmd_step():
     amp_ts, phase_ts, drift = slot_settling(d["time"], d["vd"], ends - SLOT, ends)
     vdd, vdl = float(_env("SIGNOFF_VDD")), float(_env("SIGNOFF_VDD_LOGIC"))
     # settled window with the clock running: from the first measured slot to the last
-    p = measure.power_mw(d["time"], d["ivdd"], vdd, d["ivddl"], vdl, 12.5e-9, 92.5e-9)
+    p = measure.power_mw(d["time"], d["ivdd"], vdd, d["ivddl"], vdl, 7.5e-9, 87.5e-9)
     print("# slot errors (deg): " + " ".join(f"{c}:{e:+.2f}" for c, e in
                                             zip(SEQUENCES["step"], errs)))
     print("# slot settling from the launch edge, amplitude / phase (ns), and the amplitude's "
@@ -192,7 +192,7 @@ def cmd_ip1db():
     """ip1db row (benches/ip1db.spice): input 1 dB compression at 10 GHz in state 0
     (specification, section 5, IP1dB), by measure.ip1db_dbm.
 
-    The deck steps the available power in 18 steps of 3 ns (step k from 3 k to 3 (k + 1) ns,
+    The deck steps the available power in 18 steps of 2 ns (step k from 2 k to 2 (k + 1) ns,
     rising); each step's analysed window is its last nanosecond (ten carrier periods). For each
     step: Vs = |fundamental of the source's open-circuit voltage vsrc|, P_avail = Vs^2 / (8 x
     50 ohm) by measure.p_avail_dbm, and the output fundamental of vd. A step is refused if the
@@ -200,7 +200,7 @@ def cmd_ip1db():
     looks: 0.001 dB between the window's halves) or if the output has not settled (0.02 dB
     between the halves). Prints each step's P_avail and |S21| as comments, then ip1db_dbm.
     """
-    n_steps, hold, tmeas, f0 = 18, 3e-9, 1e-9, 10e9
+    n_steps, hold, tmeas, f0 = 18, 2e-9, 1e-9, 10e9
     src_flat_db, settle_db = 0.001, 0.02
     d = measure.read_wrdata(_folder() / "ip1db.data", ["vd", "vsrc"])
     t = d["time"]
