@@ -242,7 +242,15 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
     217 CPU-minutes against 150. The benches' own settings (doc/cpu.md, sections 2 and 3) took
     the schematic benches from about 219 to about 110 CPU-minutes, but the extracted core, its
     configuration, the trim rows on eight samples and the two faults added more than that.
-    Not fixed; listed in signoff/pending.
+    Measured alone (-j 1), the benches and faults that CI runs add up to 197.6 CPU-minutes: the
+    earlier per-bench shares, from run-folder wall times, were wrong (crossings 28, not 58).
+    The extracted core costs 1.15 to 1.4 times the schematic in a transient, with the same time
+    points, because its 80 tail-switch fingers are each a PSP instance. Shorter lead-ins, 2 ns
+    power steps in ip1db, trim states reused over the band and gminfactor 4 took the benches to
+    about 162 CPU-minutes (doc/cpu.md, sections 3 and 4). Rejected: trapezoidal integration
+    at 4 ps ('timestep too small'), device bypass in the transients (no operating point),
+    reltol 2e-3 (no fewer iterations), shorter ripple windows (sidebands 1 to 9 dB higher),
+    gminfactor 100 or 1000 and source stepping (doc/cpu.md, section 7).
 29. **V_CE warnings at fast_cold on the extracted core (design review R9).** Run: ci-5,
     crossings at fast_cold: 20 warnings, |V_CE| up to 1.63 V against the model's 1.6 V, on the
     input pairs of I- and Q- for about 8 ps at 23.2 ns, where code 40 hands both tails to I- and
