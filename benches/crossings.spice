@@ -54,9 +54,9 @@ RT0 t0 trim0 50
 .control
 set num_threads=1
 save v(rfop) v(rfon)
-* reltol 1e-3 in the transient, where the 2 ps step then sets the time points
+* reltol 1e-3 in the transient, where the 3 ps step then sets the time points
 option reltol=1e-3
-tran 2p 32.6n 0 2p
+tran 3p 32.6n 0 3p
 let vd = v(rfop) - v(rfon)
 set wr_singlescale
 set wr_vecnames

@@ -75,9 +75,9 @@ RTQ0 0 tq0 50
 set num_threads=1
 * the output and the source's open-circuit voltage
 save v(rfop) v(rfon) v(src0)
-* reltol 1e-3 in the transient, where the 2 ps step then sets the time points
+* reltol 1e-3 in the transient, where the 3 ps step then sets the time points
 option reltol=1e-3
-tran 2p 36.05n 0 2p
+tran 3p 36.05n 0 3p
 let vd = v(rfop) - v(rfon)
 let vsrc = v(src0)
 set wr_singlescale

@@ -82,9 +82,9 @@ RT0 t0 trim0 50
 set num_threads=1
 * the output record, and the logic supply so that the post script can check the ripple is there
 save v(rfop) v(rfon) v(vddl)
-* reltol 1e-3 in the transient, where the 2 ps step then sets the time points
+* reltol 1e-3 in the transient, where the 3 ps step then sets the time points
 option reltol=1e-3
-tran 2p 122.6n 0 2p
+tran 3p 122.6n 0 3p
 let vd = v(rfop) - v(rfon)
 let vlogic = v(vddl)
 set wr_singlescale
