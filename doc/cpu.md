@@ -19,7 +19,8 @@ integration, reltol 1e-4) still apply to every operating point and to the other 
 |---|---|---|
 | trim, sim, words, gain, trimsweep, core | `option noopiter` | each state's operating point goes straight to dynamic gmin stepping |
 | trim, sim, words, gain, trimsweep, core | `option gminfactor=4` | gmin falls by at most 4x a step in place of 10x, and each step converges in fewer iterations |
-| step, crossings, ripple, ip1db | `option reltol=1e-3` before `tran` | the 2 ps maximum step sets the time points, and none is rejected |
+| step, crossings, ripple, ip1db | `option reltol=1e-3` before `tran` | the maximum step sets the time points, and none is rejected |
+| step, crossings, ripple, ip1db | maximum step 3 ps in place of 2 ps | a third fewer time points |
 | step, crossings, ripple, ip1db | `.options klu` | the KLU sparse solver in place of SPARSE 1.3 |
 
 The direct Newton solve of an AC state's operating point never converges, so every state used
@@ -39,8 +40,14 @@ factor of 5 took 1560, found after the runs of section 4 and not run on the corn
 samples, so it is not taken; the count depends on the factor in no simple way, and at
 fast_cold 4 was slower than 10 (section 4).
 
-The transient's maximum step stays at 2 ps. At 4 ps, gear integration would misstate each
-capacitor's admittance at 10 GHz by 2 % and 0.2 deg, against 0.5 % and 0.03 deg at 2 ps.
+The transient's maximum step is 3 ps. Gear integration of second order at a step h acts on every
+capacitor and inductor as if the frequency were higher by about (2 pi f h)^2 / 3: 0.5 % at 2 ps,
+1.2 % at 3 ps and 2 % at 4 ps at 10 GHz, with a damping under 0.05 deg. The shift is common to
+every state of a run, and the transient rows read phase differences, amplitude ratios and
+compression, so it cancels in them. The function, ripple and ip1db figures at 3 ps agree with
+those at 2 ps within 0.04 deg, 0.09 dB and 0.06 dBm at every corner where the rows run
+(section 6). At 4 ps the ripple bench read 0.7 dB higher at slow_hot and was hardly faster than
+at 3 ps (24.9 against 26.6 CPU-minutes for both corners), so 3 ps is taken.
 
 ## 3. Simulated windows and states
 
@@ -108,6 +115,17 @@ The same bench varies by about 10 % in user time with the machine's load.
 | gain | tt, slow_hot | 0.17, 0.19 | 0.14, 0.19 | base-gain-C, after-gain-C |
 | bias | 4 corners together | 1.79 | unchanged | base-bias-all |
 | ppf_load, decoder | 4 corners, tt | 0.04, 0.08 | unchanged | base-ppf_load-all, base-decoder-tt |
+
+The table below gives the user time of the transients at 2 ps and at 3 ps (runs tmax-2 and
+tmax-3), each bench's corners together. Both ran at once, 20 simulations on the 8 cores, so the
+times are higher than those above; the ratio is what the step buys.
+
+| bench | corners | 2 ps | 3 ps | saved |
+|---|---|---|---|---|
+| crossings | 4 corners | 24.6 | 19.0 | 23 % |
+| ripple | tt, slow_hot | 34.6 | 26.6 | 23 % |
+| ip1db | tt, slow_hot | 13.0 | 9.5 | 27 % |
+| step | tt | 15.8 | 12.1 | 23 % |
 
 The shorter transients gained more than their simulated time alone (crossings 21 % against
 13 %, step 12 % against 5 %), because the later runs shared the machine with fewer
@@ -186,7 +204,24 @@ bench was not changed and has no second run.
 | gain | slow_hot | vga_gain_budget | 0.978 | 0.978 | 0.0000 |
 
 The crossings bench at fast_cold printed the same 20 V_CE warnings before and after, now 5 ns
-earlier in the run (about 18.2 ns in place of 23.2 ns).
+earlier in the run (about 18.2 ns in place of 23.2 ns). The keep-alive bleeds drawn afterwards
+in the core removed them.
+
+The table below compares the transients at a 3 ps maximum step with those at 2 ps, both on the
+core with the peaked loads and the keep-alive bleeds (runs tmax-2 and tmax-3).
+
+| bench | corner | figure | 2 ps | 3 ps | difference |
+|---|---|---|---|---|---|
+| crossings | tt | cross_err_deg, soa_warnings | 1.6616, 0 | 1.6571, 0 | 0.0045 |
+| crossings | slow_hot | cross_err_deg, soa_warnings | 0.8994, 0 | 0.9195, 0 | 0.0201 |
+| crossings | slow_cold | cross_err_deg, soa_warnings | 0.7225, 0 | 0.7467, 0 | 0.0242 |
+| crossings | fast_cold | cross_err_deg, soa_warnings | 1.7786, 0 | 1.8155, 0 | 0.0369 |
+| step | tt | step_err_deg, power_mw | 1.7421, 101.95 | 1.7375, 101.95 | 0.0046 |
+| step | tt | settle_amp_ns, settle_phase_ns | 2.1734, 1.7391 | 2.1781, 1.7422 | 0.0047 |
+| ripple | tt | sideband_dbc | -77.098 | -77.012 | 0.086 |
+| ripple | slow_hot | sideband_dbc | -74.395 | -74.404 | 0.009 |
+| ip1db | tt | ip1db_dbm | -2.3554 | -2.297 | 0.058 |
+| ip1db | slow_hot | ip1db_dbm | -0.4785 | -0.4296 | 0.049 |
 
 ## 7. Settings tried and rejected
 
@@ -218,6 +253,7 @@ as CI runs the samples at tt only.
 | after2-trim-C | 405cd87 | as after, and one sweep when the trim keeps the 0 dB word (slow_hot, slow_cold) |
 | stat-ext, stat-sch | 1cb9c3b | the first 8 ns of crossings at tt, extracted core and schematic, with `rusage all` |
 | opx | 1cb9c3b | eight trim states at tt (codes 0 to 56, trim word 14) in one deck, ngspice alone, with each gminfactor |
+| tmax-2, tmax-3 | 9107098 | crossings at the four corners, ripple and ip1db at tt and slow_hot, step at tt, at 2 ps and at 3 ps, each bench's corners in one `signoff sim` with -j 1 a corner, 20 simulations sharing the 8 cores; ripple also at 4 ps (tmax-4) |
 
 ## 9. CPU time expected in CI
 
