@@ -116,6 +116,11 @@ The same bench varies by about 10 % in user time with the machine's load.
 | bias | 4 corners together | 1.79 | unchanged | base-bias-all |
 | ppf_load, decoder | 4 corners, tt | 0.04, 0.08 | unchanged | base-ppf_load-all, base-decoder-tt |
 
+The shorter transients gained more than their simulated time alone (crossings 21 % against
+13 %, step 12 % against 5 %), because the later runs shared the machine with fewer
+simulations. Gminfactor 4 saved most at slow_cold and little at tt, and cost 20 to 30 % more a
+state at fast_cold (trim and trimsweep there).
+
 The table below gives the user time of the transients at 2 ps and at 3 ps (runs tmax-2 and
 tmax-3), each bench's corners together. Both ran at once, 20 simulations on the 8 cores, so the
 times are higher than those above; the ratio is what the step buys.
@@ -126,11 +131,6 @@ times are higher than those above; the ratio is what the step buys.
 | ripple | tt, slow_hot | 34.6 | 26.6 | 23 % |
 | ip1db | tt, slow_hot | 13.0 | 9.5 | 27 % |
 | step | tt | 15.8 | 12.1 | 23 % |
-
-The shorter transients gained more than their simulated time alone (crossings 21 % against
-13 %, step 12 % against 5 %), because the later runs shared the machine with fewer
-simulations. Gminfactor 4 saved most at slow_cold and little at tt, and cost 20 to 30 % more a
-state at fast_cold (trim and trimsweep there).
 
 ## 5. The whole CI on the extracted core
 
