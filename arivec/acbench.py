@@ -107,12 +107,12 @@ def deck_text(states, ac_line, out_file, probes=()):
     for name in LOGIC_BITS:
         lines.append(f"VB_{name} {name} 0 DC {{{first[name]}*vdd_logic}}")
     # The direct Newton solve of the operating point fails at every state, and gmin stepping
-    # finishes it, so noopiter goes straight to gmin stepping. Gmin falls by at most 4x a step
+    # finishes it, so noopiter goes straight to gmin stepping. Gmin falls by at most 5x a step
     # in place of 10x: each step then converges in fewer iterations, and the state in about a
-    # quarter fewer in all. Device bypass and the KLU solver were faster but made gmin stepping
+    # fifth less CPU time. Device bypass and the KLU solver were faster but made gmin stepping
     # fail on mismatch samples, so both stay off.
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite",
-              "option noinit noopiter gminfactor=4", "save v(rfop) v(rfon) v(src) vs#branch"
+              "option noinit noopiter gminfactor=5", "save v(rfop) v(rfon) v(src) vs#branch"
               + "".join(f" {v}" for v in _probe_vectors(probes))]
     vdd_logic = _param_from_header(hdr, "vdd_logic")
     for state in states:
