@@ -18,7 +18,7 @@ integration, reltol 1e-4) still apply to every operating point and to the other 
 | bench | setting | effect |
 |---|---|---|
 | trim, sim, words, gain, trimsweep, core | `option noopiter` | each state's operating point goes straight to dynamic gmin stepping |
-| trim, sim, words, gain, trimsweep, core | `option gminfactor=4` | gmin falls by at most 4x a step in place of 10x, and each step converges in fewer iterations |
+| trim, sim, words, gain, trimsweep, core | `option gminfactor=5` | gmin falls by at most 5x a step in place of 10x, and each step converges in fewer iterations |
 | step, crossings, ripple, ip1db | `option reltol=1e-3` before `tran` | the maximum step sets the time points, and none is rejected |
 | step, crossings, ripple, ip1db | maximum step 3 ps in place of 2 ps | a third fewer time points |
 | step, crossings, ripple, ip1db | `.options klu` | the KLU sparse solver in place of SPARSE 1.3 |
@@ -36,9 +36,11 @@ Gmin stepping then takes most of an AC state's CPU time: eight trim states at tt
 at trim word 14, run opx) took 3063 iterations and 19.5 s with the default gminfactor of 10, and 2282
 iterations and 13.9 s with 4, with S21 of every state within 1e-6 of the old value. Factors of
 1.5, 2, 3, 30 and 100 took 2329, 2387, 2344, 2941 and 2920 iterations, and 1000 took 3728. A
-factor of 5 took 1560, found after the runs of section 4 and not run on the corners and
-samples, so it is not taken; the count depends on the factor in no simple way, and at
-fast_cold 4 was slower than 10 (section 4).
+factor of 5 took 1560. The count depends on the factor in no simple way, and at fast_cold 4 was
+slower than 10 (section 4), so 5 was run against 4 on every AC bench at every corner and
+sample where its rows run (runs gmin-4 and gmin-5): the 92 figures agree within 1e-4, and the
+benches took 69.4 CPU-minutes against 87.9, a fifth less, with the largest saving in trimsweep
+at tt and its samples (a third) and the least in trimsweep at the other corners (5 %).
 
 The transient's maximum step is 3 ps. Gear integration of second order at a step h acts on every
 capacitor and inductor as if the frequency were higher by about (2 pi f h)^2 / 3: 0.5 % at 2 ps,
@@ -253,6 +255,7 @@ as CI runs the samples at tt only.
 | after2-trim-C | 405cd87 | as after, and one sweep when the trim keeps the 0 dB word (slow_hot, slow_cold) |
 | stat-ext, stat-sch | 1cb9c3b | the first 8 ns of crossings at tt, extracted core and schematic, with `rusage all` |
 | opx | 1cb9c3b | eight trim states at tt (codes 0 to 56, trim word 14) in one deck, ngspice alone, with each gminfactor |
+| gmin-4, gmin-5 | efbf22b | trim and trimsweep at tt with the 8 samples and at the other three corners, the core bench at the four corners and words at tt and slow_hot, with gminfactor 4 and with 5, each in one `signoff sim` with -j 2 or -j 1, 20 simulations sharing the 8 cores |
 | tmax-2, tmax-3 | 9107098 | crossings at the four corners, ripple and ip1db at tt and slow_hot, step at tt, at 2 ps and at 3 ps, each bench's corners in one `signoff sim` with -j 1 a corner, 20 simulations sharing the 8 cores; ripple also at 4 ps (tmax-4) |
 
 ## 9. CPU time expected in CI
