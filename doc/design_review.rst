@@ -86,8 +86,8 @@ The findings are listed in the order in which they were raised.
        vss keeps an idle VGA's nodes near their operating levels, so a tail switch's make edge
        no longer lifts its pair's V_CE over the limit.
      - ``crossings`` at every corner with SOA warnings on
-     - 0 warnings at the four corners (r9-ka, extracted core with the bleeds); 20 at fast_cold
-       on the I- and Q- input pairs before the bleeds, up to 1.63 V (ci-5)
+     - 0 warnings at the four corners (r9-ka and ci-7, extracted core with the bleeds); 20 at
+       fast_cold on the I- and Q- input pairs before the bleeds, up to 1.63 V (ci-5)
    * - R10
      - The trim procedure could clip silently.
      - high
@@ -110,8 +110,9 @@ The findings are listed in the order in which they were raised.
        error passed 2 % (doc/failures.md, item 18). The drawn core keeps the PPF outputs short
        (5.65 fF each).
      - ``gain`` bench at slow_hot; row s21_mean at every corner on the extracted core
-     - s21_mean -6.04 dB at slow_hot (v1-peak, extracted core), 1.96 dB from the limit; word
-       weight error 0.92 % at tt and 1.21 % at slow_hot (v1-peak); -7.83 dB before (ci-5)
+     - s21_mean -6.12 dB at slow_hot (ci-7, extracted core), 1.88 dB from the limit, and -6.04 dB
+       in v1-peak; word weight error 0.91 % at tt and 1.21 % at slow_hot (ci-7); -7.83 dB before
+       (ci-5)
    * - V2
      - The 10 mA tails deliver 9.0 mA; the follower sinks run high.
      - medium
@@ -126,8 +127,9 @@ The findings are listed in the order in which they were raised.
      - Translinear diodes of eight degenerated instances, trim cells of four instances; the
        trim rows also run on the eight mismatch samples.
      - ``trimsweep`` at the four corners and on the eight samples (rows trim_*_mc)
-     - corners: spans at least +1.64 / -1.69 dB, steps at most 0.139 dB; samples: span
-       down 1.09 and 1.49 dB on two of eight (ci-5, extracted core). Open, in signoff/pending.
+     - corners: spans at least +1.65 / -1.70 dB, steps at most 0.140 dB; samples: zero word 13
+       to 20, span down 1.36 and 1.46 dB on two of eight (ci-7, extracted core). Open, in
+       signoff/pending.
    * - V4
      - The reason given for selft=0 was wrong.
      - low
@@ -147,20 +149,20 @@ The findings are listed in the order in which they were raised.
    * - V6
      - CI needs 262 CPU-minutes; a landing may have two cores and 120 minutes.
      - high
-     - Operating points straight to gmin stepping, no untrimmed sweep on mismatch samples,
-       reltol 1e-3 and KLU in the transients, fewer power steps in ip1db.
+     - Operating points straight to gmin stepping with gminfactor 5, no untrimmed sweep on
+       mismatch samples, the trim procedure's states reused by the sweeps, reltol 1e-3, KLU and
+       a 3 ps step in the transients, shorter lead-ins and power steps.
      - ``time .ci/run`` on a clean clone; doc/cpu.md
-     - 217 CPU-minutes and 35.6 minutes on 8 cores for the whole ``.ci/run`` (ci-5), 199 and 30.9
-       in ci-6, against 150:
-       open, in signoff/pending (doc/cpu.md, section 5)
+     - 111 CPU-minutes and 19.8 minutes on 8 cores for the whole ``.ci/run`` (ci-7), against 150;
+       217 in ci-5 and 199 in ci-6
    * - V7
      - The output amplitude is still moving at the end of a code slot.
      - medium
      - Trim-line and base-line decoupling to vhi instead of vss, so the lines follow vhi's dip
        on a code change.
      - ``step`` bench, settle_amp_ns and settle_phase_ns
-     - amplitude to 0.1 dB in 2.20 ns, phase to 1 deg in 1.76 ns after the launch edge
-       (ci-5, extracted core; 4.46 ns before, schematic)
+     - amplitude to 0.1 dB in 2.18 ns, phase to 1 deg in 1.74 ns after the launch edge
+       (ci-7, extracted core; 4.46 ns before, schematic)
    * - L1
      - On the drawn core the PCell's own collector-to-emitter metal couples each steering node
        to its summing node (5.8 fF): word 0 leaks at -47 dB, single-bit weights are 10 % low and
@@ -205,6 +207,8 @@ from this step on, the whole-circuit benches run on the extracted VGA core.
        circuits, on the 8-core machine of this session (extracted core).
    * - crossings-1
      - ``make crossings`` on the same commit (extracted core).
+   * - ci-6
+     - ``time .ci/run`` likewise on the next commit, which changed documents and pending rows only.
    * - v1-peak
      - ``signoff sim signoff/arivec.toml BENCH --corner CORNER`` for the gain, words, trim, step
        and ip1db benches on the peaked loads (extracted core).
@@ -215,5 +219,6 @@ from this step on, the whole-circuit benches run on the extracted VGA core.
    * - crossings-2
      - The words, gain and bias benches of ``make crossings`` on the peaked loads (extracted
        core).
-   * - ci-6
-     - ``time .ci/run`` likewise on the next commit, which changed documents and pending rows only.
+   * - ci-7
+     - ``time .ci/run`` with an empty HOME on a clean clone of the commit with the peaked loads,
+       the keep-alive bleeds, the 3 ps transients and gminfactor 5 (extracted core).

@@ -27,55 +27,57 @@ complement the I cells, so the Q/I ratio moves in near-equal 0.13 dB steps: a pu
 
 ## Results
 
-The VGA core is drawn (`make layout`): 62,336 um^2, zero DRC errors, an LVS match, and the
-whole-circuit benches below simulate its extraction. The other blocks are still schematics with
-wire loads estimated from the core's floorplan. Every figure names the run that made it. Run
-**ci-5** is `.ci/run` with an empty HOME on a clean clone of the commit that holds these
-circuits (2026-12-21); the runs are listed in doc/design_review.rst, section 3. Corners: tt
-(27 C, 2.5 V and 1.2 V); slow_hot and slow_cold (slow MOS, worst-case R, C and HBT, 85 C and
--40 C, 2.375 V and 1.08 V); fast_cold (fast MOS, best case, -40 C, 2.625 V and 1.32 V).
-Mismatch: eight fixed seeds at tt. The limits are the specification's.
+The VGA core is drawn (`make layout`): 64,226 um^2 (296 x 217 um), zero DRC errors, an LVS
+match, and the whole-circuit benches below simulate its extraction. The other blocks are still
+schematics with wire loads estimated from the core's floorplan. Every figure names the run that
+made it. Run **ci-7** is `.ci/run` with an empty HOME on a clean clone of the commit that holds
+these circuits and benches (2026-12-21); the runs are listed in doc/design_review.rst,
+section 3. Corners: tt (27 C, 2.5 V and 1.2 V); slow_hot and slow_cold (slow MOS, worst-case R,
+C and HBT, 85 C and -40 C, 2.375 V and 1.08 V); fast_cold (fast MOS, best case, -40 C, 2.625 V
+and 1.32 V). Mismatch: eight fixed seeds at tt. The limits are the specification's.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | mismatch, tt | netlist |
 |---|---|---|---|---|---|---|---|
-| RMS phase error after trim, 64 states, 8 to 11 GHz | at most 4.0 deg | 0.65 | 0.98 | 1.01 | 0.98 | 1.00 to 1.60 | extracted core |
-| RMS amplitude error after trim | at most 1.0 dB | 0.089 | 0.137 | 0.143 | 0.141 | 0.13 to 0.32 | extracted core |
-| Mean S21 at 10 GHz, balun included | at least -8 dB | -4.95 | -7.83 | -5.68 | -1.68 | -5.02 to -4.79 | extracted core |
-| IP1dB at 10 GHz, state 0 | at least -10 dBm | -2.35 | -0.50 | | | | extracted core |
-| Carrier sideband, 20 mVpp 50 MHz on 1.2 V | at most -40 dBc | -74.1 | -73.8 | | | | extracted core |
+| RMS phase error after trim, 64 states, 8 to 11 GHz | at most 4.0 deg | 0.75 | 1.02 | 1.05 | 1.00 | 1.04 to 1.38 | extracted core |
+| RMS amplitude error after trim | at most 1.0 dB | 0.088 | 0.135 | 0.142 | 0.142 | 0.13 to 0.28 | extracted core |
+| Mean S21 at 10 GHz, balun included | at least -8 dB | -2.98 | -6.12 | -4.02 | +0.56 | | extracted core |
+| IP1dB at 10 GHz, state 0 | at least -10 dBm | -2.30 | -0.43 | | | | extracted core |
+| Carrier sideband, 20 mVpp 50 MHz on 1.2 V | at most -40 dBc | -77.0 | -74.4 | | | | extracted core |
 | Power | at most 110 mW | 102.0 | | | | | extracted core |
-| Function: 16 codes through the logic (step) | at most 5.6 deg | 1.79 | | | | | extracted core |
-| Function: path-switching crossings | at most 5.6 deg | 1.72 | 0.95 | 0.87 | 1.88 | | extracted core |
-| Headroom, least V_CE of the cascode stack | at least 0.5 V | 0.815 | 0.763 | 0.629 | 0.863 | | extracted core |
+| Function: 16 codes through the logic (step) | at most 5.6 deg | 1.74 | | | | | extracted core |
+| Function: path-switching crossings | at most 5.6 deg | 1.66 | 0.92 | 0.75 | 1.82 | | extracted core |
+| Headroom, least V_CE of the cascode stack | at least 0.5 V | 0.887 | 0.762 | 0.628 | 0.938 | | extracted core |
 | Decoder bench failures | 0 | 0 | | | | | logic |
 | Model against transistors | within 1.0 deg | not built yet | | | | | |
-| Stretch: untrimmed RMS phase error | at most 5.6 deg | 1.04 | 0.98 | 1.01 | 1.04 | not run | extracted core |
-| Stretch: S11, 8 to 11 GHz | at most -10 dB | -12.9 | -12.5 | -12.7 | -13.1 | | extracted core |
-| RMS phase error of the core alone, 10 GHz (vga_core.toml) | at most 4.0 deg | 0.92 | 0.58 | 0.54 | 0.98 | | extracted core |
+| Stretch: untrimmed RMS phase error | at most 5.6 deg | 1.09 | 1.02 | 1.05 | 1.10 | not run | extracted core |
+| Stretch: S11, 8 to 11 GHz | at most -10 dB | -12.9 | -12.6 | -12.7 | -13.1 | | extracted core |
+| RMS phase error of the core alone, 10 GHz (vga_core.toml) | at most 4.0 deg | 0.98 | 0.68 | 0.65 | 1.03 | | extracted core |
 
-All figures are from ci-5, which was green (SIGNOFF OPEN for arivec with only the items of
-signoff/pending open, SIGNOFF PASS for vga_core, both planted faults caught) in 35.6 minutes and
-217 CPU-minutes on 8 cores. Run ci-6, the same on the final commit (which changed only
-documents, pending rows and the crossings target), was green with the same verdicts in 30.9
-minutes and 199 CPU-minutes. The mean S21 meets its limit at slow_hot by 0.17 dB only. The
-design review asked for 1 dB there; doc/failures.md, item 18, gives the attempts.
+All figures are from ci-7, which was green (SIGNOFF OPEN for arivec with only the items of
+signoff/pending open, SIGNOFF PASS for vga_core, both planted faults caught) in 19.8 minutes and
+111 CPU-minutes of user time on 8 cores, within the 150 CPU-minutes that a two-core landing
+allows (doc/cpu.md). The summing-node loads are 30 ohm with a 283 pH peaking inductor each, which
+put the mean S21 at slow_hot 1.9 dB inside its limit (it was -7.83 dB with 44 ohm alone in
+ci-5). The inductor is the kit's inductor2 cell, modelled from its geometry, since the kit has
+no simulation model for it.
 
 The trim (the production procedure at 10 GHz): at tt it measures +0.31 dB of I/Q imbalance at
 the 0 dB word 14, chooses word 17 and leaves -0.02 dB, with a residual quadrature error of
-+0.03 deg. Across the corners and samples it chose words 14 to 18, and the residual quadrature
-error stayed within 0.83 deg (ci-5, extracted core). The trim's range and steps (trimsweep
-bench): at least +1.64 / -1.69 dB about the word where Q equals I at the four corners, steps
-0.10 to 0.14 dB, monotonic. On the eight mismatch samples the span up is 1.64 to 2.53 dB and the
-span down 1.09 to 2.19 dB: two samples miss the 1.5 dB below their zero word, which stays in
-signoff/pending. After a code change the output settles to 0.1 dB in 2.20 ns and to 1 deg in
-1.76 ns from the launch edge (step bench at tt, ci-5).
++0.02 deg. Across the corners and samples it chose words 14 to 18, and the residual quadrature
+error stayed within 0.68 deg (ci-7, extracted core). The trim's range and steps (trimsweep
+bench): at least +1.65 / -1.70 dB about the word where Q equals I at the four corners, steps
+0.10 to 0.14 dB, monotonic. On the eight mismatch samples the zero word runs from 13 to 20, the
+span up is 1.51 to 2.34 dB and the span down 1.36 to 2.13 dB: two samples miss the 1.5 dB below
+their zero word, which stays in signoff/pending. After a code change the output settles to
+0.1 dB in 2.18 ns and to 1 deg in 1.74 ns from the launch edge (step bench at tt, ci-7).
 
 The trim bench does not sweep the untrimmed states on the mismatch samples, where no row reads
 them; `make trim DIE=mcN` still prints the figure for one die.
 
 A tail switch's make edge used to push the idle input pair's V_CE to 1.63 V at fast_cold, over
 the model's 1.6 V. A 355 kohm bleed from each tail node to vss now keeps an idle VGA near its
-operating levels, and the crossings bench prints no safe-operating-area warning at any corner.
+operating levels, and the crossings bench prints no safe-operating-area warning at any corner
+(ci-7).
 
 The unmet rows and everything not yet built are listed in `signoff/pending`, which `make check`
 prints. The design review's findings and the tests that show each fix are in

@@ -258,37 +258,36 @@ as CI runs the samples at tt only.
 | gmin-4, gmin-5 | efbf22b | trim and trimsweep at tt with the 8 samples and at the other three corners, the core bench at the four corners and words at tt and slow_hot, with gminfactor 4 and with 5, each in one `signoff sim` with -j 2 or -j 1, 20 simulations sharing the 8 cores |
 | tmax-2, tmax-3 | 9107098 | crossings at the four corners, ripple and ip1db at tt and slow_hot, step at tt, at 2 ps and at 3 ps, each bench's corners in one `signoff sim` with -j 1 a corner, 20 simulations sharing the 8 cores; ripple also at 4 ps (tmax-4) |
 
-## 9. CPU time expected in CI
+## 9. CPU time in CI
 
-The table below gives the CPU-minutes per bench expected in the next whole CI run, taken as the
--j 1 runs of section 4 after the change. Since those runs added up to 197.6 CPU-minutes
-before, against 198.5 (ci-6) and 217.3 (ci-5) for the whole `.ci/run`, the installation,
-build, pytest, DRC, LVS, extraction and the sharing of the cores add up to 20 CPU-minutes,
-which is taken from ci-5.
+Run ci-7 is `time .ci/run` with an empty HOME on a clean clone of commit f39578a, which holds
+the changes of sections 2 and 3, the 3 ps step, gminfactor 5, the peaked summing-node loads and
+the core redrawn with its keep-alive bleeds, on this session's 8-core machine with nothing else
+running. It was green in 19.8 minutes of wall time and 111.2 CPU-minutes of user time (35 s of
+system time), within the 150 CPU-minutes that a two-core landing allows, so about 39 remain for
+the Verilog-A model and the OpenROAD flow.
 
-| bench | runs in CI | before | expected |
+CI does not print each bench's user time, so the table below estimates each bench's share from
+the -j 1 runs of section 4, scaled by the ratios that runs tmax-2 and tmax-3 (the 3 ps step) and
+gmin-4 and gmin-5 (gminfactor 5) measured. Those runs shared the machine with other
+simulations, and the estimates add up to 126 CPU-minutes against the 111 measured.
+
+| bench | runs in CI | ci-5 settings | estimate for ci-7 |
 |---|---|---|---|
-| trim | 4 corners, 8 samples | 54.0 | 36.7 |
-| ripple | tt, slow_hot | 31.1 | 31.1 |
-| trimsweep | 4 corners, 8 samples | 33.0 | 29.4 |
-| crossings | 4 corners | 28.0 | 22.0 |
-| ip1db | tt, slow_hot | 17.3 | 11.4 |
-| step | tt | 15.9 | 14.0 |
-| core (vga_core.toml) | 4 corners | 9.4 | 9.0 |
-| words, with the planted fault's rerun | tt, slow_hot, twice | 6.8 | 6.5 |
+| trim | 4 corners, 8 samples | 54.0 | 29.3 |
+| trimsweep | 4 corners, 8 samples | 33.0 | 21.1 |
+| ripple | tt, slow_hot | 31.1 | 23.9 |
+| crossings | 4 corners | 28.0 | 17.0 |
+| step | tt | 15.9 | 10.7 |
+| ip1db | tt, slow_hot | 17.3 | 8.3 |
+| core (vga_core.toml) | 4 corners | 9.4 | 7.7 |
+| words, with the planted fault's rerun | tt, slow_hot, twice | 6.8 | 5.6 |
 | bias, gain, ppf_load, decoder | | 2.3 | 2.2 |
-| benches | | 197.6 | 162.3 |
-| the rest of `.ci/run` | | 19.7 | 19.7 |
-| total | | 217.3 | 182.0 |
+| benches | | 197.6 | 125.8 |
+| whole `.ci/run`, measured | | 217.3 (ci-5), 198.5 (ci-6) | 111.2 (ci-7) |
 
-The whole `.ci/run` is still expected over the 150 CPU-minutes, by about 32. The ripple bench
-(31 CPU-minutes) and the trim and trimsweep benches at tt with their 8 samples (51) are now the
-largest parts. The transients after the change ran with fewer other simulations on the
-machine than before (section 4), so their expected figures may be up to 10 % low.
-
-What is left to try: an operating point from the previous state's solution in the AC benches,
-which ngspice's `ac` does not offer (every `ac` starts gmin stepping from zero), gminfactor 5
-on every corner and sample (section 2), and the 80 tail-switch fingers of the extraction merged
-into the schematic's four devices, which the layout's flow would have to do.
-A gmin of 1e-10 in place of 1e-12 saved little (2136 iterations against 2282 with gminfactor 4)
-and moved S21 by 3e-5.
+The largest parts are now the trim and trimsweep benches at tt with their 8 samples and the
+ripple bench. What is left to try: an operating point from the previous state's solution in
+the AC benches, which ngspice's `ac` does not offer (every `ac` starts gmin stepping from zero),
+and the 80 tail-switch fingers of the extraction merged into the schematic's four devices,
+which the layout's flow would have to do.
