@@ -20,7 +20,8 @@ The figures below are from run crossings-2: the words, gain and bias benches of 
 run again after the summing-node loads became 30 ohm with a peaking inductor (the command of
 the make target with those three benches and `-j 2`). The level shifter, base driver and PPF rows
 are from run crossings-1 (`make crossings` on the commit that CI run ci-5 tested), since those
-benches do not include the combiner. The VGA core is its extracted layout; the other blocks are
+benches do not include the combiner. The VGA core is its extracted layout, as drawn before the
+keep-alive bleeds were added (the crossings were not run again after them); the other blocks are
 schematics.
 
 | block | bench | figure | limit | ss_cold | ff_hot_low | ss_fastrc | ff_slowrc |

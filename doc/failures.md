@@ -176,7 +176,10 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
     stays in signoff/pending. Note that trimsweep finds its zero word from I+ and Q+ alone,
     while the trim procedure fits all four paths: on sample 2 trimsweep's zero word is 22 and
     the procedure chose 18 (ci-5), so part of the miss is the spread between the two VGAs of a
-    pair, which the procedure averages.
+    pair, which the procedure averages. In ci-7 (the core redrawn with its keep-alive bleeds,
+    whose extraction orders the devices differently, so each sample draws other values) the
+    zero word runs from 13 to 20 and the span down misses on samples 5 and 1 (1.36 and
+    1.46 dB).
 
 ## Drawn VGA core
 
