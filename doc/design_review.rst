@@ -179,7 +179,7 @@ The findings are listed in the order in which they were raised.
      - medium
      - Loads back to 44 ohm, then 30 ohm with a peaking inductor (V1).
      - ``make crossings`` (doc/crossings.md)
-     - all rows met at the four crossings, weight error 0.82 to 1.04 % (crossings-2,
+     - all rows met at the four crossings, weight error 0.82 to 1.03 % (crossings-3,
        extracted core; 1.29 to 1.61 % with 44 ohm in crossings-1)
 
 3. Runs
@@ -222,3 +222,5 @@ from this step on, the whole-circuit benches run on the extracted VGA core.
    * - ci-7
      - ``time .ci/run`` with an empty HOME on a clean clone of the commit with the peaked loads,
        the keep-alive bleeds, the 3 ps transients and gminfactor 5 (extracted core).
+   * - crossings-3
+     - The same three benches on the core with the keep-alive bleeds (extracted core).

@@ -278,4 +278,6 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
        core with the bleeds (run r9-ka): no warning at the four corners, cross_err 1.789, 1.683,
        0.925 and 0.738 deg (fast_cold, tt, slow_hot, slow_cold); step at tt 1.76 deg, 101.96 mW,
        settling 2.17 and 1.74 ns; headroom 0.628 V at slow_cold; word weight error 0.91 and
-       1.21 % at tt and slow_hot.
+       1.21 % at tt and slow_hot. The bias costs 0.08 dB of gain from the port to the bases at
+       slow_hot (gain bench, -3.76 against -3.68 dB): the idle pair, on the same PPF outputs as
+       the conducting one, now loads them with a biased base-emitter junction.
