@@ -153,8 +153,8 @@ The findings are listed in the order in which they were raised.
        mismatch samples, the trim procedure's states reused by the sweeps, reltol 1e-3, KLU and
        a 3 ps step in the transients, shorter lead-ins and power steps.
      - ``time .ci/run`` on a clean clone; doc/cpu.md
-     - 111 CPU-minutes and 19.8 minutes on 8 cores for the whole ``.ci/run`` (ci-7), against 150;
-       217 in ci-5 and 199 in ci-6
+     - 111 CPU-minutes and 19.8 minutes on 8 cores for the whole ``.ci/run`` (ci-7), 130 and 22.1
+       in ci-8, against 150; 217 in ci-5 and 199 in ci-6
    * - V7
      - The output amplitude is still moving at the end of a code slot.
      - medium
@@ -224,3 +224,6 @@ from this step on, the whole-circuit benches run on the extracted VGA core.
        the keep-alive bleeds, the 3 ps transients and gminfactor 5 (extracted core).
    * - crossings-3
      - The same three benches on the core with the keep-alive bleeds (extracted core).
+   * - ci-8
+     - ``time .ci/run`` likewise on the next commit, which changed documents, pending rows and the
+       crossings record only.

@@ -264,8 +264,11 @@ Run ci-7 is `time .ci/run` with an empty HOME on a clean clone of commit f39578a
 the changes of sections 2 and 3, the 3 ps step, gminfactor 5, the peaked summing-node loads and
 the core redrawn with its keep-alive bleeds, on this session's 8-core machine with nothing else
 running. It was green in 19.8 minutes of wall time and 111.2 CPU-minutes of user time (35 s of
-system time), within the 150 CPU-minutes that a two-core landing allows, so about 39 remain for
-the Verilog-A model and the OpenROAD flow.
+system time), within the 150 CPU-minutes that a two-core landing allows. Run ci-8, the same on
+commit e6fa7e5 (documents, pending rows and the crossings record only), took 22.1 minutes and
+129.9 CPU-minutes, also with nothing else running here. The same work thus varied by 17 % in
+user time between two runs on this machine, and about 20 to 39 CPU-minutes remain for the
+Verilog-A model and the OpenROAD flow.
 
 CI does not print each bench's user time, so the table below estimates each bench's share from
 the -j 1 runs of section 4, scaled by the ratios that runs tmax-2 and tmax-3 (the 3 ps step) and
@@ -284,7 +287,7 @@ simulations, and the estimates add up to 126 CPU-minutes against the 111 measure
 | words, with the planted fault's rerun | tt, slow_hot, twice | 6.8 | 5.6 |
 | bias, gain, ppf_load, decoder | | 2.3 | 2.2 |
 | benches | | 197.6 | 125.8 |
-| whole `.ci/run`, measured | | 217.3 (ci-5), 198.5 (ci-6) | 111.2 (ci-7) |
+| whole `.ci/run`, measured | | 217.3 (ci-5), 198.5 (ci-6) | 111.2 (ci-7), 129.9 (ci-8) |
 
 The largest parts are now the trim and trimsweep benches at tt with their 8 samples and the
 ripple bench. What is left to try: an operating point from the previous state's solution in

@@ -256,8 +256,8 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
     gminfactor 100 or 1000 and source stepping (doc/cpu.md, section 7). Then a 3 ps maximum
     step in the transients (figures within 0.04 deg, 0.09 dB and 0.06 dBm of 2 ps at every
     corner, 23 to 27 % less CPU) and gminfactor 5 in the AC benches (92 figures within 1e-4 of
-    gminfactor 4, a fifth less CPU). Fixed: ci-7 took 111 CPU-minutes and 19.8 minutes
-    (doc/cpu.md, section 9).
+    gminfactor 4, a fifth less CPU). Fixed: ci-7 took 111 CPU-minutes and 19.8 minutes, and
+    ci-8 130 CPU-minutes and 22.1 minutes (doc/cpu.md, section 9).
 29. **V_CE warnings at fast_cold on the extracted core (design review R9).** Run: ci-5,
     crossings at fast_cold: 20 warnings, |V_CE| up to 1.63 V against the model's 1.6 V, on the
     input pairs of I- and Q- for about 8 ps at 23.2 ns, where code 40 hands both tails to I- and
