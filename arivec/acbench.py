@@ -34,7 +34,6 @@ from arivec import measure, table, trimproc
 ROOT = Path(__file__).resolve().parent.parent
 F_BAND = (8e9, 11e9, 31)       # 0.1 GHz grid including both ends
 F_TRIM = 10e9
-TRIM_POINT = 20                # F_TRIM on the band grid
 WORD0 = trimproc.WORD0         # the trim word's 0 dB code
 LOGIC_BITS = ([f"wi{b}" for b in range(4, -1, -1)] + [f"wq{b}" for b in range(4, -1, -1)]
               + ["sel_i", "sel_q"] + [f"tq{b}" for b in range(4, -1, -1)])
@@ -214,14 +213,20 @@ def band_states(folder, name, word, solved=None):
     return (f,) + tuple(np.array([rows[k][j] for k in range(64)]) for j in range(3))
 
 
+def trim_point(f):
+    """The index of F_TRIM on a frequency grid; a grid without it is refused."""
+    i10 = int(np.argmin(np.abs(f - F_TRIM)))
+    if abs(f[i10] - F_TRIM) > 1e6:
+        raise BenchError("the band grid has no 10 GHz point")
+    return i10
+
+
 def band_figures(folder, name, word, solved=None):
     """64 states over 8 to 11 GHz at one trim word: the band errors, mean S21 at 10 GHz, S11."""
     f, vd, vin, iin = band_states(folder, name, word, solved)
     s21 = np.sqrt(2.0) * vd / 1.0                      # V_source = 1 (AC 1, open circuit)
     be = measure.band_errors(f, s21.T)
-    i10 = int(np.argmin(np.abs(f - F_TRIM)))
-    if abs(f[i10] - F_TRIM) > 1e6:
-        raise BenchError("the band grid has no 10 GHz point")
+    i10 = trim_point(f)
     s21_mean = measure.mean_s21_db(s21[:, i10])
     s11 = measure.s11_worst_db(f, vin.T, iin.T)
     return be, s21_mean, s11, f, s21
@@ -230,7 +235,7 @@ def band_figures(folder, name, word, solved=None):
 def code16_deg(f, s21):
     """Design review R3 on transistors: the phase of code 16 against code 0 at 10 GHz (ideal
     +90 deg: Q leads I and the phase rises with the code)."""
-    i10 = int(np.argmin(np.abs(f - F_TRIM)))
+    i10 = trim_point(f)
     return float(np.degrees(np.angle(s21[16, i10] / s21[0, i10])))
 
 
@@ -256,6 +261,7 @@ def cmd_sim():
 def cmd_trim():
     folder = _folder()
     solved = {}                 # trim word -> {code: (vd, vin, iin)} over the band
+    i10 = [None]                # F_TRIM on the band grid, from the first solved states
 
     # The procedure reads 10 GHz only, but its states are solved over the band, so that the
     # band sweeps at the 0 dB word and at the chosen word reuse them. A word measured again
@@ -266,10 +272,9 @@ def cmd_trim():
         if todo:
             f, vd, vin, iin = run_states([(c, word) for c in todo], folder,
                                          f"trim{len(solved)}_{word}", band=True)
-            if abs(f[TRIM_POINT] - F_TRIM) > 1e6:
-                raise BenchError("the band grid has no 10 GHz point")
+            i10[0] = trim_point(f)
             rows.update({c: (vd[i], vin[i], iin[i]) for i, c in enumerate(todo)})
-        return np.sqrt(2.0) * np.array([rows[c][0][TRIM_POINT] for c in codes])
+        return np.sqrt(2.0) * np.array([rows[c][0][i10[0]] for c in codes])
 
     rec = trimproc.run_trim(meas)
     # A mismatch sample (signoff sets SIGNOFF_SEED) skips the untrimmed sweep: no row reads it
