@@ -154,7 +154,7 @@ The findings are listed in the order in which they were raised.
        a 3 ps step in the transients, shorter lead-ins and power steps.
      - ``time .ci/run`` on a clean clone; doc/cpu.md
      - 111 CPU-minutes and 19.8 minutes on 8 cores for the whole ``.ci/run`` (ci-7), 130 and 22.1
-       in ci-8, against 150; 217 in ci-5 and 199 in ci-6
+       in ci-8, 144 and 25.5 in ci-9, against 150; 217 in ci-5 and 199 in ci-6
    * - V7
      - The output amplitude is still moving at the end of a code slot.
      - medium
@@ -227,3 +227,6 @@ from this step on, the whole-circuit benches run on the extracted VGA core.
    * - ci-8
      - ``time .ci/run`` likewise on the next commit, which changed documents, pending rows and the
        crossings record only.
+   * - ci-9
+     - ``time .ci/run`` likewise on the commit that made the AC benches' 10 GHz lookup one
+       function (the same figures).

@@ -57,7 +57,9 @@ All figures are from ci-7, which was green (SIGNOFF OPEN for arivec with only th
 signoff/pending open, SIGNOFF PASS for vga_core, both planted faults caught) in 19.8 minutes and
 111 CPU-minutes of user time on 8 cores, within the 150 CPU-minutes that a two-core landing
 allows (doc/cpu.md). Run ci-8, the same on the next commit (documents, pending rows and the
-crossings record only), was green with the same verdicts in 22.1 minutes and 130 CPU-minutes. The summing-node loads are 30 ohm with a 283 pH peaking inductor each, which
+crossings record only), was green with the same verdicts in 22.1 minutes and 130 CPU-minutes,
+and run ci-9 (one code clean-up, same figures) in 25.5 minutes and 144 CPU-minutes: the same work
+varies by up to 30 % in user time on this machine, so the budget's margin is thin. The summing-node loads are 30 ohm with a 283 pH peaking inductor each, which
 put the mean S21 at slow_hot 1.9 dB inside its limit (it was -7.83 dB with 44 ohm alone in
 ci-5). The inductor is the kit's inductor2 cell, modelled from its geometry, since the kit has
 no simulation model for it.

@@ -266,9 +266,11 @@ the core redrawn with its keep-alive bleeds, on this session's 8-core machine wi
 running. It was green in 19.8 minutes of wall time and 111.2 CPU-minutes of user time (35 s of
 system time), within the 150 CPU-minutes that a two-core landing allows. Run ci-8, the same on
 commit e6fa7e5 (documents, pending rows and the crossings record only), took 22.1 minutes and
-129.9 CPU-minutes, also with nothing else running here. The same work thus varied by 17 % in
-user time between two runs on this machine, and about 20 to 39 CPU-minutes remain for the
-Verilog-A model and the OpenROAD flow.
+129.9 CPU-minutes, also with nothing else running here. Run ci-9, on commit c4b6273 (the 10 GHz
+lookup of the AC benches made one function, with the same figures), took 25.5 minutes and
+143.9 CPU-minutes. The same work thus took 111 to 144 CPU-minutes in three runs on this machine,
+so as little as 6 CPU-minutes may remain for the Verilog-A model and the OpenROAD flow, which
+will need further cuts (the largest parts are in the table below).
 
 CI does not print each bench's user time, so the table below estimates each bench's share from
 the -j 1 runs of section 4, scaled by the ratios that runs tmax-2 and tmax-3 (the 3 ps step) and
@@ -287,7 +289,7 @@ simulations, and the estimates add up to 126 CPU-minutes against the 111 measure
 | words, with the planted fault's rerun | tt, slow_hot, twice | 6.8 | 5.6 |
 | bias, gain, ppf_load, decoder | | 2.3 | 2.2 |
 | benches | | 197.6 | 125.8 |
-| whole `.ci/run`, measured | | 217.3 (ci-5), 198.5 (ci-6) | 111.2 (ci-7), 129.9 (ci-8) |
+| whole `.ci/run`, measured | | 217.3 (ci-5), 198.5 (ci-6) | 111.2 (ci-7), 129.9 (ci-8), 143.9 (ci-9) |
 
 The largest parts are now the trim and trimsweep benches at tt with their 8 samples and the
 ripple bench. What is left to try: an operating point from the previous state's solution in
