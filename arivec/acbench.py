@@ -232,6 +232,14 @@ def band_figures(folder, name, word, solved=None):
     return be, s21_mean, s11, f, s21
 
 
+def write_states(path, f, s21, word):
+    """The 64 states' S21 over the band as text: one row a frequency, Re and Im of each state."""
+    cols = [f] + [part for k in range(s21.shape[0]) for part in (s21[k].real, s21[k].imag)]
+    head = (f"trim word {word}\nfrequency_hz " +
+            " ".join(f"re{k} im{k}" for k in range(s21.shape[0])))
+    np.savetxt(path, np.column_stack(cols), fmt="%.9g", header=head)
+
+
 def code16_deg(f, s21):
     """Design review R3 on transistors: the phase of code 16 against code 0 at 10 GHz (ideal
     +90 deg: Q leads I and the phase rises with the code)."""
@@ -291,6 +299,7 @@ def cmd_trim():
             be0 = before.result()[0]
         else:
             be0 = None if seed else be
+    write_states(folder / "s21_after.txt", f, s21, rec.word)
     print(f"trim_word = {rec.word}")
     print(f"imbalance_before_db = {rec.imbalance_before_db:.4f}")
     print(f"imbalance_after_db = {rec.imbalance_after_db:.4f}")

@@ -1,17 +1,6 @@
-"""The drawn VGA core's own bench: RMS phase error of the 64 states at 10 GHz (bench "core" of
-signoff/vga_core.toml, row core_rms_phase).
-
-The core is the extracted layout that signoff puts in $SIGNOFF_NETLIST, the bench's only cell;
-the blocks around it are their schematics, included here from circuits/ (a row of kind analog
-is measured only when every cell of its bench is drawn). The deck is the one of arivec.acbench: the 50 ohm source and the bench balun into
-the PPF, which feeds the core in quadrature through its own output impedance; the base lines
-held by the base drivers from the bias block's rails; the combiner and the 100 ohm next stage
-as load. Each state has its own operating point and one AC point at 10 GHz, at the trim word's
-0 dB code. The figures are those of arivec.measure (specification, section 5).
-
-    python3 -m arivec.corebench          run by signoff as a command bench
-A failed simulation or a missing or garbled output ends the command with a non-zero exit.
-"""
+###############################################################################
+# corebench.py  Core bench: 64 states at 10 GHz
+###############################################################################
 
 import math
 import os

@@ -1,17 +1,9 @@
-"""arivec measurements: the figures of the specification, section 5 ("Measurement definitions").
-
-Each function that implements a definition states it in its docstring. Every function refuses
-what it cannot measure (a missing column, a NaN, a wrong state count, a grid that misses a band
-edge, a window that holds a code step) by raising MeasurementError with the reason; none of them
-turns such an input into a number.
-
-Conventions
-  * A complex amplitude A of a tone at f stands for the waveform Re(A exp(j 2 pi f t)), with t the
-    absolute time of the record, so phases taken from different windows of one record compare.
-  * Currents drawn from a supply are positive. ngspice's i(Vsupply) is the current into the
-    source's + terminal, i.e. the negative of the current drawn: negate it before use.
-  * The port current of s11_db is the current flowing into the input port (out of the source).
-"""
+###############################################################################
+# measure.py  Figures of the measurement definitions
+###############################################################################
+# A tone's complex amplitude A stands for Re(A exp(j 2 pi f t)), with t the record's absolute
+# time, so phases from different windows of one record compare. ngspice's i(Vsupply) flows into
+# the source's + terminal, so it is negated to give the current drawn.
 
 from __future__ import annotations
 
@@ -35,8 +27,7 @@ class MeasurementError(ValueError):
     """A record that cannot give the asked figure. Never caught inside this module."""
 
 
-# ---------------------------------------------------------------------------------------------
-# small helpers
+#---- small helpers -----------------------------------------------------------
 
 def wrap_deg(x):
     """Wrap an angle in degrees into (-180, 180]: x - 360 * ceil((x - 180) / 360)."""
@@ -107,8 +98,7 @@ def _mean_over(t, x, t0, t1):
     return float(np.trapezoid(xx, tt) / (t1 - t0))
 
 
-# ---------------------------------------------------------------------------------------------
-# S21 and the 64-state errors
+#---- S21 and the 64-state errors ---------------------------------------------
 
 def s21(v_out_p, v_out_n, v_source):
     """S21 of a state (specification, section 5).
@@ -236,8 +226,7 @@ def band_errors(freqs, s21_by_freq):
                       worst_amp_db=float(am[ia]), worst_amp_hz=float(f[idx][ia]))
 
 
-# ---------------------------------------------------------------------------------------------
-# S11
+#---- S11 ---------------------------------------------------------------------
 
 def s11_db(v_in, i_in, z0=50.0):
     """Input reflection in dB from the input node's voltage and the current into it.
@@ -273,8 +262,7 @@ def s11_worst_db(freqs, v_in, i_in, z0=50.0):
     return float(np.max(s11_db(v, i_in, z0)[idx]))
 
 
-# ---------------------------------------------------------------------------------------------
-# transient figures
+#---- transient figures -------------------------------------------------------
 
 def fundamental(t, v, f0, t0, t1):
     """Complex fundamental of a record over a whole number of periods.
@@ -451,8 +439,7 @@ def power_mw(t, i_vdd, vdd, i_vdd_logic, vdd_logic, t0, t1):
     return 1e3 * total
 
 
-# ---------------------------------------------------------------------------------------------
-# ngspice wrdata
+#---- ngspice wrdata ----------------------------------------------------------
 
 def _is_number(tok):
     try:

@@ -1,38 +1,6 @@
-"""The phase-code table of arivec: the single source for the RTL and the measurement code.
-
-A 6-bit code k sets the output phase to k x 5.625 deg. Its low four bits j pick one of sixteen
-vectors inside the first quadrant; its high two bits q = k[5:4] rotate that vector by q x 90 deg:
-
-    angle(k) = q x 90 deg + j x 5.625 deg
-
-The VGAs take magnitudes and signs: wi, wq are the 5-bit words of |I| and |Q|, and sel_i, sel_q
-enable the negative path (1: the I- or Q- VGA carries the current). A rotation by 90 deg maps
-(I, Q) to (-Q, I), so in odd quadrants the two words swap, and the signs (I, Q) are
-(+,+), (-,+), (-,-), (+,-) for q = 0..3. Code 16 is therefore +90 deg (wi = 0, wq = 31, Q+), and
-the phase rises with the code.
-
-The sixteen first-quadrant entries are the 5-bit pairs (i, q), 0..31 each, nearest by Euclidean
-distance to 31 x (cos, sin) of j x 5.625 deg. Residual errors of the chosen pairs, as printed by
-scripts/gen_table.py (phase error = atan2(q, i) - j x 5.625 deg; magnitude = |(i, q)|):
-
-    j   (i, q)    phase err  magnitude        j   (i, q)    phase err  magnitude
-    0   (31,  0)   +0.000 deg  31.000          8   (22, 22)   +0.000 deg  31.113
-    1   (31,  3)   -0.097 deg  31.145          9   (20, 24)   -0.431 deg  31.241
-    2   (30,  6)   +0.060 deg  30.594         10   (17, 26)   +0.571 deg  31.064
-    3   (30,  9)   -0.176 deg  31.321         11   (15, 27)   -0.930 deg  30.887
-    4   (29, 12)   -0.021 deg  31.385         12   (12, 29)   +0.021 deg  31.385
-    5   (27, 15)   +0.930 deg  30.887         13   ( 9, 30)   +0.176 deg  31.321
-    6   (26, 17)   -0.571 deg  31.064         14   ( 6, 30)   -0.060 deg  30.594
-    7   (24, 20)   +0.431 deg  31.241         15   ( 3, 31)   +0.097 deg  31.145
-
-    worst phase error 0.930 deg (j = 5 and 11); RMS over the 16 entries 0.421 deg;
-    magnitude 30.594 to 31.385 (-0.114 to +0.107 dB about 31); RMS amplitude error 0.067 dB
-    about its mean.
-
-The quantisation alone thus leaves 0.42 deg RMS phase and 0.07 dB RMS amplitude error over the
-64 codes (each quadrant repeats the sixteen entries) before any circuit error; the specification
-allows 4.0 deg and 1.0 dB.
-"""
+###############################################################################
+# table.py  Phase-code table of the decoder
+###############################################################################
 
 import math
 import numbers

@@ -1,33 +1,9 @@
-"""arivec production trim: the procedure of `make trim` (the specification's "Trim" definition in
-section 5, and the design review, R10).
-
-Eight states at 10 GHz (codes 0, 8, ..., 56) give, by least squares, the four complex path gains
-of the model
-
-    S21_k = sum over the enabled paths p of g_p * word_p(k) / 31,
-
-with (wi, wq, sel_i, sel_q) = words(k): the I path is I+ when sel_i = 0 and I- when sel_i = 1,
-the Q path likewise. From the gains:
-
-    imbalance  = mean(|gQp|, |gQm|) / mean(|gIp|, |gIm|)        (20 log10 of it in dB)
-    quadrature = arg(gQ / gI) - 90 deg,  gI = (gIp - gIm) / 2,  gQ = (gQp - gQm) / 2
-
-The trim's design law (circuits/bias.spice, trim): the word w sets the Q trim cells and its
-complement 31 - w the I trim cells. A trim cell carries T = d x (DAC units) / 31 units of
-steering current against the word's 31, with d = 12 x 31 / 45 (Nx 12 cells, I_fix = 45 units),
-over pedestals of 5 (Q) and 3 (I) units:
-
-    T_Q(w) = d (5 + w) / 31,  T_I(w) = d (3 + 31 - w) / 31,
-    L(w) = 20 log10( (31 + T_I(w)) / (31 + T_Q(w)) ),   G(w) = L(w) - L(w0),
-
-the Q gain against the I gain relative to the 0 dB word w0 = 14 (the cells cross at 14.5, half
-a step away). G runs from +1.80 dB at w = 0 to -2.19 dB at w = 31 in near-equal steps of 0.128
-to 0.130 dB; it falls as w rises. The procedure measures at w0 (untrimmed: measured, not
-assumed), picks the word whose predicted G best cancels the imbalance, applies it and measures
-again; while the residual exceeds half a step it moves one word toward zero imbalance and
-measures again, at most MAX_MOVES times. A word outside 0..31 is a failed die (TrimRangeError);
-nothing is clipped.
-"""
+###############################################################################
+# trimproc.py  Production I/Q gain trim
+###############################################################################
+# The fit takes S21_k = sum over the enabled paths p of g_p x word_p(k) / 31. The Q trim cells
+# carry T_Q(w) = d (5 + w) / 31 units and the I cells T_I(w) = d (3 + 31 - w) / 31, d = 12 x 31 / 45,
+# against the word's 31, so G(w) = L(w) - L(14) with L(w) = 20 log10((31 + T_I) / (31 + T_Q)).
 
 from __future__ import annotations
 
@@ -60,8 +36,7 @@ class TrimFitError(TrimError):
     """The fitted path gains are not those of a phase shifter (signs swapped, a path dead)."""
 
 
-# ---------------------------------------------------------------------------------------------
-# the design law
+#---- the design law ----------------------------------------------------------
 
 def cell_units(w, d=D_DESIGN):
     """(T_I, T_Q): the I and Q trim cells' steering units at word w, against the word's 31."""
@@ -116,8 +91,7 @@ def predict_word(imbalance_db, word_now, w0=WORD0, d=D_DESIGN):
     return w
 
 
-# ---------------------------------------------------------------------------------------------
-# the fit
+#---- the fit -----------------------------------------------------------------
 
 def _table_words():
     try:
@@ -178,8 +152,7 @@ def fit_gains(codes, s21_states, words):
                residual=resid)
 
 
-# ---------------------------------------------------------------------------------------------
-# the procedure
+#---- the procedure -----------------------------------------------------------
 
 @dataclass(frozen=True)
 class TrimRecord:
@@ -261,8 +234,7 @@ def run_trim(measure, word0=WORD0, words=None, d=D_DESIGN, max_moves=MAX_MOVES,
                       history=tuple(hist))
 
 
-# ---------------------------------------------------------------------------------------------
-# the trim-range sweep
+#---- the trim-range sweep ----------------------------------------------------
 
 def sweep_summary(gains_db, w0=WORD0, phases_deg=None):
     """Summary of a trim-range sweep (design review, R5): the Q path gain (dB) at every word

@@ -1,80 +1,78 @@
-* bias: headroom row. The lowest collector-emitter voltage among the HBTs of the VGA stacks that
-* carry current (specification, section 5, headroom), from a settled transient of the whole macro
-* at the states of least and most load current: code 0 (I+ at word 31, Q word 0: 4 mA a side on
-* the summing node) and code 8 (I+ and Q+ at word 22: 5.7 mA a side), trim at its 0 dB code.
-* The stack HBTs are the enabled VGAs' input pairs (collector sp/sn, emitter e1/e2) and their
-* steering devices; every steering device of a side shares its emitter node, and the out devices'
-* collectors (the summing node) sit below the dumps' and trim cells' (vdd), so the out devices
-* bound the steering V_CE. The out devices of a VGA at word 0 carry no current but are counted
-* too (same node voltages; conservative). No RF: bias points only.
-* The bench also prints, in each state, the current of every NMOS sink (the two VGA tails, the
-* two emitter-follower sinks, the string sink) and its V_DS - V_DSsat, read from the sink's PSP
-* instance at the end of the settled transient (schematic names).
+* bias testbench: headroom of the conducting VGA stacks
+*******************************************************************************
+* bias.spice  Headroom and sink margins from a settled transient
+*******************************************************************************
+* Code 0 (4 mA a side on the summing node) and code 8 (5.7 mA a side) are the states of least
+* and most load current. The out devices' collectors sit below the dumps' and trim cells', so
+* they bound the steering V_CE. No RF: bias points only.
+
 .include circuits/arivec.spice
 .include benches/parts/balun.spice
 .include benches/parts/load100.spice
 
-VS src0 0 DC 0
-RS src0 src 50
-XBAL src rfip rfin vcm balun
+*---- source, balun and load --------------------------------------------------
+VS   src0 0    DC   0
+RS   src0 src  50
+XBAL src  rfip rfin vcm balun
 XDUT rfip rfin vcm rfop rfon iref vdd vddl 0 wi4 wi3 wi2 wi1 wi0 wq4 wq3 wq2 wq1 wq0
 + sel_i sel_q tq4 tq3 tq2 tq1 tq0 arivec
 XLD rfop rfon load100
-VDD vdd 0 {vdd}
+
+*---- supplies and reference --------------------------------------------------
+VDD  vdd  0 {vdd}
 VDDL vddl 0 {vdd_logic}
 IREF iref 0 100u
 RREF iref 0 1meg
 
-* static logic levels through 50 ohm: code 0 first (wi = 31, wq = 0), trim 14 = 01110
-VWI4 bwi4 0 {vdd_logic}
-VWI3 bwi3 0 {vdd_logic}
-VWI2 bwi2 0 {vdd_logic}
-VWI1 bwi1 0 {vdd_logic}
-VWI0 bwi0 0 {vdd_logic}
-VWQ4 bwq4 0 0
-VWQ3 bwq3 0 0
-VWQ2 bwq2 0 0
-VWQ1 bwq1 0 0
-VWQ0 bwq0 0 0
-VSI bsi 0 0
-VSQ bsq 0 0
-VTQ4 btq4 0 0
-VTQ3 btq3 0 {vdd_logic}
-VTQ2 btq2 0 {vdd_logic}
-VTQ1 btq1 0 {vdd_logic}
-VTQ0 btq0 0 0
-RWI4 bwi4 wi4 50
-RWI3 bwi3 wi3 50
-RWI2 bwi2 wi2 50
-RWI1 bwi1 wi1 50
-RWI0 bwi0 wi0 50
-RWQ4 bwq4 wq4 50
-RWQ3 bwq3 wq3 50
-RWQ2 bwq2 wq2 50
-RWQ1 bwq1 wq1 50
-RWQ0 bwq0 wq0 50
-RSI bsi sel_i 50
-RSQ bsq sel_q 50
-RTQ4 btq4 tq4 50
-RTQ3 btq3 tq3 50
-RTQ2 btq2 tq2 50
-RTQ1 btq1 tq1 50
-RTQ0 btq0 tq0 50
+*---- logic levels ------------------------------------------------------------
+* code 0 first (wi 31, wq 0), trim 14 = 01110, through 50 ohm
+VWI4 bwi4 0     {vdd_logic}
+VWI3 bwi3 0     {vdd_logic}
+VWI2 bwi2 0     {vdd_logic}
+VWI1 bwi1 0     {vdd_logic}
+VWI0 bwi0 0     {vdd_logic}
+VWQ4 bwq4 0     0
+VWQ3 bwq3 0     0
+VWQ2 bwq2 0     0
+VWQ1 bwq1 0     0
+VWQ0 bwq0 0     0
+VSI  bsi  0     0
+VSQ  bsq  0     0
+VTQ4 btq4 0     0
+VTQ3 btq3 0     {vdd_logic}
+VTQ2 btq2 0     {vdd_logic}
+VTQ1 btq1 0     {vdd_logic}
+VTQ0 btq0 0     0
+RWI4 bwi4 wi4   50
+RWI3 bwi3 wi3   50
+RWI2 bwi2 wi2   50
+RWI1 bwi1 wi1   50
+RWI0 bwi0 wi0   50
+RWQ4 bwq4 wq4   50
+RWQ3 bwq3 wq3   50
+RWQ2 bwq2 wq2   50
+RWQ1 bwq1 wq1   50
+RWQ0 bwq0 wq0   50
+RSI  bsi  sel_i 50
+RSQ  bsq  sel_q 50
+RTQ4 btq4 tq4   50
+RTQ3 btq3 tq3   50
+RTQ2 btq2 tq2   50
+RTQ1 btq1 tq1   50
+RTQ0 btq0 tq0   50
 
+*---- run ---------------------------------------------------------------------
 .control
 set num_threads=1
-* The two states run one after the other, the state number a shell variable of the foreach.
-* Each state's least V_CE is formed in its own plot with scalars and 'if' only, and the least
-* so far is carried on as a shell variable: the first cut kept the two minima in a vector made
-* before the runs and assigned its elements from each later plot, and one of its runs (ci-2,
-* slow_cold) ended in a segmentation fault after the second transient (doc/failures.md, 16).
+* Each state's least V_CE is formed in its own plot with scalars only and carried on as a
+* shell variable. A vector made before the runs and written from later plots crashed ngspice.
 save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xvip_sp) v(xdut.xcore.xvip_sn)
 + v(xdut.xcore.xvip_e1) v(xdut.xcore.xvip_e2) v(xdut.xcore.xvqp_sp) v(xdut.xcore.xvqp_sn)
 + v(xdut.xcore.xvqp_e1) v(xdut.xcore.xvqp_e2) v(vddl)
 set vmin = 1e9
 foreach k 0 1
   if $k = 1
-*   code 8: I+ and Q+ at word 22 = 10110 (the logic level read back from the first run)
+*   code 8: I+ and Q+ at word 22 = 10110
     let vl = v(vddl)[0]
     alter vwi3 dc = 0
     alter vwi0 dc = 0
@@ -118,7 +116,7 @@ foreach k 0 1
     let m = a8
   end
 
-* sink currents (mA) and saturation margins (V)
+*   sink currents (mA) and saturation margins (V)
   let ti = 1e3 * @n.xdut.xbias.xmti.nsg13_hv_nmos[ids]
   let tq = 1e3 * @n.xdut.xbias.xmtq.nsg13_hv_nmos[ids]
   let ep = 1e3 * @n.xdut.xcomb.xmep.nsg13_hv_nmos[ids]

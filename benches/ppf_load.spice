@@ -1,72 +1,62 @@
-* ppf_load: design review R6. The PPF between the bench balun and the VGA inputs, AC 8 to 11 GHz.
-* 50 ohm source -> balun (1:1.4, Q = 10) -> ppf -> one vga_in_load (a biased and an idle
-* Nx = 5 base) on each of the four outputs. Prints at 8, 10 and 11 GHz:
-*   imb_*_db    I/Q imbalance, 20 log10(|VQ| / |VI|), VQ = V(qp) - V(qn), VI = V(ip) - V(in)
-*   qerr_*_deg  quadrature error, arg(VQ / VI) - 90 deg (Q leads I: 0 when it leads by 90)
-* the worst of each over the 0.1 GHz grid (imb_max_db: largest |imbalance|, signed; qerr_max_deg
-* likewise), the residue that a trim at 10 GHz leaves across the band (row ppf_residue)
-*   imb_resid_db = max over 8 to 11 GHz of |imb(f) - imb(10 GHz)|,
-* and at 10 GHz the port-to-base gain
-*   port_base_10g_db = 20 log10(|VI| / |V_source,open circuit|)
-* and the same over the incident voltage (V_source / 2, what a matched 50 ohm load would see),
-*   port_base_inc_10g_db = port_base_10g_db + 6.02 dB,
-* the reference that the architecture's gain budget (section 4, -2.5 dB port to base) appears
-* to use, with the balun's insertion loss into the loaded PPF (power into the PPF input against
-* the source's available power) and the input reflection (50 ohm), for the balun's comment,
-* and the VGA bases' DC from the operating point (vb_i_dc, vb_q_dc: vcm through the PPF).
-* A second copy carries 10 fF more on qp and qn only, an uneven route that the amplitude trim
-* cannot correct, and prints its imbalance and quadrature error at 10 GHz
-* (imb_uneven_10g_db, qerr_uneven_10g_deg).
-* Supplies: {vdd} from the corner; vcm is a bench source (about the bias tree's value).
+* ppf_load testbench: PPF into the VGA inputs, 8 to 11 GHz
+*******************************************************************************
+* ppf_load.spice  Loaded PPF: imbalance, quadrature and trim residue
+*******************************************************************************
+* The trim cancels the I/Q imbalance at 10 GHz only, so imb_resid_db is what it leaves across
+* the band. A second copy carries 10 fF more on qp and qn, an uneven route that the amplitude
+* trim cannot correct.
+
 .include circuits/ppf.spice
 .include benches/parts/balun.spice
 .include benches/parts/vga_in_load.spice
 
-* 50 ohm source, open-circuit voltage 1 V (AC)
-VS srcv 0 dc 0 ac 1
-RS srcv src 50
-XBAL src binp binn ct balun
-* vcm into the centre tap: 1.35 V (V_BE of the 5 mA input plus the tail's headroom) through
-* 10 ohm, decoupled as the bias tree's vcm is
-VCM vcmx 0 dc 1.35
+*---- source and balun --------------------------------------------------------
+* open-circuit voltage 1 V (AC)
+VS   srcv 0    dc   0  ac 1
+RS   srcv src  50
+XBAL src  binp binn ct balun
+* vcm: V_BE of the 5 mA input plus the tail's headroom
+VCM vcmx 0  dc 1.35
 RCM vcmx ct 10
-CCM ct 0 100p
-* zero-volt ammeters for the power into the PPF
-VAP binp inp dc 0
-VAN binn inn dc 0
-XPPF inp inn ip in qp qn 0 ppf
-* the steering node sits about vhi - V_BE = vdd - 0.3 - 0.9 V
-VCOL vcolx 0 dc {vdd-1.2}
-RCOL vcolx vcol 1
-CCOL vcol 0 100p
-XL_I  ip 0 vcol vga_in_load
-XL_IB in 0 vcol vga_in_load
-XL_Q  qp 0 vcol vga_in_load
-XL_QB qn 0 vcol vga_in_load
+CCM ct   0  100p
+*---- PPF and VGA inputs ------------------------------------------------------
+* ammeters for the power into the PPF
+VAP  binp inp dc 0
+VAN  binn inn dc 0
+XPPF inp  inn ip in qp qn 0 ppf
+* steering node at vhi - V_BE
+VCOL  vcolx 0    dc   {vdd-1.2}
+RCOL  vcolx vcol 1
+CCOL  vcol  0    100p
+XL_I  ip    0    vcol vga_in_load
+XL_IB in    0    vcol vga_in_load
+XL_Q  qp    0    vcol vga_in_load
+XL_QB qn    0    vcol vga_in_load
 
-* uneven load: a second copy, on its own source and supplies, with 10 fF more on qp and qn only
-* (the route to the Q VGAs longer than the one to the I VGAs)
-VS2 srcv2 0 dc 0 ac 1
-RS2 srcv2 src2 50
-XBAL2 src2 inp2 inn2 ct2 balun
-VCM2 vcmx2 0 dc 1.35
-RCM2 vcmx2 ct2 10
-CCM2 ct2 0 100p
-XPPF2 inp2 inn2 ip2 in2 qp2 qn2 0 ppf
-VCOL2 vcolx2 0 dc {vdd-1.2}
+*---- uneven copy -------------------------------------------------------------
+* Q route longer than the I route
+VS2   srcv2  0     dc    0   ac  1
+RS2   srcv2  src2  50
+XBAL2 src2   inp2  inn2  ct2 balun
+VCM2  vcmx2  0     dc    1.35
+RCM2  vcmx2  ct2   10
+CCM2  ct2    0     100p
+XPPF2 inp2   inn2  ip2   in2 qp2 qn2 0 ppf
+VCOL2 vcolx2 0     dc    {vdd-1.2}
 RCOL2 vcolx2 vcol2 1
-CCOL2 vcol2 0 100p
-XU_I  ip2 0 vcol2 vga_in_load
-XU_IB in2 0 vcol2 vga_in_load
-XU_Q  qp2 0 vcol2 vga_in_load
-XU_QB qn2 0 vcol2 vga_in_load
-CUQP qp2 0 10f
-CUQN qn2 0 10f
+CCOL2 vcol2  0     100p
+XU_I  ip2    0     vcol2 vga_in_load
+XU_IB in2    0     vcol2 vga_in_load
+XU_Q  qp2    0     vcol2 vga_in_load
+XU_QB qn2    0     vcol2 vga_in_load
+CUQP  qp2    0     10f
+CUQN  qn2    0     10f
 
+*---- run ---------------------------------------------------------------------
 .control
 set num_threads=1
 op
-* the VGA bases' DC, to see that vcm reached them through the PPF resistors
+* vcm at the VGA bases
 let vb_i_dc = v(ip)
 let vb_q_dc = v(qp)
 echo "vb_i_dc = $&vb_i_dc"
@@ -77,7 +67,7 @@ let vq = v(qp) - v(qn)
 let imb = db(vq) - db(vi)
 let qerr = 180/pi*cph(vq/vi) - 90
 let pb = db(vi)
-* power into the PPF (both inputs), and the source's available power |Vs|^2 / (8 x 50 ohm)
+* power into the PPF against the available |Vs|^2 / (8 x 50 ohm)
 let pin = 0.5*(real(v(inp))*real(i(vap)) + imag(v(inp))*imag(i(vap)) + real(v(inn))*real(i(van)) + imag(v(inn))*imag(i(van)))
 let il = -10*log10(pin/(1/400))
 let s11 = db(2*v(src) - 1)

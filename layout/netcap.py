@@ -2,8 +2,6 @@
 ###############################################################################
 # netcap.py  Extracted capacitance of named nets
 ###############################################################################
-# python3 layout/netcap.py build/extracted/vga_core.spice ip in qp qn outp outn
-#
 # A net's capacitance is the sum of every extracted capacitor with one end on it: to ground
 # and to every other net. A net with no capacitor, an unreadable value or a missing file is an
 # error, never a zero.

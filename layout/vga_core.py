@@ -2,16 +2,10 @@
 ###############################################################################
 # vga_core.py  Layout of the VGA core on the kit's PCells
 ###############################################################################
-# Run with $PYTHON_EXE (KLayout's Python module):
-#   $PYTHON_EXE layout/vga_core.py [build/layout/vga_core.gds] [--png doc/vga_core_layout.png]
-#
-# Eight steering rows, one for each VGA side. Every HBT is drawn in one orientation. Along a row
-# the out devices sit in the middle and the dump and trim devices are mirrored about them, so
-# each row's summing-node line only spans the out devices. The outp and outn spines are mirror
-# images about the row centre, and so are the neutralizing stubs that run from them. The rows
-# are ordered so that the two bases on each PPF output sit in adjacent rows, one above the
-# other: each PPF output is one short straight trunk, and the four trunks are the same shape.
-# The four keep-alive bleeds stand in columns left of the vss line, clear of all of this.
+# Eight steering rows, one for each VGA side, with every HBT in one orientation. The out
+# devices sit mid-row with the dump and trim devices mirrored about them, and the outp and outn
+# spines are mirror images. The two bases on each PPF output sit in adjacent rows, so the four
+# PPF trunks are short, straight and of one shape.
 import argparse
 import os
 import sys

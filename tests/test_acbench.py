@@ -1,5 +1,6 @@
-"""Tests of the trim bench's bookkeeping (arivec.acbench.cmd_trim) with a model phase shifter in
-place of ngspice: every state is solved once, and the figures are those of full band sweeps."""
+###############################################################################
+# test_acbench.py  Tests of the trim bench's bookkeeping
+###############################################################################
 
 import sys
 

@@ -1,5 +1,6 @@
-"""Tests of arivec.measure: known answers (computed here by another route), unequal values in
-both orders wherever a worst is picked, and garbled inputs that must raise."""
+###############################################################################
+# test_measure.py  Tests of the measurement definitions
+###############################################################################
 
 import importlib.util
 import math
@@ -38,7 +39,7 @@ def nonuniform_time(t_end, h=2e-12, seed=7):
     return np.append(t[t < t_end], t_end)
 
 
-# --------------------------------------------------------------------------------- wrap, S21
+#---- wrap, S21 ---------------------------------------------------------------
 
 def test_wrap_edges():
     assert m.wrap_deg(180.0) == 180.0
@@ -69,7 +70,7 @@ def test_s21_refuses_zero_source_and_nan():
         m.s21(np.nan, -0.1, 1.0)
 
 
-# --------------------------------------------------------------------------------- 64 states
+#---- 64 states ---------------------------------------------------------------
 
 def test_ideal_states_have_no_error():
     r = m.phase_errors(ideal())
@@ -158,7 +159,7 @@ def test_nan_or_dead_state_raises():
         m.phase_errors(s)
 
 
-# --------------------------------------------------------------------------------- the band
+#---- the band ----------------------------------------------------------------
 
 def band_record(freqs, worst_at_high):
     """Q gain imbalance growing toward one end of the band (0 dB at the other)."""
@@ -208,7 +209,7 @@ def test_band_refuses_wrong_shape():
         m.band_errors(f, np.ones((31, 63), complex))
 
 
-# --------------------------------------------------------------------------------- S11
+#---- S11 ---------------------------------------------------------------------
 
 def test_s11_known_answers():
     v = np.array([75.0, 100.0, 50.0 + 0j])
@@ -230,7 +231,7 @@ def test_s11_worst_over_states_and_band_both_orders(high_end):
     assert worst == pytest.approx(20 * math.log10(1 / 3))
 
 
-# --------------------------------------------------------------------------------- fundamental
+#---- fundamental -------------------------------------------------------------
 
 def test_fundamental_known_amplitude_and_phase():
     t = nonuniform_time(3e-9)
@@ -263,7 +264,7 @@ def test_fundamental_refuses_bad_windows_and_records():
         m.fundamental(t, v2, F0, 0, 1e-9)
 
 
-# --------------------------------------------------------------------------------- IP1dB
+#---- IP1dB -------------------------------------------------------------------
 
 def test_p_avail_known():
     # 1 V open-circuit peak behind 50 ohm: 0.5 V peak on a matched load, 2.5 mW, 3.98 dBm
@@ -319,7 +320,7 @@ def test_ip1db_refuses_records_that_do_not_compress_or_start_compressed():
         m.ip1db_dbm([-30, -29, -28], [1, np.nan, 1])
 
 
-# --------------------------------------------------------------------------------- sideband
+#---- sideband ----------------------------------------------------------------
 
 def ripple_record(segments, t_end, seed=3):
     """Carrier at F0 with upper and lower sidebands at F0 +- 50 MHz; segments are
@@ -377,7 +378,7 @@ def test_sideband_refuses_short_windows_and_odd_tones():
         m.sideband_dbc(t, v, windows=[])
 
 
-# --------------------------------------------------------------------------------- slots
+#---- slots -------------------------------------------------------------------
 
 STEP_CODES = [0, 36, 8, 44, 16, 52, 24, 60, 32, 4, 40, 12, 48, 20, 56, 28]
 
@@ -432,7 +433,7 @@ def test_slot_errors_refuse_garbled_sequences():
         m.slot_phase_errors(t, v, [5e-9, 10e-9, 20e-9], [0, 8, 16])
 
 
-# --------------------------------------------------------------------------------- power
+#---- power -------------------------------------------------------------------
 
 def test_power_known_answer():
     t = nonuniform_time(40e-9, h=10e-12)
@@ -457,7 +458,7 @@ def test_power_refuses_source_current_sign_and_bad_window():
         m.power_mw(t, i, 2.5, np.ones(t.size), 1.2, 10e-9, 30e-9)
 
 
-# --------------------------------------------------------------------------------- wrdata
+#---- wrdata ------------------------------------------------------------------
 
 def test_read_states_case_gives_known_errors():
     d = m.read_wrdata(CASES / "ac_states_q1db.txt", ["v(outp)", "V(OUTN)"], states=64)

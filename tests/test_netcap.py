@@ -1,4 +1,6 @@
-"""Tests of layout/netcap.py: a small netlist with known sums, and the inputs it must refuse."""
+###############################################################################
+# test_netcap.py  Tests of the net capacitance sums
+###############################################################################
 
 import sys
 from pathlib import Path

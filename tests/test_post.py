@@ -1,7 +1,6 @@
-"""Tests of the ripple and ip1db post scripts (arivec.post: cmd_ripple, cmd_ip1db) on synthetic
-records laid out as their decks write them: known answers, the worst window in both orders, and
-records that must be refused (a code step inside a window, a missing ripple, an unsettled or
-misplaced power step, a garbled or missing file)."""
+###############################################################################
+# test_post.py  Tests of the transient post scripts
+###############################################################################
 
 import math
 
@@ -49,7 +48,7 @@ def run(monkeypatch, capsys, folder, cmd, vdd_logic="1.2"):
     return rc, figures, out, err
 
 
-# ------------------------------------------------------------------------------------- ripple
+#---- ripple ------------------------------------------------------------------
 
 def ripple_record(sidebands, t_end=122.6e-9, change_at=None, step_in=None, ripple=10e-3,
                   vdd_logic=1.2, seed=5):
@@ -149,7 +148,7 @@ def test_ripple_refuses_short_missing_and_garbled_records(tmp_path, monkeypatch,
     assert rc == 1 and not fig and "not a number" in err
 
 
-# ------------------------------------------------------------------------------------- ip1db
+#---- ip1db -------------------------------------------------------------------
 
 def vs_of(p_dbm):
     return math.sqrt(8 * 50 * 1e-3 * 10 ** (p_dbm / 10))
@@ -246,7 +245,7 @@ def test_ip1db_refuses_short_missing_and_garbled_records(tmp_path, monkeypatch, 
     assert rc == 1 and not fig and "NaN" in err
 
 
-# -------------------------------------------------------------------------------------- step
+#---- step --------------------------------------------------------------------
 
 STEP_CODES = post.SEQUENCES["step"]
 STEP_LAUNCH = [7.5e-9 + 5e-9 * k for k in range(len(STEP_CODES))]     # benches/step.spice

@@ -1,6 +1,6 @@
-"""Tests of the figure functions of arivec.reviewbench (design review R1, R2, R4, R5): synthetic
-S21 sets with known answers, worst values picked in both orders, and garbled inputs that must
-raise. No simulation runs here."""
+###############################################################################
+# test_reviewbench.py  Tests of the design review figures
+###############################################################################
 
 import math
 
@@ -39,7 +39,7 @@ def worst_by_hand(bit_gain):
     return worst
 
 
-# ---- words (R1, R2) --------------------------------------------------------------------------
+#---- words (R1, R2) ----------------------------------------------------------
 
 def test_perfect_binary_weighting_gives_zero():
     f = rb.word_figures(path_s21())
@@ -114,7 +114,7 @@ def test_garbled_words_raise(bad):
         rb.word_figures(bad)
 
 
-# ---- gain (R4) -------------------------------------------------------------------------------
+#---- gain (R4) ---------------------------------------------------------------
 
 def test_gain_chain_known_answer():
     vs = 1.0
@@ -146,7 +146,7 @@ def test_garbled_gain_raises(args):
         rb.gain_figures(*args)
 
 
-# ---- trim sweep (R5) -------------------------------------------------------------------------
+#---- trim sweep (R5) ---------------------------------------------------------
 
 I_REF = 0.41 * np.exp(1j * np.radians(12.0))
 
@@ -250,7 +250,7 @@ def test_garbled_trim_raises(q, i):
         rb.trim_figures(q, i)
 
 
-# ---- the word states -------------------------------------------------------------------------
+#---- the word states ---------------------------------------------------------
 
 def test_path_state_bits():
     s = rb.path_state(22, trim_word=14)

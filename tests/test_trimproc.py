@@ -1,5 +1,6 @@
-"""Tests of arivec.trimproc: the design law, the path-gain fit, the procedure on synthetic dies
-(known path gains, a Q trim that follows a known law), out-of-range dies and swapped signs."""
+###############################################################################
+# test_trimproc.py  Tests of the trim procedure
+###############################################################################
 
 import math
 

@@ -1,62 +1,54 @@
-* base_driver_tb: stand-alone check of the base drivers of all five weights (not a signoff bench).
-* Each weight wt = 1, 2, 4, 8, 16 has its own level shifter, an out driver (y, yb) and a dump
-* driver (y and yb swapped), loaded by the four bases of each line (steer_load.spice: two sides
-* of the enabled VGA sharing wt x 130 uA between out and dump, two idle sides). All five bits
-* rise together at 2 ns (word 0 -> 31) and fall at 12 ns, from one 50 ohm source with 50 ps
-* edges into the shifters' inputs; vhi and vlo come from the bench rails (steer_load.spice).
-* Prints per weight:
-*   drop_mv_wN     vhi - out with the line on (base-current drop), last ns of the 10 ns hold
-*   iline_ua_wN    the line's current from vhi (its bases' current) in that window
-*   tau_ns_wN      rising out line against vhi: time from 63.2 % to 86.5 % of its swing (one tau)
-*   settle_ns_wN   from the input edge (a at vdd_logic / 2) until vhi - out stays within 4 mV
-*                  of its final value (the line against its rail: the rail's own recovery from
-*                  the code change's charge is the bias tree's, and moves every line alike)
-*   settle_lo_ns_wN  the dump line, falling on the same edge, against vlo likewise
-*   tau_lo_ns_wN   that falling dump line's tau, measured as tau_ns_wN
-*   mbb_mv_wN      over both edges, the lowest of max(out, dump) above vlo: make-before-break
-*                  holds while it stays well above 0 (both lines never at vlo together)
-* and drop_spread_mv (largest minus smallest drop: the conducting bases' spread, review R2),
-* vhi_dip_mv (how far the bench's vhi rail dips when word 0 -> 31 draws its lines' charge).
+* base_driver_tb: drivers of all five weights on their base-line loads
+*******************************************************************************
+* base_driver_tb.spice  Base drivers: drop, settling and make-before-break
+*******************************************************************************
+* Not a sign-off bench. All five bits rise together at 2 ns (word 0 to 31) and fall at 12 ns.
+* settle_ns is against the line's own rail, since the rail's recovery from the code change's
+* charge is the bias tree's and moves every line alike. mbb_mv stays well above 0 while
+* make-before-break holds.
+
 .include circuits/level_shifter.spice
 .include circuits/base_driver.spice
 .include benches/dev/steer_load.spice
 
-VDDLS vdd_ls 0 dc {vdd}
-VDDL vddl 0 dc {vdd_logic}
-VDDR vddr 0 dc {vdd}
-VA ain 0 pulse(0 {vdd_logic} 2n 50p 50p 9.95n 40n)
-RA ain a 50
-XRAIL vddr vhi vlo 0 rails
+*---- supplies, input and rails ----------------------------------------------
+VDDLS vdd_ls 0   dc  {vdd}
+VDDL  vddl   0   dc  {vdd_logic}
+VDDR  vddr   0   dc  {vdd}
+VA    ain    0   pulse(0 {vdd_logic} 2n 50p 50p 9.95n 40n)
+RA    ain    a   50
+XRAIL vddr   vhi vlo 0 rails
 
-XLS1 a vddl vdd_ls 0 y1 yb1 level_shifter
-VI1 vhi vhi1 dc 0
-XOUT1 y1 yb1 vhi1 vlo 0 out1 base_driver wt=1
-XDMP1 yb1 y1 vhi vlo 0 dmp1 base_driver wt=1
-XLD1 out1 dmp1 vddr 0 line_pair_load nx=1
+*---- one shifter and driver pair a weight ------------------------------------
+XLS1  a    vddl vdd_ls 0   y1             yb1  level_shifter
+VI1   vhi  vhi1 dc     0
+XOUT1 y1   yb1  vhi1   vlo 0              out1 base_driver wt=1
+XDMP1 yb1  y1   vhi    vlo 0              dmp1 base_driver wt=1
+XLD1  out1 dmp1 vddr   0   line_pair_load nx=1
 
-XLS2 a vddl vdd_ls 0 y2 yb2 level_shifter
-VI2 vhi vhi2 dc 0
-XOUT2 y2 yb2 vhi2 vlo 0 out2 base_driver wt=2
-XDMP2 yb2 y2 vhi vlo 0 dmp2 base_driver wt=2
-XLD2 out2 dmp2 vddr 0 line_pair_load nx=2
+XLS2  a    vddl vdd_ls 0   y2             yb2  level_shifter
+VI2   vhi  vhi2 dc     0
+XOUT2 y2   yb2  vhi2   vlo 0              out2 base_driver wt=2
+XDMP2 yb2  y2   vhi    vlo 0              dmp2 base_driver wt=2
+XLD2  out2 dmp2 vddr   0   line_pair_load nx=2
 
-XLS4 a vddl vdd_ls 0 y4 yb4 level_shifter
-VI4 vhi vhi4 dc 0
-XOUT4 y4 yb4 vhi4 vlo 0 out4 base_driver wt=4
-XDMP4 yb4 y4 vhi vlo 0 dmp4 base_driver wt=4
-XLD4 out4 dmp4 vddr 0 line_pair_load nx=4
+XLS4  a    vddl vdd_ls 0   y4             yb4  level_shifter
+VI4   vhi  vhi4 dc     0
+XOUT4 y4   yb4  vhi4   vlo 0              out4 base_driver wt=4
+XDMP4 yb4  y4   vhi    vlo 0              dmp4 base_driver wt=4
+XLD4  out4 dmp4 vddr   0   line_pair_load nx=4
 
-XLS8 a vddl vdd_ls 0 y8 yb8 level_shifter
-VI8 vhi vhi8 dc 0
-XOUT8 y8 yb8 vhi8 vlo 0 out8 base_driver wt=8
-XDMP8 yb8 y8 vhi vlo 0 dmp8 base_driver wt=8
-XLD8 out8 dmp8 vddr 0 line_pair_load nx=8
+XLS8  a    vddl vdd_ls 0   y8             yb8  level_shifter
+VI8   vhi  vhi8 dc     0
+XOUT8 y8   yb8  vhi8   vlo 0              out8 base_driver wt=8
+XDMP8 yb8  y8   vhi    vlo 0              dmp8 base_driver wt=8
+XLD8  out8 dmp8 vddr   0   line_pair_load nx=8
 
-XLS16 a vddl vdd_ls 0 y16 yb16 level_shifter
-VI16 vhi vhi16 dc 0
-XOUT16 y16 yb16 vhi16 vlo 0 out16 base_driver wt=16
-XDMP16 yb16 y16 vhi vlo 0 dmp16 base_driver wt=16
-XLD16 out16 dmp16 vddr 0 line_pair_load16
+XLS16  a     vddl  vdd_ls 0   y16 yb16  level_shifter
+VI16   vhi   vhi16 dc     0
+XOUT16 y16   yb16  vhi16  vlo 0   out16 base_driver wt=16
+XDMP16 yb16  y16   vhi    vlo 0   dmp16 base_driver wt=16
+XLD16  out16 dmp16 vddr   0   line_pair_load16
 
 .options method=gear reltol=1e-4 warn=1 maxwarns=20
 .control

@@ -1,5 +1,8 @@
-* header for stand-alone runs, corner fast_cold: ff, bcs passives and HBT, 2.625 V, 1.32 V, -40 C
-* (set ngspice's sourcepath to $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models in .spiceinit)
+*******************************************************************************
+* hdr_fast_cold.spice  Corner fast_cold for stand-alone runs
+*******************************************************************************
+* ff, bcs passives and HBT, 2.625 V, 1.32 V, -40 C
+* .spiceinit must set sourcepath to the kit's ngspice models folder
 .lib cornerMOSlv.lib mos_ff
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_bcs

@@ -1,5 +1,8 @@
-* header for stand-alone runs, corner rc_bcs: typical MOS and HBT, best-case rppd and MIM (low R, low C), 2.5 V, 27 C
-* (set ngspice's sourcepath to $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models in .spiceinit)
+*******************************************************************************
+* hdr_rc_bcs.spice  Corner rc_bcs for stand-alone runs
+*******************************************************************************
+* typical MOS and HBT, best-case rppd and MIM (low R, low C), 2.5 V, 27 C
+* .spiceinit must set sourcepath to the kit's ngspice models folder
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_bcs

@@ -1,5 +1,8 @@
-* header for stand-alone runs, corner rc_wcs: typical MOS and HBT, worst-case rppd and MIM (high R, high C), 2.5 V, 27 C
-* (set ngspice's sourcepath to $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models in .spiceinit)
+*******************************************************************************
+* hdr_rc_wcs.spice  Corner rc_wcs for stand-alone runs
+*******************************************************************************
+* typical MOS and HBT, worst-case rppd and MIM (high R, high C), 2.5 V, 27 C
+* .spiceinit must set sourcepath to the kit's ngspice models folder
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_wcs

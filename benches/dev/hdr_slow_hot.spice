@@ -1,5 +1,8 @@
-* header for stand-alone runs, corner slow_hot: ss, wcs passives and HBT, 2.375 V, 1.08 V, 85 C
-* (set ngspice's sourcepath to $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models in .spiceinit)
+*******************************************************************************
+* hdr_slow_hot.spice  Corner slow_hot for stand-alone runs
+*******************************************************************************
+* ss, wcs passives and HBT, 2.375 V, 1.08 V, 85 C
+* .spiceinit must set sourcepath to the kit's ngspice models folder
 .lib cornerMOSlv.lib mos_ss
 .lib cornerMOShv.lib mos_ss
 .lib cornerRES.lib res_wcs

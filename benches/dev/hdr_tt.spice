@@ -1,5 +1,8 @@
-* header for stand-alone runs, corner tt: typical models, 2.5 V, 1.2 V, 27 C
-* (set ngspice's sourcepath to $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models in .spiceinit)
+*******************************************************************************
+* hdr_tt.spice  Corner tt for stand-alone runs
+*******************************************************************************
+* typical models, 2.5 V, 1.2 V, 27 C
+* .spiceinit must set sourcepath to the kit's ngspice models folder
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -1,25 +1,24 @@
-* level_shifter_tb: stand-alone check of one level shifter (not a signoff bench).
-* a: 0 / vdd_logic from a 50 ohm source with 50 ps edges; rises at 2 ns, falls at 12 ns.
-* Load: the out/dump pair of base drivers of weight 16 (y to the out line's vlo switch and the
-* dump line's vhi switch, yb the other two), with their line loads of npn13G2 bases.
-* Prints the four propagation delays (a at vdd_logic / 2 to y or yb at vdd / 2), the 10-90 %
-* edges of y and yb, and the static current of the shifter from vdd and vdd_logic in each state,
-* averaged over the last 1 ns of each 10 ns hold (from the transient), and from the operating
-* point with a = 0.
+* level_shifter_tb: one level shifter with its base-driver load
+*******************************************************************************
+* level_shifter_tb.spice  Level shifter: delays, edges and static current
+*******************************************************************************
+* Not a sign-off bench. The input rises at 2 ns and falls at 12 ns. Static currents come from
+* the last ns of each hold and from the operating point with a = 0.
+
 .include circuits/level_shifter.spice
 .include circuits/base_driver.spice
 .include benches/dev/steer_load.spice
 
-VDDLS vdd_ls 0 dc {vdd}
-VDDL vddl 0 dc {vdd_logic}
-VDDR vddr 0 dc {vdd}
-VA ain 0 pulse(0 {vdd_logic} 2n 50p 50p 9.95n 40n)
-RA ain a 50
-XLS a vddl vdd_ls 0 y yb level_shifter
-XRAIL vddr vhi vlo 0 rails
-XOUT y yb vhi vlo 0 out base_driver wt=16
-XDMP yb y vhi vlo 0 dump base_driver wt=16
-XLD out dump vddr 0 line_pair_load16
+VDDLS vdd_ls 0    dc     {vdd}
+VDDL  vddl   0    dc     {vdd_logic}
+VDDR  vddr   0    dc     {vdd}
+VA    ain    0    pulse(0 {vdd_logic} 2n 50p 50p 9.95n 40n)
+RA    ain    a    50
+XLS   a      vddl vdd_ls 0   y yb   level_shifter
+XRAIL vddr   vhi  vlo    0   rails
+XOUT  y      yb   vhi    vlo 0 out  base_driver wt=16
+XDMP  yb     y    vhi    vlo 0 dump base_driver wt=16
+XLD   out    dump vddr   0   line_pair_load16
 
 .options method=gear reltol=1e-4 warn=1 maxwarns=20
 .control

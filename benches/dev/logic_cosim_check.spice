@@ -1,13 +1,10 @@
-* logic_cosim_check: the arivec logic in d_cosim with its transistor output buffers, alone.
-* Feeds the step sequence of the specification (section 5) at 200 MHz and prints, for every
-* clock period, the code on the inputs at its rising edge and the words on the buffered outputs
-* at its end, so the latency (two clocks, input register to output) and the levels can be read.
-* Also prints the clock-to-output delay of the buffered outputs and their levels.
-*
-* Stand-alone, not a sign-off bench: `scripts/build_logic.sh --check` builds the logic and runs
-* this deck in build/logic/cosim_check/, a folder with a copy of the kit's .spiceinit (PDK set to
-* ihp-sg13g2) and a link named $root to the project root, which stands in for the sign-off tool's
-* $ROOT in the part's path to the Icarus image (ngspice reads the unreplaced name in lower case).
+* logic_cosim_check: the logic in d_cosim with its output buffers, alone
+*******************************************************************************
+* logic_cosim_check.spice  Latency and levels of the co-simulated logic
+*******************************************************************************
+* Not a sign-off bench: scripts/build_logic.sh --check runs it in build/logic/cosim_check/.
+* There a link named $root points at the project root, standing in for the sign-off tool's
+* $ROOT, which ngspice reads in lower case when it is not replaced.
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../parts/logic.spice
