@@ -1,7 +1,7 @@
 # arivec: the specification's commands (specification, section 1).
 #   make sim CORNER=tt   AC over all 64 states at a corner: RMS phase and amplitude error, 8 to 11 GHz
 #   make trim DIE=mc3    the production trim on fixed-seed mismatch die 3 (typical corner)
-#   make logic           the decoder bench (Icarus)
+#   make logic           the decoder bench and the reset test (Icarus), then the OpenROAD flow
 #   make layout          draw the VGA core, `signoff run` on signoff/vga_core.toml (DRC, LVS,
 #                        extraction, the core bench), then the extracted net capacitances
 #   make test            the measurement code's tests (pytest)
@@ -47,6 +47,8 @@ trim: build
 
 logic:
 	bash benches/decoder.sh
+	bash benches/reset.sh
+	bash flow/run.sh
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -1,21 +1,6 @@
-// arivec_ctrl: phase-code decoder of the arivec vector-sum phase shifter (sg13g2_stdcell, 1.2 V).
-//
-// Latency: a code (and trim word) present at rising clock edge n is taken by the input rank at
-// edge n and reaches the outputs from the output rank at edge n+1: two clocks from the input
-// register to the output, one clock period after capture. Benches place their slots with this.
-//
-// Rank 1 registers code and trim; the decode (table look-up, quadrant rotation) sits between the
-// ranks; rank 2 registers every output, so the level shifters only ever see flip-flop outputs
-// and never a decode glitch.
-//
-// Decode: j = code[3:0] picks the first-quadrant pair (|I|, |Q|) from the generated table;
-// q = code[5:4] rotates it by q x 90 deg. In odd quadrants the words swap; the signs (I, Q) are
-// (+,+), (-,+), (-,-), (+,-) for q = 0..3, so code 16 is +90 deg (wi 0, wq 31, Q+).
-// sel_i = 1 enables the I- path (I negative), sel_q = 1 the Q- path.
-//
-// Reset (rst_n low, asynchronous assert): outputs of code 0 (wi 31, wq 0, I+ and Q+) and
-// tq = 14, the trim word's 0 dB code (higher words lower the Q gain). tq is the trim word,
-// registered through both ranks so that it changes on the same edge as the words it trims.
+//=============================================================================
+// arivec_ctrl.sv  Phase-code decoder and trim register
+//=============================================================================
 
 module arivec_ctrl (
   input  logic       clk,
@@ -33,7 +18,8 @@ module arivec_ctrl (
 
 `include "arivec_table.svh"
 
-  // Rank 1: input registers.
+  //---- input rank -----------------------------------------------------------
+
   logic [5:0] code_r;
   logic [4:0] trim_r;
 
@@ -47,7 +33,8 @@ module arivec_ctrl (
     end
   end
 
-  // Decode: table entry, then rotation by the quadrant.
+  //---- decode ---------------------------------------------------------------
+
   logic [1:0] quad;
   logic [9:0] entry;
   logic [4:0] mag_i, mag_q;
@@ -58,12 +45,17 @@ module arivec_ctrl (
   assign entry   = arivec_table_entry(code_r[3:0]);
   assign mag_i   = entry[9:5];
   assign mag_q   = entry[4:0];
-  assign wi_d    = quad[0] ? mag_q : mag_i;       // odd quadrant: (I, Q) -> (-Q, I), words swap
+
+  // quadrant rotation
+  assign wi_d    = quad[0] ? mag_q : mag_i;       // odd quadrants swap the words
   assign wq_d    = quad[0] ? mag_i : mag_q;
   assign sel_i_d = quad[1] ^ quad[0];             // I negative in quadrants 1 and 2
   assign sel_q_d = quad[1];                       // Q negative in quadrants 2 and 3
 
-  // Rank 2: output registers.
+  //---- output rank ----------------------------------------------------------
+
+  // Every output leaves a flip-flop, so the level shifters never see a decode glitch. The trim
+  // word goes through both ranks to change on the same edge as the words it trims.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       wi    <= 5'd31;

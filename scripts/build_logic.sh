@@ -1,19 +1,15 @@
 #!/usr/bin/env bash
-# Builds what ngspice's d_cosim needs to run the arivec logic inside transistor benches:
-# build/logic/arivec_ctrl_cosim.vvp, the Icarus image of rtl/arivec_ctrl_cosim.v around
-# rtl/arivec_ctrl.sv. benches/parts/logic.spice loads it as $ROOT/build/logic/arivec_ctrl_cosim.vvp
-# (the sign-off tool replaces $ROOT; see build/logic/NOTES.md). Stops first if
-# rtl/arivec_table.svh no longer matches arivec/table.py.
-#
-#   scripts/build_logic.sh           build
-#   scripts/build_logic.sh --check   build, then run benches/dev/logic_cosim_check.spice alone in
-#                                    build/logic/cosim_check/ (one ngspice, one thread)
+###############################################################################
+# build_logic.sh  Icarus image of the logic for d_cosim
+###############################################################################
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 out=$root/build/logic
 mkdir -p "$out"
 
+#---- build -------------------------------------------------------------------
+# table header up to date
 python3 "$root/scripts/gen_table.py" --check > /dev/null
 
 for f in /usr/local/lib/ngspice/ivlng.so /usr/local/lib/ngspice/ivlng.vpi; do
@@ -25,11 +21,11 @@ iverilog -g2012 -Wall -Wno-timescale -I "$root/rtl" -o "$out/arivec_ctrl_cosim.v
     "$root/rtl/arivec_ctrl_cosim.v" "$root/rtl/arivec_ctrl.sv"
 echo "built $out/arivec_ctrl_cosim.vvp"
 
+#---- cosim check (--check) ---------------------------------------------------
 [ "${1:-}" = "--check" ] || exit 0
 
-# Stand-alone run of the check deck. Under the sign-off tool, $ROOT in the part's sim_args is
-# replaced by the project root; here a link of that name (ngspice lower-cases the unreplaced
-# string) in the run folder points at the project root instead.
+# The sign-off tool replaces $ROOT in the part's sim_args with the project root. Here a link of
+# that name in the run folder (ngspice lower-cases the string it leaves) stands in for it.
 run=$out/cosim_check
 mkdir -p "$run"
 cd "$run"

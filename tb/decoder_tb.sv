@@ -1,36 +1,17 @@
-// decoder_tb: self-checking bench of arivec_ctrl (row decoder_bench, figure decoder.failures).
-//
-// A 200 MHz clock; inputs change on the falling edge, outputs are sampled on the falling edge
-// before the inputs move. A code presented at rising edge n must appear after edge n+1 (the
-// module's stated latency), so the sample on the falling edge after rising edge m must show
-// the code presented at edge m-1 (the reset values for the first edge after a reset). An
-// output one clock early or late is a failure, as is any output change away from a rising
-// clock edge.
-//
-// Each of the 64 codes is checked five times, once with each trim word 0, 1, 14, 30, 31
-// (320 clocks, every code and trim word different from the one before), then the design is
-// reset asynchronously in mid-cycle and the specification's step sequence follows. Checks
-// against the reference model (tb/ref_model.sv, which does not use the generated table):
-//   words      wi, wq equal to the nearest 5-bit pair to 31 x (|cos|, |sin|) of code x 5.625 deg
-//   signs      sel_i, sel_q from the quadrant: (+,+), (-,+), (-,-), (+,-)
-//   swap       in odd quadrants wi, wq are the quadrant-0 pair of code[3:0], swapped
-//   angle      the signed vector within 1.0 deg of code x 5.625 deg (mod 360)
-//   magnitude  |(wi, wq)| within 31 +- 1.5
-//   code16     code 16 gives exactly wi 0, wq 31, Q+ (+90 deg)
-//   trim       tq equals the trim word presented with the code
-//   reset      wi 31, wq 0, sel_i 0, sel_q 0, tq 14 while rst_n is low
-//   unknown    no X or Z on any output at a sample
-//   glitch     outputs change only at a rising clock edge
-// Codes 15, 16, 17, 47, 48 and 49 are named in the printout. The last line is "failures = N".
+//=============================================================================
+// decoder_tb.sv  Self-checking testbench of arivec_ctrl
+//=============================================================================
 
 `timescale 1ns / 1ps
 
 module decoder_tb;
   import arivec_ref_pkg::*;
 
-  localparam real PERIOD_NS = 5.0;   // 200 MHz
-  localparam int  N_MAIN    = 320;   // 64 codes x 5 trim words
+  localparam real PERIOD_NS = 5.0;
+  localparam int  N_MAIN    = 320;    // 64 codes x 5 trim words
   localparam int  N_STEP    = 16;
+
+  //---- stimulus and design --------------------------------------------------
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -46,16 +27,18 @@ module decoder_tb;
 
   always #(PERIOD_NS / 2.0) clk = ~clk;
 
-  int failures = 0;
-  int printed  = 0;
+  int failures   = 0;
+  int printed    = 0;
   int named_seen[64];
 
-  int trims[5] = '{0, 1, 14, 30, 31};
+  int trims[5]           = '{0, 1, 14, 30, 31};
   int step_codes[N_STEP] = '{0, 36, 8, 44, 16, 52, 24, 60, 32, 4, 40, 12, 48, 20, 56, 28};
 
-  // Applied stimulus, by clock index since the last reset release.
+  // stimulus by clock since the reset release
   int seq_code[400];
   int seq_trim[400];
+
+  //---- checks ---------------------------------------------------------------
 
   task automatic fail(input string what);
     failures++;
@@ -76,7 +59,7 @@ module decoder_tb;
     return (^{wi, wq, sel_i, sel_q, tq}) !== 1'bx;
   endfunction
 
-  // Do the words and enables show exactly the decode of code c? (tq is checked on its own.)
+  // words and signs of code c
   function automatic bit shows(input int c);
     logic [11:0] r;
     r = ref_decode(c);
@@ -95,9 +78,8 @@ module decoder_tb;
                      wi, wq, sel_i, sel_q, tq, when));
   endtask
 
-  // Full check of the outputs against code c and trim word t (presented two samples earlier).
-  // prev/next are the codes and trims presented one clock before and after, for the latency
-  // diagnosis (-1 where there is none; -2 stands for the reset values).
+  // Code c and trim word t against the outputs. The neighbours pc, pt and nc, nt name a latency
+  // error (-1 where there is none, -2 for the reset state).
   task automatic check_code(input int c, input int t, input int pc, input int pt,
                             input int nc, input int nt);
     logic [11:0] r, r0;
@@ -108,7 +90,7 @@ module decoder_tb;
       fail($sformatf("unknown: code %0d outputs %b %b %b %b %b", c, wi, wq, sel_i, sel_q, tq));
       return;
     end
-    // Latency first: showing a neighbour's code instead of this one is one clock off.
+    // latency
     if (!shows(c)) begin
       if (nc >= 0 && shows(nc))
         fail($sformatf("latency: code %0d expected, the outputs show code %0d (one clock early)",
@@ -128,6 +110,7 @@ module decoder_tb;
         fail($sformatf("latency: trim word %0d expected, tq shows the previous one, %0d (one clock late)",
                        t, pt));
     end
+    // decode
     r  = ref_decode(c);
     r0 = ref_decode(c & 15);
     if (wi != r[11:7] || wq != r[6:2])
@@ -160,7 +143,8 @@ module decoder_tb;
     end
   endtask
 
-  // Glitch check: any output change must coincide with a rising clock edge.
+  //---- glitch monitor -------------------------------------------------------
+
   realtime last_rise = -1.0;
   always @(posedge clk) last_rise = $realtime;
   logic monitor_on = 1'b0;
@@ -169,10 +153,10 @@ module decoder_tb;
       fail($sformatf("glitch: outputs changed at %0.3f ns, last rising edge %0.3f ns",
                      $realtime, last_rise));
 
-  // Run a sequence of n codes from a reset release. Called on the falling edge where rst_n
-  // rises: code 0 of the sequence is driven at once, so the first rising edge takes it. The
-  // sample on the falling edge after rising edge e (e = 0, 1, ...) must show the code taken at
-  // edge e-1: the reset values for e = 0, then the sequence. Code s+1 is driven after sample s.
+  //---- sequences ------------------------------------------------------------
+
+  // Starts on the falling edge of the reset release. Inputs move and outputs are sampled on
+  // falling edges, and the sample after rising edge e shows the code taken at edge e-1.
   task automatic run_sequence(input int n);
     int pc, pt, nc, nt;
     code = seq_code[0][5:0];
@@ -198,7 +182,7 @@ module decoder_tb;
   initial begin
     for (int c = 0; c < 64; c++) named_seen[c] = 0;
 
-    // Reset held for three clocks with a non-zero code on the inputs.
+    // power-on reset, code 37 on the inputs
     rst_n = 1'b0;
     code  = 6'd37;
     trim  = 5'd3;
@@ -206,17 +190,17 @@ module decoder_tb;
       @(negedge clk);
       check_reset("(during the power-on reset)");
     end
-    rst_n = 1'b1;          // released on a falling edge, away from the rising one
+    rst_n = 1'b1;
     monitor_on = 1'b1;
 
-    // Every code with every trim word: code n x 37 + 5 (mod 64), trim word n mod 5.
+    // every code with every trim word
     for (int n = 0; n < N_MAIN; n++) begin
       seq_code[n] = (n * 37 + 5) % 64;
       seq_trim[n] = trims[n % 5];
     end
     run_sequence(N_MAIN);
 
-    // Asynchronous reset in mid-cycle: the outputs must clear at once, without a clock edge.
+    // asynchronous reset in mid-cycle
     @(posedge clk);
     #1.3;
     monitor_on = 1'b0;
@@ -232,7 +216,7 @@ module decoder_tb;
     rst_n = 1'b1;
     monitor_on = 1'b1;
 
-    // The specification's step sequence, with trim words that differ from clock to clock.
+    // step sequence, trim words changing every clock
     for (int n = 0; n < N_STEP; n++) begin
       seq_code[n] = step_codes[n];
       seq_trim[n] = trims[(n + 2) % 5];
@@ -245,7 +229,7 @@ module decoder_tb;
     $finish(0);
   end
 
-  // Watchdog: a hung bench must not pass.
+  // watchdog
   initial begin
     #(PERIOD_NS * 1000);
     $display("FAIL: watchdog expired");

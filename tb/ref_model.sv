@@ -1,9 +1,6 @@
-// Reference model of the arivec phase decoder, written from the plan's rule and not from the
-// generated table: code k stands for k x 5.625 deg; the words are the 5-bit pair (|I|, |Q|)
-// nearest by Euclidean distance to 31 x (|cos|, |sin|) of that angle, and the signs (I, Q) are
-// (+,+), (-,+), (-,-), (+,-) for quadrant k[5:4] = 0..3 (sel = 1 where the sign is negative).
-// Because the nearest-pair rule is symmetric in I and Q, this gives the swapped words in odd
-// quadrants without naming the swap; the bench checks the swap separately.
+//=============================================================================
+// ref_model.sv  Reference decode of the phase code
+//=============================================================================
 
 `timescale 1ns / 1ps
 
@@ -13,7 +10,9 @@ package arivec_ref_pkg;
   localparam real STEP_DEG = 5.625;
   localparam real PI       = 3.14159265358979323846;
 
-  // {wi[4:0], wq[4:0], sel_i, sel_q} for a code 0..63.
+  // Built from the nearest-pair rule and never from the generated table, so that a table error
+  // shows. The rule is symmetric in I and Q, which gives the odd quadrants' swap without
+  // naming it. Returns {wi, wq, sel_i, sel_q}.
   function automatic logic [11:0] ref_decode(input int code);
     real a, x, y, d, best;
     int  bi, bq, q;
@@ -41,7 +40,7 @@ package arivec_ref_pkg;
     return {bi[4:0], bq[4:0], si, sq};
   endfunction
 
-  // Angle in degrees, 0 to 360, of the signed vector that the words and enables put together.
+  // angle of the signed vector, 0 to 360 deg
   function automatic real vec_angle_deg(input int wi, input int wq, input logic sel_i,
                                         input logic sel_q);
     real x, y, a;
@@ -56,7 +55,7 @@ package arivec_ref_pkg;
     return $sqrt(1.0 * wi * wi + 1.0 * wq * wq);
   endfunction
 
-  // Signed difference a - b wrapped into (-180, 180].
+  // wrapped into (-180, 180]
   function automatic real wrap_deg(input real d);
     while (d > 180.0) d = d - 360.0;
     while (d <= -180.0) d = d + 360.0;
