@@ -23,7 +23,7 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X $inputs
 #---- outputs -----------------------------------------------------------------
 # The level shifters are not clocked, so the outputs need only settle within the period. Each
 # output drives a level shifter, whose input inverter and 32 um high-voltage pull-down take
-# about 80 fF; 0.1 pF covers the wire.
+# 81 fF at tt (benches/dev/level_shifter_cin.spice); 0.1 pF covers the wire.
 set_output_delay -max 0.0 -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 set_load 0.1 [all_outputs]

@@ -48,13 +48,17 @@ and 1.32 V). Mismatch: eight fixed seeds at tt. The limits are the specification
 | Function: path-switching crossings | at most 5.6 deg | 1.66 | 0.92 | 0.75 | 1.82 | | extracted core |
 | Headroom, least V_CE of the cascode stack | at least 0.5 V | 0.887 | 0.762 | 0.628 | 0.938 | | extracted core |
 | Decoder bench failures | 0 | 0 | | | | | logic |
+| Reset test: output bits unknown after reset (logic-1) | 0 | 0 | | | | | logic |
+| Flow: routing and antenna violations (logic-1) | 0 | 0 | | | | | routed logic |
+| Flow: worst setup slack, slow and fast cells, 200 MHz (logic-1) | at least 0 ns | 1.566 | | | | | routed logic |
+| Flow: worst hold slack, slow and fast cells (logic-1) | at least 0 ns | 0.114 | | | | | routed logic |
 | Model against transistors | within 1.0 deg | not built yet | | | | | |
 | Stretch: untrimmed RMS phase error | at most 5.6 deg | 1.09 | 1.02 | 1.05 | 1.10 | not run | extracted core |
 | Stretch: S11, 8 to 11 GHz | at most -10 dB | -12.9 | -12.6 | -12.7 | -13.1 | | extracted core |
 | RMS phase error of the core alone, 10 GHz (vga_core.toml) | at most 4.0 deg | 0.98 | 0.68 | 0.65 | 1.03 | | extracted core |
 
-All figures are from ci-7, which was green (SIGNOFF OPEN for arivec with only the items of
-signoff/pending open, SIGNOFF PASS for vga_core, both planted faults caught) in 19.8 minutes and
+All figures are from ci-7 except the four marked logic-1 (section Logic). Run ci-7 was green
+(SIGNOFF OPEN for arivec with only the items of signoff/pending open, SIGNOFF PASS for vga_core, both planted faults caught) in 19.8 minutes and
 111 CPU-minutes of user time on 8 cores, within the 150 CPU-minutes that a two-core landing
 allows (doc/cpu.md). Run ci-8, the same on the next commit (documents, pending rows and the
 crossings record only), was green with the same verdicts in 22.1 minutes and 130 CPU-minutes,
@@ -87,6 +91,102 @@ prints. The design review's findings and the tests that show each fix are in
 doc/design_review.rst; the failures met, with their attempts, in doc/failures.md; CI's CPU time
 in doc/cpu.md; the corner crossings in doc/crossings.md.
 
+## Logic
+
+The logic registers the 6-bit phase code and the 5-bit trim word on the 200 MHz clock, decodes
+the code, and registers every output again, so the level shifters see only flip-flop outputs
+and never a decode glitch. The decode looks up the first-quadrant pair (|I|, |Q|) of code[3:0]
+in the table that scripts/gen_table.py writes from arivec/table.py, and code[5:4] rotates it in
+90 deg steps. Odd quadrants swap the two words, and the signs (I, Q) are (+,+), (-,+), (-,-) and
+(+,-) in quadrants 0 to 3, so code 16 is +90 deg (wi 0, wq 31, Q positive). The trim word passes
+through both ranks, so it changes on the same edge as the words it trims. The RTL is
+rtl/arivec_ctrl.sv, for sg13g2_stdcell at 1.2 V.
+
+The ports are listed below.
+
+| port | bits | direction | function |
+|---|---|---|---|
+| clk | 1 | in | 200 MHz clock, rising edge |
+| rst_n | 1 | in | reset, active low, asserted asynchronously and released on the clock |
+| code | 6 | in | phase code k, for k x 5.625 deg |
+| trim | 5 | in | I/Q trim word, 14 for 0 dB, higher words lowering the Q gain |
+| wi, wq | 5 each | out | I and Q steering words |
+| sel_i, sel_q | 1 each | out | 1 enables the I- or Q- path (negative sign) |
+| tq | 5 | out | the registered trim word |
+
+The latency and the reset state, which the benches are built on, are given in the table below.
+
+| item | value |
+|---|---|
+| latency | a code and trim word taken at rising edge n reach the outputs at edge n+1 |
+| reset state | wi 31, wq 0, sel_i 0, sel_q 0, tq 14 (code 0 at the 0 dB trim word) |
+| after the release | the reset state holds until the second rising edge |
+
+The outputs take the reset state as soon as rst_n falls, with the clock running or stopped and
+whatever the inputs carry. After the release the input registers take code and trim at every
+rising edge, so the array controller must present a valid code and trim word by the first one.
+
+### Benches
+
+Two Icarus testbenches check the logic. The decoder testbench (benches/decoder.sh, figure
+decoder.failures) compares every code at five trim words, and the step sequence, with a
+reference model written from the nearest-pair rule. It also checks the latency, the reset state
+and that the outputs change only on a rising edge. The reset testbench (benches/reset.sh, figure
+reset.unknown_outputs) leaves code and trim unknown (X) through every reset, and asserts rst_n
+with the clock stopped low, stopped high and running, in mid-cycle and on a rising edge. Every
+output bit is sampled every 0.25 ns from the first assertion, and the bits found X or Z are
+counted. The bench also fails when a known output leaves the reset state too early, or when tq
+does not follow the trim word after the release. The same testbench runs on a gate-level
+netlist with the kit's cell models, without delays (NETLIST=file).
+
+### Flow
+
+flow/run.sh runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2)
+from synthesis of rtl/ (Yosys with read_slang) to the routed and filled block, on one thread,
+in $SIGNOFF_DIR or else build/flow. The flow repairs timing against the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty of sg13g2_stdcell together. Each corner is then timed in an
+OpenSTA session of its own on the routed block with the flow's OpenRCX parasitics, and the
+routed netlist runs the reset testbench. The constraints (flow/constraint.sdc) are listed below.
+
+| constraint | value |
+|---|---|
+| clock | 5 ns (200 MHz), propagated |
+| derate | 5 %, early and late, on cells and nets |
+| code, trim and rst_n | from the array controller, 2.5 ns at most and 0.3 ns at least after the clock, driven by sg13g2_buf_2 |
+| outputs | settled within the 5 ns period (output delay 0), 0.1 pF each |
+
+Each output drives a level shifter, whose input inverter and 32 um high-voltage pull-down take
+81 fF at tt (benches/dev/level_shifter_cin.spice, the shifter alone on the schematic), and
+0.1 pF covers the wire. Besides the two corners and a 0.1 ns hold margin, the settings
+(flow/config.mk) put the routing tracks on the cells' grid, use one clock buffer type in
+clusters of 8, leave out the IR-drop analysis, and give both routers one access point a pin
+(flow/pin_access.tcl). In trial runs the last made routing about four times cheaper in CPU time,
+with the same clean result.
+
+Run **logic-1** is `signoff sim signoff/arivec.toml` with the benches decoder, reset and flow on
+the commit that holds these files (2026-12-21). Its figures are given below.
+
+| figure | value |
+|---|---|
+| decoder failures | 0 |
+| reset test, output bits unknown, RTL | 0 |
+| reset test, output bits unknown, routed netlist | 0 |
+| routing DRC errors | 0 |
+| antenna violations | 0 |
+| worst setup slack, slow corner | 1.566 ns |
+| worst setup slack, fast corner | 2.107 ns |
+| worst hold slack, slow corner | 0.114 ns |
+| worst hold slack, fast corner | 0.121 ns |
+| cells | 157 (28 flip-flops, 45 buffers from timing repair, 5 clock buffers) |
+| cell area | 2,517 um^2 |
+| block | 123.5 x 123.5 um, 33 % of the core used |
+| CPU time of the flow bench | 57 s of user time (70 s of wall time) |
+
+The worst setup path is the reset release's recovery check at the slow corner. The worst hold
+path ends at an input register at the slow corner, close to the 0.1 ns margin that the flow's
+hold repair aims for. The core is sized for 30 % use, and the stock power rings add 17.5 um on
+each side.
+
 ## Commands
 
     make sim CORNER=tt     AC over all 64 states at one corner: prints the RMS phase and amplitude
@@ -99,7 +199,7 @@ in doc/cpu.md; the corner crossings in doc/crossings.md.
     make check             builds everything from source, runs pytest, runs `signoff run` on each
                            configuration in signoff/, then prints signoff/pending
 
-Also: `make logic` (the decoder bench), `make test` (pytest) and `make crossings` (each block's
+Also: `make logic` (the decoder bench, the reset test and the OpenROAD flow), `make test` (pytest) and `make crossings` (each block's
 shortest bench at the corner crossings, outside CI; doc/crossings.md). `make model` is not built
 yet and says so. `make build` draws the core's GDS and writes its extracted netlist, so `make
 check` finds them. The layout script runs under KLayout's Python, `PYTHON_EXE`.
@@ -125,7 +225,8 @@ that failed is listed in `signoff/pending`; it is not a sign-off.
 | circuits/ | one block a file: vga_core (drawn), ppf, bias, combiner, level_shifter, base_driver, and the top arivec |
 | layout/ | the VGA core's layout script (klayout.db on the kit's PCells), the net capacitance report, the selft=0 copy of the extraction |
 | rtl/ | the logic (arivec_ctrl.sv), its generated table, the d_cosim wrapper |
-| tb/ | the decoder bench and its reference model |
+| tb/ | the decoder and reset testbenches, the reference model |
+| flow/ | the OpenROAD flow of the logic: settings, constraints, the run script and its timing script |
 | benches/ | plain ngspice decks (step, crossings, ripple, ip1db, bias, ppf_load), bench parts (balun, next stage, logic, code sequences), dev checks and the corner-crossing configuration |
 | arivec/ | Python: measurement definitions (measure.py), the trim procedure (trimproc.py), the AC benches (acbench.py), the core bench, review benches, post scripts, the steering table |
 | scripts/ | generators (steering table, code sequences) and the logic build |
