@@ -2,7 +2,6 @@
 ###############################################################################
 # reset.sh  Icarus reset test of the logic
 ###############################################################################
-# NETLIST=file runs the same testbench on a gate-level netlist with the kit's cell models.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -14,6 +13,7 @@ cd "$run"
 rm -f reset_tb.vvp reset.log compile.log
 
 #---- compile -----------------------------------------------------------------
+# the RTL, or NETLIST with the kit's cell models
 if [ -n "$netlist" ]; then
     sources=("$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v" "$netlist")
     echo "reset: gate-level netlist $netlist"

@@ -10,13 +10,13 @@ module reset_tb;
   localparam real SAMPLE_NS = 0.25;
   localparam int  N_PRINT   = 40;
 
-  //---- stimulus and design --------------------------------------------------
+  //---- design ---------------------------------------------------------------
 
-  logic       clk = 1'b0;
+  logic       clk    = 1'b0;
   logic       clk_on = 1'b0;
-  logic       rst_n = 1'b1;
-  logic [5:0] code = 6'bx;
-  logic [4:0] trim = 5'bx;
+  logic       rst_n  = 1'b1;
+  logic [5:0] code   = 6'bx;
+  logic [4:0] trim   = 5'bx;
   wire  [4:0] wi, wq, tq;
   wire        sel_i, sel_q;
 
@@ -199,7 +199,7 @@ module reset_tb;
   initial begin
     #(PERIOD_NS * 200);
     $display("FAIL: watchdog expired");
-    $finish(1);
+    $finish(0);
   end
 
 endmodule
