@@ -180,7 +180,7 @@ the commit that holds these files (2026-12-21). Its figures are given below.
 | cells | 157 (28 flip-flops, 45 buffers from timing repair, 5 clock buffers) |
 | cell area | 2,517 um^2 |
 | block | 123.5 x 123.5 um, 33 % of the core used |
-| CPU time of the flow bench | 58 s of user time (76 s of wall time) |
+| CPU time of the flow bench | 58 s of user time |
 
 The worst setup path is the reset release's recovery check at the slow corner. The worst hold
 path ends at an input register at the slow corner, close to the 0.1 ns margin that the flow's
