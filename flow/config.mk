@@ -22,7 +22,7 @@ export HOLD_SLACK_MARGIN    = 0.1
 export CORE_UTILIZATION     = 30
 export PLACE_DENSITY        = 0.6
 
-# The platform's tracks miss the cells' grid; these pitches match it.
+# The platform's tracks miss the cells' grid, so these follow it.
 export MAKE_TRACKS          = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL        = $(FLOW_DIR)/fastroute.tcl
 
