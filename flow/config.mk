@@ -26,6 +26,10 @@ export PLACE_DENSITY        = 0.6
 export MAKE_TRACKS          = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL        = $(FLOW_DIR)/fastroute.tcl
 
+#---- ports -------------------------------------------------------------------
+# Outputs through sg13g2_buf_2, the driver that the transistor benches give the level shifters
+export BUFFER_PORTS_ARGS    = -inputs -outputs -buffer_cell sg13g2_buf_2
+
 #---- clock tree --------------------------------------------------------------
 # Liberty's fanout limit of 8 binds the clock buffers too.
 export CTS_CLUSTER_SIZE     = 8
