@@ -20,7 +20,7 @@ Ain [%vd(clk vss) %vd(rst_n vss) %vd(code5 vss) %vd(code4 vss) %vd(code3 vss) %v
 
 *---- logic -------------------------------------------------------------------
 * One input and one output vector, since vlnggen reorders ports. The 200 ps delay is the
-* output rank's CLK->Q (sg13g2_dfrbp_1 at typical, 0.17 to 0.19 ns in Liberty).
+* output rank's CLK->Q at typical.
 Alogic [d_clk d_rst_n d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_t4 d_t3 d_t2 d_t1 d_t0]
 +      [d_wi4 d_wi3 d_wi2 d_wi1 d_wi0 d_wq4 d_wq3 d_wq2 d_wq1 d_wq0 d_si d_sq
 +       d_tq4 d_tq3 d_tq2 d_tq1 d_tq0] arivec_ctrl_cosim
@@ -37,7 +37,7 @@ Aout [d_wi4 d_wi3 d_wi2 d_wi1 d_wi0 d_wq4 d_wq3 d_wq2 d_wq1 d_wq0 d_si d_sq
 + t_rise=50p t_fall=50p
 
 *---- output buffers ----------------------------------------------------------
-* Drive 2: a level-shifter input and its wire, about 20 fF, in under 0.1 ns
+* sg13g2_buf_2 as in the routed block; each drives a level-shifter input of 81 fF at tt
 Xb_wi4 wi4   n_wi4 vdd_logic vss sg13g2_buf_2
 Xb_wi3 wi3   n_wi3 vdd_logic vss sg13g2_buf_2
 Xb_wi2 wi2   n_wi2 vdd_logic vss sg13g2_buf_2

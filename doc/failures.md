@@ -4,7 +4,7 @@ Each: symptom, cause, fix, and the run that showed it. Items 1 to 19 are schemat
 item 20 on the VGA core is drawn, and each item says whether its run used the extracted core.
 "Attempts" counts the recorded tries at a limit still missed.
 
-## VGA core
+## 1. VGA core
 
 1. **Operating points stall on the idle VGA.** Symptom: a dev sweep of the 32 words of one path
    took 177 s and left 6 states unconverged (NaN). Cause: the kit's VBIC thermal network on
@@ -26,7 +26,7 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
    greater than specified by vmax" warnings on the rppd loads and rails: no vmax in the card.
    Left as they are; the kit's resistor ratings are checked again when the core is drawn.
 
-## Bias
+## 2. Bias
 
 4. **vcm too low, tail sinks at 0.28 V.** Symptom: dev operating point at tt: tail node 0.36 V.
    Cause: the first cut stacked two replica diodes under an emitter follower; its 2.2 V node
@@ -59,7 +59,7 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
    change 0.45 deg over the words. The trim cells also cost less gain (5.3 units each at word
    14 against 9.1 on each path before).
 
-## PPF (blocks helper's notes, merged)
+## 3. PPF
 
 7. **Imbalance residue at the RC corners.** Symptom: with poles at 7.5 and 12 GHz the loaded
    PPF's imbalance moved 0.49 dB across the band at res/cap bcs. Cause: -20 % RC pushes the first
@@ -68,7 +68,7 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
    first stage left the Q bases with no DC path. Fix: node cm takes its DC from inp and inn
    through 1 kohm each.
 
-## Level shifter and base driver
+## 4. Level shifter and base driver
 
 9. **Level shifter slower than planned.** First cut 0.67 ns at tt; tried a tapered output, a
    wider latch, a symmetric output and coupling capacitors. Kept a 32/4 um latch: 0.46 ns at tt,
@@ -77,7 +77,7 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
 10. **Base-line tau 0.31 ns at slow_hot.** Cause: hv PMOS on-resistance at 85 C. Fix: 4 um per
     unit weight: 0.24 ns at slow_hot.
 
-## Benches and measurement code
+## 5. Benches and measurement code
 
 11. **AC runs refused at slow_hot.** Symptom: "singular matrix" in 6 of 33 states' first Newton
     attempt; ngspice's gmin stepping then converged. Cause: acbench treated the warning as a
@@ -112,7 +112,7 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
     slow_cold). If the crash comes back it goes on the pending list as a 'tool:' row.
 
 
-## Second step: review repairs, corners and the drawn core
+## 6. Second step: review repairs, corners and the drawn core
 
 17. **Tail sinks 10 % low, follower sinks high (design review V2).** Run: the bias bench at the
     four corners (schematic). Symptom: the 10 mA tails delivered 8.83 to 9.00 mA and the 8 mA
@@ -181,7 +181,7 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
     zero word runs from 13 to 20 and the span down misses on samples 5 and 1 (1.36 and
     1.46 dB).
 
-## Drawn VGA core
+## 7. Drawn VGA core
 
 20. **Summing-node wiring three times the estimate.** Run: `signoff extract
     signoff/vga_core.toml` on the first floorplan: 109 fF on each summing node against the
