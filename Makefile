@@ -4,6 +4,8 @@
 #   make logic           the decoder bench (Icarus)
 #   make layout          draw the VGA core, `signoff run` on signoff/vga_core.toml (DRC, LVS,
 #                        extraction, the core bench), then the extracted net capacitances
+#   make model           the Verilog-A model against the transistors at a corner, then the model's
+#                        Touchstone record over 8 to 11 GHz at every trim word
 #   make test            the measurement code's tests (pytest)
 #   make check           build everything from source, pytest, `signoff run` on each configuration,
 #                        then print signoff/pending
@@ -12,19 +14,22 @@ CORNER ?= tt
 DIE ?= mc1
 PYTHON ?= python3
 PYTHON_EXE ?= python3
+OPENVAF ?= openvaf
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 GDS := build/layout/vga_core.gds
 EXTRACTED := build/extracted/vga_core_selft0.spice
+OSDI := build/model/arivec.osdi
+MODEL_RUN := build/model/$(CORNER)/spec/model/$(CORNER)
 
 .PHONY: all build sim trim logic test check crossings layout model clean
 
 all: build
 
 # Everything the benches need, from source: the logic's Icarus image for d_cosim, the
-# generated files checked against their generators, and the VGA core's GDS.
-build: $(EXTRACTED)
+# generated files checked against their generators, the VGA core's GDS and the compiled model.
+build: $(EXTRACTED) $(OSDI)
 	$(PYTHON) scripts/gen_table.py --check
 	$(PYTHON) scripts/gen_code_pwl.py --check
 	bash scripts/build_logic.sh
@@ -38,6 +43,10 @@ $(GDS): layout/vga_core.py
 $(EXTRACTED): $(GDS) circuits/vga_core.spice layout/selft0.py
 	$(SIGNOFF) extract -D core_netlist= signoff/vga_core.toml vga_core --to build/extracted/magic
 	$(PYTHON) layout/selft0.py build/extracted/magic/vga_core.spice $@
+
+$(OSDI): model/arivec.va
+	mkdir -p $(dir $@)
+	$(OPENVAF) model/arivec.va -o $@
 
 sim: build
 	$(SIGNOFF) sim signoff/arivec.toml sim --corner $(CORNER)
@@ -70,8 +79,15 @@ layout:
 	$(SIGNOFF) run signoff/vga_core.toml
 	$(PYTHON) layout/netcap.py build/extracted/magic/vga_core.spice ip in qp qn outp outn
 
-model:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# The model bench at one corner, its 64 states beside the transistors', then the model alone at
+# every trim word (build/model/touchstone/trimNN/codeKK.s2p). A missed row still prints the table
+# and writes the record, and fails the target.
+model: build
+	@status=0; \
+	$(SIGNOFF) sim signoff/arivec.toml model --corner $(CORNER) --out build/model/$(CORNER) -j 1 \
+	  || status=$$?; \
+	$(PYTHON) -m arivec.modelbench table $(MODEL_RUN) && \
+	$(PYTHON) -m arivec.modelbench record $(MODEL_RUN) build/model/touchstone && exit $$status
 
 clean:
 	rm -rf build

@@ -1,13 +1,10 @@
 // ---------------------------------------------------------------------------------------------
 // arivec.va  Small-signal and compression model of the arivec macro
 // ---------------------------------------------------------------------------------------------
-// The words, signs and trim bits are analog inputs: a bit is 1 above vdd_logic / 2. The model
-// is continuous-time and linear but for the input pairs' tanh limit, so it serves AC analyses
-// and transients alike. Every parameter below is fitted by arivec/modelbench.py at one corner
-// and written into the deck's model card; the defaults are the tt fit.
 
 `include "disciplines.vams"
 
+// the words, signs and trim bits arrive as voltages: a bit is 1 above vdd_logic / 2
 `define BIT(pin) ((V(pin, vss) > 0.5 * V(vdd_logic, vss)) ? 1.0 : 0.0)
 
 module arivec(rf_in_p, rf_in_n, vcm, rf_out_p, rf_out_n, iref, vdd, vdd_logic, vss,
@@ -33,87 +30,90 @@ module arivec(rf_in_p, rf_in_n, vcm, rf_out_p, rf_out_n, iref, vdd, vdd_logic, v
     branch (ef_p, rf_out_p)   out_p;
     branch (ef_n, rf_out_n)   out_n;
 
+    // The bench fits every parameter at its corner and writes them into the deck's model card;
+    // the defaults are its fit at tt.
+
     // ---- PPF: each branch of circuits/ppf.spice on its own ---------------------------------
-    parameter real r1_0   = 100.0    from (0:inf);     // stage 1 resistors
-    parameter real r1_1   = 100.0    from (0:inf);
-    parameter real r1_2   = 100.0    from (0:inf);
-    parameter real r1_3   = 100.0    from (0:inf);
-    parameter real c1_0   = 238e-15  from (0:inf);     // stage 1 capacitors
-    parameter real c1_1   = 238e-15  from (0:inf);
-    parameter real c1_2   = 238e-15  from (0:inf);
-    parameter real c1_3   = 238e-15  from (0:inf);
-    parameter real r2_0   = 200.0    from (0:inf);     // stage 2 resistors
-    parameter real r2_1   = 200.0    from (0:inf);
-    parameter real r2_2   = 200.0    from (0:inf);
-    parameter real r2_3   = 200.0    from (0:inf);
-    parameter real c2_0   = 68e-15   from (0:inf);     // stage 2 capacitors
-    parameter real c2_1   = 68e-15   from (0:inf);
-    parameter real c2_2   = 68e-15   from (0:inf);
-    parameter real c2_3   = 68e-15   from (0:inf);
-    parameter real rcm_p  = 1000.0   from (0:inf);     // cm feed
-    parameter real rcm_n  = 1000.0   from (0:inf);
-    parameter real cw_ip  = 5e-15    from [0:inf);     // wire load of each output
-    parameter real cw_in  = 5e-15    from [0:inf);
-    parameter real cw_qp  = 5e-15    from [0:inf);
-    parameter real cw_qn  = 5e-15    from [0:inf);
-    parameter real cp_inp = 2.6e-15  from [0:inf);     // resistor bodies at each node
-    parameter real cp_inn = 2.6e-15  from [0:inf);
-    parameter real cp_cm  = 5.3e-15  from [0:inf);
-    parameter real cp_s0  = 2.5e-15  from [0:inf);
-    parameter real cp_s1  = 2.5e-15  from [0:inf);
-    parameter real cp_s2  = 2.5e-15  from [0:inf);
-    parameter real cp_s3  = 2.5e-15  from [0:inf);
+    parameter real r1_0    = 100.0      from (0:inf);    // stage 1 resistors
+    parameter real r1_1    = 100.0      from (0:inf);
+    parameter real r1_2    = 100.0      from (0:inf);
+    parameter real r1_3    = 100.0      from (0:inf);
+    parameter real c1_0    = 237.4e-15  from (0:inf);    // stage 1 capacitors
+    parameter real c1_1    = 237.3e-15  from (0:inf);
+    parameter real c1_2    = 237.4e-15  from (0:inf);
+    parameter real c1_3    = 237.3e-15  from (0:inf);
+    parameter real r2_0    = 199.8      from (0:inf);    // stage 2 resistors
+    parameter real r2_1    = 199.8      from (0:inf);
+    parameter real r2_2    = 199.8      from (0:inf);
+    parameter real r2_3    = 199.8      from (0:inf);
+    parameter real c2_0    = 68.14e-15  from (0:inf);    // stage 2 capacitors
+    parameter real c2_1    = 68.14e-15  from (0:inf);
+    parameter real c2_2    = 68.14e-15  from (0:inf);
+    parameter real c2_3    = 68.14e-15  from (0:inf);
+    parameter real rcm_p   = 976.6      from (0:inf);    // cm feed
+    parameter real rcm_n   = 976.6      from (0:inf);
+    parameter real cw_ip   = 5.946e-15  from [0:inf);    // wire load of each output
+    parameter real cw_in   = 5.946e-15  from [0:inf);
+    parameter real cw_qp   = 5.924e-15  from [0:inf);
+    parameter real cw_qn   = 5.924e-15  from [0:inf);
+    parameter real cp_inp  = 2.592e-15  from [0:inf);    // resistor bodies at each node
+    parameter real cp_inn  = 2.592e-15  from [0:inf);
+    parameter real cp_cm   = 5.295e-15  from [0:inf);
+    parameter real cp_s0   = 2.472e-15  from [0:inf);
+    parameter real cp_s1   = 2.465e-15  from [0:inf);
+    parameter real cp_s2   = 2.472e-15  from [0:inf);
+    parameter real cp_s3   = 2.465e-15  from [0:inf);
 
     // ---- VGA input, vcm and reference ------------------------------------------------------
-    parameter real rin    = 2200.0   from (0:inf);     // one enabled and one idle base a node
-    parameter real cin    = 73e-15   from [0:inf);
-    parameter real vcm_dc = 1.44;
-    parameter real rvcm   = 580.0    from (0:inf);
-    parameter real cvcm   = 2e-12    from [0:inf);
-    parameter real vgs_ref = 1.57;                     // diode-connected PMOS on iref
-    parameter real rref   = 700.0    from (0:inf);
+    parameter real rin     = 3939.0     from (0:inf);    // one enabled and one idle base a node
+    parameter real cin     = 65.95e-15  from [0:inf);
+    parameter real vcm_dc  = 1.424;
+    parameter real rvcm    = 580.0      from (0:inf);
+    parameter real cvcm    = 2e-12      from [0:inf);
+    parameter real vgs_ref = 1.57;                       // diode-connected PMOS on iref
+    parameter real rref    = 700.0      from (0:inf);
 
     // ---- VGA: input pair and the five steering bits ----------------------------------------
-    parameter real vlim   = 0.1      from (0:inf);     // tanh limit of the input pair
-    parameter real g0     = 0.7e-3   from [0:inf);     // bit transconductances, A/V
-    parameter real g1     = 1.4e-3   from [0:inf);
-    parameter real g2     = 2.8e-3   from [0:inf);
-    parameter real g3     = 5.6e-3   from [0:inf);
-    parameter real g4     = 11.2e-3  from [0:inf);
-    parameter real tau0   = 3.7e-12  from [0:inf);     // bit poles
-    parameter real tau1   = 3.7e-12  from [0:inf);
-    parameter real tau2   = 3.7e-12  from [0:inf);
-    parameter real tau3   = 3.7e-12  from [0:inf);
-    parameter real tau4   = 3.7e-12  from [0:inf);
-    parameter real gvga   = 0.0      from [0:inf);     // output admittance of the core
-    parameter real cvga   = 0.4e-12;                   // at no current, and its rise
-    parameter real cunit  = 0.0;                       // a unit of steered current
+    parameter real vlim    = 0.1475     from (0:inf);    // tanh limit of the input pair
+    parameter real g0      = 893.9e-6   from [0:inf);    // bit transconductances, A/V
+    parameter real g1      = 1.788e-3   from [0:inf);
+    parameter real g2      = 3.575e-3   from [0:inf);
+    parameter real g3      = 7.148e-3   from [0:inf);
+    parameter real g4      = 14.3e-3    from [0:inf);
+    parameter real tau0    = 2.749e-12  from [0:inf);    // bit poles
+    parameter real tau1    = 2.748e-12  from [0:inf);
+    parameter real tau2    = 2.748e-12  from [0:inf);
+    parameter real tau3    = 2.746e-12  from [0:inf);
+    parameter real tau4    = 2.746e-12  from [0:inf);
+    parameter real gvga    = 819.8e-6   from [0:inf);    // output admittance of the core
+    parameter real cvga    = 411.5e-15;                  // at no current, and its rise
+    parameter real cunit   = 520.8e-18;                  // a unit of steered current
 
     // ---- trim cells: T units against the word's 31 -----------------------------------------
-    parameter real t_ref  = 4.8;                       // I cells' T where g0..g4 were fitted
-    parameter real tq_ped = 1.3;                       // Q cells: pedestal and bit weights
-    parameter real tq_b0  = 0.24;
-    parameter real tq_b1  = 0.48;
-    parameter real tq_b2  = 0.96;
-    parameter real tq_b3  = 1.92;
-    parameter real tq_b4  = 3.84;
-    parameter real ti_ped = 0.8;                       // I cells, on the complement word
-    parameter real ti_b0  = 0.24;
-    parameter real ti_b1  = 0.48;
-    parameter real ti_b2  = 0.96;
-    parameter real ti_b3  = 1.92;
-    parameter real ti_b4  = 3.84;
+    parameter real t_ref   = 4.946;                      // I cells' T where g0..g4 were fitted
+    parameter real tq_ped  = 1.321;                      // Q cells: pedestal and bit weights
+    parameter real tq_b0   = 0.2434;
+    parameter real tq_b1   = 0.4861;
+    parameter real tq_b2   = 0.97;
+    parameter real tq_b3   = 1.934;
+    parameter real tq_b4   = 3.851;
+    parameter real ti_ped  = 0.8133;                     // I cells, on the complement word
+    parameter real ti_b0   = 0.2446;
+    parameter real ti_b1   = 0.4885;
+    parameter real ti_b2   = 0.9749;
+    parameter real ti_b3   = 1.944;
+    parameter real ti_b4   = 3.868;
 
     // ---- combiner and emitter followers ----------------------------------------------------
-    parameter real rl     = 31.0     from (0:inf);     // rppd load
-    parameter real ll     = 283e-12  from [0:inf);     // peaking inductor
-    parameter real csum   = 0.1e-12  from [0:inf);     // summing node, less the core's
-    parameter real aef    = 0.93;                      // follower gain and delay
-    parameter real tau_ef = 1.6e-12  from [0:inf);
-    parameter real vbe    = 0.86;
-    parameter real rout   = 6.0      from (0:inf);     // follower output
-    parameter real lout   = 20e-12   from [0:inf);
-    parameter real cout   = 40e-15   from [0:inf);
+    parameter real rl      = 30.35      from (0:inf);    // rppd load
+    parameter real ll      = 282.7e-12  from [0:inf);    // peaking inductor
+    parameter real csum    = 44.73e-15  from [0:inf);    // summing node, less the core's
+    parameter real aef     = 0.9304;                     // follower gain and delay
+    parameter real tau_ef  = 1.546e-12  from [0:inf);
+    parameter real vbe     = 0.8637;
+    parameter real rout    = 6.389      from (0:inf);    // follower output
+    parameter real lout    = 3.697e-12  from [0:inf);
+    parameter real cout    = 0.0        from [0:inf);
 
     real wi_0, wi_1, wi_2, wi_3, wi_4, wq_0, wq_1, wq_2, wq_3, wq_4;
     real t_0, t_1, t_2, t_3, t_4;
