@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -29,6 +30,7 @@ WORD0 = trimproc.WORD0
 LOAD_R = 100.0                 # benches/parts/load100.spice
 LOAD_C = 30e-15
 TAIL_V = 0.55                  # tail node of a conducting VGA
+LINE_R = 1500.0                # base drivers' vhi switch a unit of bit weight, about
 DIAG_WORDS = (22, 22)          # state 8, the most current into the summing nodes
 SWEEP_V = (-0.4, 0.4, 0.02)    # differential base voltage of the DC transfer
 
@@ -550,14 +552,19 @@ def core_bench(folder, levels, vsum_dc, vsum_diag):
     """The extracted core with its tails, rails and trim lines from the bias bench, bases at vcm
     with a differential drive and summing nodes held at their DC level: the I+ path's 32 words
     at 10 GHz (output current a volt across the bases), the output admittance at state 0 and
-    at state 8 (summing nodes at vsum_diag), and the DC transfer at state 0."""
+    at state 8 (summing nodes at vsum_diag), and the DC transfer at state 0.
+
+    The tails sink their current down to about 0.1 V, and each base line has a resistance of
+    LINE_R over its bit weight, as a driver has: with ideal sources there, the operating point
+    needed source stepping or a transient at slow_cold, and the drops stay equal on every line,
+    so the shares do not move."""
     vhi, vlo = levels["v(vhi)"], levels["v(vlo)"]
     lines = _deck_head("VGA core") + [
         "XCORE ip in qp qn outp outn vdd 0 tail_i tail_q sel_i sel_ib sel_q sel_qb "
         + " ".join(BASE_LINES) + " btrim_i btrim_q vga_core",
         "VDD vdd 0 {vdd}",
-        f"ITI tail_i 0 {levels['itail_i']:.6g}",
-        f"ITQ tail_q 0 {levels['itail_q']:.6g}",
+        f"BTI tail_i 0 I = {levels['itail_i']:.6g} * tanh(v(tail_i) / 0.05)",
+        f"BTQ tail_q 0 I = {levels['itail_q']:.6g} * tanh(v(tail_q) / 0.05)",
         "VSI sel_i 0 0",
         "VSIB sel_ib 0 {vdd}",
         "VSQ sel_q 0 0",
@@ -572,13 +579,16 @@ def core_bench(folder, levels, vsum_dc, vsum_diag):
         "VQN qn bb 0",
         f"VOP outp 0 DC {vsum_dc:.6g}",
         f"VON outn 0 DC {vsum_dc:.6g}",
-    ] + [f"V_{line} {line} 0 {line_level(line, (0, 0), vhi, vlo):.6g}" for line in BASE_LINES]
+    ]
+    for line in BASE_LINES:
+        lines += [f"V_{line} {line}_d 0 {line_level(line, (0, 0), vhi, vlo):.6g}",
+                  f"R_{line} {line}_d {line} {LINE_R / 2 ** int(line[-1]):g}"]
 
     def words(w):
         return [f"alter V_{line} dc = {line_level(line, w, vhi, vlo):.6g}" for line in BASE_LINES]
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite",
-              "option noinit noopiter gminfactor=5"]
+              "option noinit gminfactor=5"]
     for w in range(32):
         lines += words((w, 0)) + [_spot_ac(),
                                   "let gw = (von#branch - vop#branch) / 2",
@@ -775,7 +785,14 @@ def trim_model(folder, card, supplies):
 # ---------------------------------------------------------------------------------------------
 # commands
 
+def _cpu_s():
+    """User time of this process and its finished simulations, in seconds."""
+    return (resource.getrusage(resource.RUSAGE_SELF).ru_utime
+            + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+
 def cmd_run():
+    cpu = [_cpu_s()]
     d = os.environ.get("SIGNOFF_DIR")
     if not d:
         raise BenchError("$SIGNOFF_DIR is not set: run this through signoff")
@@ -786,6 +803,7 @@ def cmd_run():
     params, notes = fit_model(folder, supplies)
     card = folder / "model_card.spice"
     card.write_text(card_text(params))
+    cpu.append(_cpu_s())
 
     # model: trim, then the 64 states over the band
     model_dir = folder / "model"
@@ -794,12 +812,14 @@ def cmd_run():
                                   [(k, rec.word) for k in range(N_STATES)], "states", band=True)
     band = measure.band_errors(f, s21_band.T)
     s21_model = s21_band[:, acbench.trim_point(f)]
+    cpu.append(_cpu_s())
 
     # transistors at the model's word
     res = acbench.run_states([(k, rec.word) for k in range(N_STATES)], folder, "transistors",
                              band=False)
     _one_point("transistors", res[0])
     s21_transistors = math.sqrt(2.0) * res[1][:, 0]
+    cpu.append(_cpu_s())
 
     cmp = compare(s21_model, s21_transistors)
     (folder / "model_states.txt").write_text(
@@ -826,6 +846,8 @@ def cmd_run():
           f"to 11 GHz is at {band.worst_phase_hz / 1e9:.1f} GHz")
     for n in notes:
         print(f"# {n}")
+    print(f"# user time: block benches {cpu[1] - cpu[0]:.1f} s, model {cpu[2] - cpu[1]:.1f} s, "
+          f"transistors {cpu[3] - cpu[2]:.1f} s")
     return 0
 
 
