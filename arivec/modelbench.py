@@ -557,7 +557,8 @@ def core_bench(folder, levels, vsum_dc, vsum_diag):
     The tails sink their current down to about 0.1 V, and each base line has a resistance of
     LINE_R over its bit weight, as a driver has: with ideal sources there, the operating point
     needed source stepping or a transient at slow_cold, and the drops stay equal on every line,
-    so the shares do not move."""
+    so the shares do not move. Each state goes straight to gmin stepping, as in the AC benches:
+    the direct solve, tried first, left word 31 without an operating point at slow_hot."""
     vhi, vlo = levels["v(vhi)"], levels["v(vlo)"]
     lines = _deck_head("VGA core") + [
         "XCORE ip in qp qn outp outn vdd 0 tail_i tail_q sel_i sel_ib sel_q sel_qb "
@@ -588,7 +589,7 @@ def core_bench(folder, levels, vsum_dc, vsum_diag):
         return [f"alter V_{line} dc = {line_level(line, w, vhi, vlo):.6g}" for line in BASE_LINES]
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite",
-              "option noinit gminfactor=5"]
+              "option noinit noopiter gminfactor=5"]
     for w in range(32):
         lines += words((w, 0)) + [_spot_ac(),
                                   "let gw = (von#branch - vop#branch) / 2",
