@@ -48,12 +48,14 @@ and 1.32 V). Mismatch: eight fixed seeds at tt. The limits are the specification
 | Function: path-switching crossings | at most 5.6 deg | 1.66 | 0.92 | 0.75 | 1.82 | | extracted core |
 | Headroom, least V_CE of the cascode stack | at least 0.5 V | 0.887 | 0.762 | 0.628 | 0.938 | | extracted core |
 | Decoder bench failures | 0 | 0 | | | | | logic |
-| Model against transistors | within 1.0 deg | not built yet | | | | | |
+| Model against transistors: difference of the RMS phase error, 10 GHz | within 1.0 deg | 0.012 | 0.044 | 0.027 | 0.000 | | extracted core |
+| The model's own RMS phase error, 10 GHz, after its trim | at most 4.0 deg | 0.65 | | | | | model |
 | Stretch: untrimmed RMS phase error | at most 5.6 deg | 1.09 | 1.02 | 1.05 | 1.10 | not run | extracted core |
 | Stretch: S11, 8 to 11 GHz | at most -10 dB | -12.9 | -12.6 | -12.7 | -13.1 | | extracted core |
 | RMS phase error of the core alone, 10 GHz (vga_core.toml) | at most 4.0 deg | 0.98 | 0.68 | 0.65 | 1.03 | | extracted core |
 
-All figures are from ci-7, which was green (SIGNOFF OPEN for arivec with only the items of
+The model's two rows are from run model-1 (section Model); every other figure is from ci-7,
+which was green (SIGNOFF OPEN for arivec with only the items of
 signoff/pending open, SIGNOFF PASS for vga_core, both planted faults caught) in 19.8 minutes and
 111 CPU-minutes of user time on 8 cores, within the 150 CPU-minutes that a two-core landing
 allows (doc/cpu.md). Run ci-8, the same on the next commit (documents, pending rows and the
@@ -87,6 +89,70 @@ prints. The design review's findings and the tests that show each fix are in
 doc/design_review.rst; the failures met, with their attempts, in doc/failures.md; CI's CPU time
 in doc/cpu.md; the corner crossings in doc/crossings.md.
 
+## Model
+
+model/arivec.va is a Verilog-A model of the whole macro with the ports of the top subcircuit, so
+it takes the transistors' place in the AC bench (50 ohm source, bench balun, 100 ohm next
+stage). `make build` compiles it with OpenVAF into build/model/arivec.osdi. The logic inputs are
+voltages, a bit being 1 above vdd_logic / 2. The model is linear but for a tanh limit at each
+VGA input, and each block is written as its own equations. The table below lists them with the
+block bench that fits each; every block bench simulates the sign-off corner's models and cells.
+
+| block | model | block bench |
+|---|---|---|
+| PPF | each resistor and capacitor of circuits/ppf.spice as its own branch, the resistor bodies' capacitance at each node and each output's wire load | the PPF with the VGA inputs on its outputs, driven from each input in turn over 8 to 11 GHz; Kirchhoff's current law at every node is linear in the branches and is solved by least squares |
+| VGA inputs | R \|\| C on each PPF output | the core bench's input admittance at 10 GHz |
+| VGA | a tanh limit, then five bit transconductances, each behind its own first-order pole, summed over the set bits; sel inverts a path | the extracted core alone with its tails, rails and trim lines set from the bias bench: the I+ path's 32 words at 10 GHz, and a DC transfer at state 0 |
+| trim | a path keeps (31 + T_ref) / (31 + T) of its current, T being its trim cells' units: a pedestal and one weight a DAC bit, the I cells on the complement word | the bias tree with two steering-node replicas on each trim line, a DC sweep over the 32 trim words |
+| summing nodes | the rppd load in series with the peaking inductor, the node's capacitance, and the core's output admittance, which grows with the steered current | the combiner and the next stage with an AC current into the summing nodes; the core's output admittance at states 0 and 8 |
+| followers | a gain with a delay behind R and L | the combiner bench's transfer and output impedance |
+
+The `model` bench (arivec/modelbench.py) runs the block benches, writes the fitted parameters as
+a model card into its run folder, and runs the production trim procedure on the model. At the
+word it chooses, the model and the transistors (the AC bench's states, extracted core) each solve
+the 64 states at 10 GHz. The bench prints model_err_deg, the difference of the two RMS phase
+errors (row model_agreement, every corner), model_rms_phase_deg (row model_rms_phase, tt),
+transistor_rms_phase_deg, the worst differences state by state, and each part's user time. The
+table below gives the figures of run model-1, `signoff sim signoff/arivec.toml model --corner C
+-j 1` at each corner on commit f4fbb6e, one corner or two at a time.
+
+| figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| model_err_deg (row model_agreement, within 1.0 deg) | 0.012 | 0.044 | 0.027 | 0.000 |
+| RMS phase error, model / transistors, deg | 0.652 / 0.640 | 0.727 / 0.683 | 0.678 / 0.651 | 0.605 / 0.605 |
+| RMS amplitude error, model / transistors, dB | 0.064 / 0.066 | 0.066 / 0.070 | 0.064 / 0.067 | 0.065 / 0.065 |
+| worst difference of a state's phase error, deg | 0.053 | 0.130 | 0.063 | 0.044 |
+| worst difference of a state's amplitude about the mean, dB | 0.018 | 0.022 | 0.017 | 0.014 |
+| mean S21, model / transistors, dB | -2.69 / -2.98 | -5.79 / -6.12 | -3.82 / -4.02 | +0.85 / +0.56 |
+| trim word chosen on the model | 17 | 14 | 14 | 17 |
+| the model's worst RMS phase error over 8 to 11 GHz, deg | 0.76 | 1.07 | 1.06 | 1.01 |
+| user time: block benches / transistors / whole run, s | 19 / 119 / 147 | 21 / 237 / 267 | 12 / 91 / 111 | 11 / 117 / 136 |
+
+The trim procedure on the model chooses the words that the trim bench chose on the transistors
+(doc/cpu.md, section 3). Over 8 to 11 GHz, which no fit aims at, the model's worst RMS phase
+error is within 0.05 deg of the transistors' in ci-7. At slow_hot the 64 transistor states alone
+take 237 s of user time.
+
+The model's mean S21 is 0.2 to 0.33 dB above the transistors' at every corner, while the states'
+phase errors agree within 0.13 deg and their amplitudes within 0.022 dB. About half of the offset
+is the simulator's. In ngspice the AC response of the core's selft=0 HBTs changes when a
+self-heating HBT (selft=1, as in the followers and the bias tree) stands after the core in the
+deck, and not when it stands before it: at tt the core and combiner at state 0 lose 0.17 dB that
+way (run order-1, ngspice on the core bench's deck with the combiner or one follower-sized HBT
+added). The block benches have no such device after the core, and the whole macro has.
+
+The planted circuit fault (tests/faults/ppf_stage2_cap_of_stage1.patch: one stage-2 capacitor of
+the PPF with stage 1's size) moves model_rms_phase_deg to 4.59 deg at tt against 4.55 deg on the
+transistors, with model_err_deg 0.045 (run fault-1, the same bench on a patched copy of commit
+f4fbb6e), so the row fails.
+
+`make model CORNER=tt` runs the bench, prints the 64 states side by side and writes the model's
+record from the same card: build/model/touchstone/trimNN/codeKK.ts, one Touchstone 2.0 file a
+trim word and code (2048 files) over 8 to 11 GHz on the 0.1 GHz grid. Port 1 is the 50 ohm input
+of the bench balun and port 2 the 100 ohm differential output; version 2.0 holds the two
+reference impedances. The model is unilateral, and its input and output matches do not move
+with the state.
+
 ## Commands
 
     make sim CORNER=tt     AC over all 64 states at one corner: prints the RMS phase and amplitude
@@ -96,13 +162,16 @@ in doc/cpu.md; the corner crossings in doc/crossings.md.
                            `signoff run signoff/vga_core.toml` (DRC, LVS, extraction, the core
                            bench) and prints the extracted capacitance of the PPF outputs and the
                            summing nodes
+    make model CORNER=tt   the Verilog-A model against the transistors at one corner: prints the
+                           64 states of both side by side, then writes the model's Touchstone
+                           record over 8 to 11 GHz at every trim word
     make check             builds everything from source, runs pytest, runs `signoff run` on each
                            configuration in signoff/, then prints signoff/pending
 
 Also: `make logic` (the decoder bench), `make test` (pytest) and `make crossings` (each block's
-shortest bench at the corner crossings, outside CI; doc/crossings.md). `make model` is not built
-yet and says so. `make build` draws the core's GDS and writes its extracted netlist, so `make
-check` finds them. The layout script runs under KLayout's Python, `PYTHON_EXE`.
+shortest bench at the corner crossings, outside CI; doc/crossings.md). `make build` draws the
+core's GDS, writes its extracted netlist and compiles the Verilog-A model, so `make check` finds
+them. The layout script runs under KLayout's Python, `PYTHON_EXE`.
 
 The whole-circuit benches simulate the extracted core: signoff's extraction of the layout, with
 selft=0 added to its HBTs as the schematic has it (layout/selft0.py). With the kit's thermal
@@ -127,7 +196,8 @@ that failed is listed in `signoff/pending`; it is not a sign-off.
 | rtl/ | the logic (arivec_ctrl.sv), its generated table, the d_cosim wrapper |
 | tb/ | the decoder bench and its reference model |
 | benches/ | plain ngspice decks (step, crossings, ripple, ip1db, bias, ppf_load), bench parts (balun, next stage, logic, code sequences), dev checks and the corner-crossing configuration |
-| arivec/ | Python: measurement definitions (measure.py), the trim procedure (trimproc.py), the AC benches (acbench.py), the core bench, review benches, post scripts, the steering table |
+| model/ | the Verilog-A model of the macro (arivec.va) |
+| arivec/ | Python: measurement definitions (measure.py), the trim procedure (trimproc.py), the AC benches (acbench.py), the model bench (modelbench.py), the core bench, review benches, post scripts, the steering table |
 | scripts/ | generators (steering table, code sequences) and the logic build |
 | tests/ | pytest; tests/cases/ holds inputs the project writes itself (with their generator); tests/faults/ the planted faults |
 | signoff/ | sign-off configurations (arivec, vga_core), the locked limits copies, the pending list |
