@@ -131,7 +131,8 @@ table below gives the figures of run model-1, `signoff sim signoff/arivec.toml m
 The trim procedure on the model chooses the words that the trim bench chose on the transistors
 (doc/cpu.md, section 3). Over 8 to 11 GHz, which no fit aims at, the model's worst RMS phase
 error is within 0.05 deg of the transistors' in ci-7. At slow_hot the 64 transistor states alone
-take 237 s of user time.
+take 237 s of user time. CI runs the bench at the four corners and once more for the planted
+fault, about 13 CPU-minutes by these runs.
 
 The model's mean S21 is 0.2 to 0.33 dB above the transistors' at every corner, while the states'
 phase errors agree within 0.13 deg and their amplitudes within 0.022 dB. About half of the offset
