@@ -1,45 +1,36 @@
-# arivec: the specification's commands (specification, section 1).
-#   make sim CORNER=tt   AC over all 64 states at a corner: RMS phase and amplitude error, 8 to 11 GHz
-#   make trim DIE=mc3    the production trim on fixed-seed mismatch die 3 (typical corner)
-#   make logic           the decoder bench and the reset test (Icarus), then the OpenROAD flow
-#   make layout          draw the VGA core, `signoff run` on signoff/vga_core.toml (DRC, LVS,
-#                        extraction, the core bench), then the extracted net capacitances
-#   make model           the Verilog-A model against the transistors at a corner, then the model's
-#                        Touchstone record over 8 to 11 GHz at every trim word
-#   make test            the measurement code's tests (pytest)
-#   make check           build everything from source, pytest, `signoff run` on each configuration,
-#                        then print signoff/pending
-# `signoff` is the project's sign-off tool (installed apart, see README.md).
-CORNER ?= tt
-DIE ?= mc1
-PYTHON ?= python3
+###############################################################################
+# Makefile  Build, benches and sign-off of arivec
+###############################################################################
+CORNER     ?= tt
+DIE        ?= mc1
+PYTHON     ?= python3
 PYTHON_EXE ?= python3
-OPENVAF ?= openvaf
-SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-GDS := build/layout/vga_core.gds
-EXTRACTED := build/extracted/vga_core_selft0.spice
-OSDI := build/model/arivec.osdi
-MODEL_RUN := build/model/$(CORNER)/spec/model/$(CORNER)
+OPENVAF    ?= openvaf
+SIGNOFF    ?= signoff
 
-.PHONY: all build sim trim logic test check crossings layout model clean
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS        := build/layout/vga_core.gds
+EXTRACTED  := build/extracted/vga_core_selft0.spice
+OSDI       := build/model/arivec.osdi
+MODEL_RUN  := build/model/$(CORNER)/spec/model/$(CORNER)
+PLOTS      := build/plots
+
+.PHONY: all build sim trim logic test check crossings layout model plots clean
+
+#---- build -------------------------------------------------------------------
 
 all: build
 
-# Everything the benches need, from source: the logic's Icarus image for d_cosim, the
-# generated files checked against their generators, the VGA core's GDS and the compiled model.
 build: $(EXTRACTED) $(OSDI)
 	$(PYTHON) scripts/gen_table.py --check
 	$(PYTHON) scripts/gen_code_pwl.py --check
 	bash scripts/build_logic.sh
 
-# PYTHON_EXE is KLayout's Python, with the klayout module
+# PYTHON_EXE is KLayout's Python
 $(GDS): layout/vga_core.py
 	$(PYTHON_EXE) layout/vga_core.py $@
 
-# Magic's extraction through signoff (core_netlist emptied, so it is Magic's and not the copy
-# below), then selft=0 on its HBTs as in the schematic
+# core_netlist is emptied so that signoff extracts with Magic, then selft=0 as in the schematic
 $(EXTRACTED): $(GDS) circuits/vga_core.spice layout/selft0.py
 	$(SIGNOFF) extract -D core_netlist= signoff/vga_core.toml vga_core --to build/extracted/magic
 	$(PYTHON) layout/selft0.py build/extracted/magic/vga_core.spice $@
@@ -48,6 +39,7 @@ $(OSDI): model/arivec.va
 	mkdir -p $(dir $@)
 	$(OPENVAF) model/arivec.va -o $@
 
+#---- benches ------------------------------------------------------------------
 sim: build
 	$(SIGNOFF) sim signoff/arivec.toml sim --corner $(CORNER)
 
@@ -82,7 +74,7 @@ layout:
 	$(PYTHON) layout/netcap.py build/extracted/magic/vga_core.spice ip in qp qn outp outn
 
 # The model bench at one corner, its 64 states beside the transistors', then the model alone at
-# every trim word (build/model/touchstone/trimNN/codeKK.s2p). A missed row still prints the table
+# every trim word (build/model/touchstone/trimNN/codeKK.ts). A missed row still prints the table
 # and writes the record, and fails the target.
 model: build
 	@status=0; \
@@ -90,6 +82,14 @@ model: build
 	  || status=$$?; \
 	$(PYTHON) -m arivec.modelbench table $(MODEL_RUN) && \
 	$(PYTHON) -m arivec.modelbench record $(MODEL_RUN) build/model/touchstone && exit $$status
+
+# The datasheet's curves at tt: trim, trimsweep and ip1db, then doc/plot_*.png
+plots: build
+	for bench in trim trimsweep ip1db; do \
+	  $(SIGNOFF) sim signoff/arivec.toml $$bench --corner tt --samples 0 --out $(PLOTS)/$$bench -j 1 \
+	    || exit 1; \
+	done
+	$(PYTHON) scripts/datasheet_plots.py $(PLOTS)
 
 clean:
 	rm -rf build
