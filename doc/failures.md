@@ -281,3 +281,34 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
        1.21 % at tt and slow_hot. The bias costs 0.08 dB of gain from the port to the bases at
        slow_hot (gain bench, -3.76 against -3.68 dB): the idle pair, on the same PPF outputs as
        the conducting one, now loads them with a biased base-emitter junction.
+
+## 8. Model, logic and flow
+
+30. **The fitted PPF invented a quadrature error.** Run: the model bench at tt while it was
+    built. Symptom: the fit of the PPF's 16 branches to the block bench left -0.27 deg of
+    quadrature error that the transistors do not show. Cause: the rppd bodies carry capacitance
+    to the substrate at every internal node, which the branch elements alone cannot hold. Fix:
+    a capacitance at each node in the model, fitted with the branches (model-1: the model's RMS
+    phase error within 0.05 deg of the transistors' at the four corners).
+31. **The model's diagonal states were off by 0.5 deg.** Cause: the core's output capacitance
+    grows with the current steered to the summing node, and the first model held it fixed.
+    Fix: an output capacitance linear in the steered current, fitted from the core's output
+    admittance at two words (model-1: worst state 0.13 deg at slow_hot).
+32. **The model's core bench did not converge at slow_cold and slow_hot.** Cause: ideal tail
+    sources and ideal base-line sources in the block bench's fixture. Fix: tails that stop
+    sinking near 0 V, base lines through a driver's resistance scaled to each bit's weight, and
+    noopiter as in the AC benches.
+33. **The transistor benches drove the level shifters with a stronger cell than the routed
+    logic.** Run: the flow bench (logic-1). Symptom: the routed block buffered its outputs with
+    sg13g2_buf_1, while benches/parts/logic.spice uses sg13g2_buf_2, and the part's comment put a
+    level shifter's input at about 20 fF where it is 81 fF at tt (benches/dev/level_shifter_cin.spice).
+    Fix: the flow buffers its ports with sg13g2_buf_2 (flow/config.mk), and the part's comment
+    gives the measured load.
+34. **An ngspice ordering effect moves the AC gain of the selft=0 HBTs.** Run order-1: the
+    model's core bench deck at tt, state 0, with the combiner or one follower-sized HBT added.
+    Symptom: the core and combiner lose 0.17 dB when an HBT with self-heating on (selft=1)
+    stands after the core in the deck, and nothing when it stands before. The whole macro has
+    such devices after the core (the followers and the bias tree), so every transistor bench
+    carries it, and it is about half of the model's 0.2 to 0.33 dB offset in mean S21. Open: the
+    cause inside ngspice was not found, and which of the two answers is right was not settled.
+    The phase figures are unaffected (the model agrees within 0.13 deg a state).
