@@ -311,4 +311,5 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
     such devices after the core (the followers and the bias tree), so every transistor bench
     carries it, and it is about half of the model's 0.2 to 0.33 dB offset in mean S21. Open: the
     cause inside ngspice was not found, and which of the two answers is right was not settled.
-    The phase figures are unaffected (the model agrees within 0.13 deg a state).
+    The model's block benches do not carry the effect, and its states' phases agree with the
+    transistors' within 0.13 deg, so the effect on phase is at most about that.
