@@ -75,8 +75,10 @@ RTQ0 0 tq0 50
 set num_threads=1
 * the output and the source's open-circuit voltage
 save v(rfop) v(rfon) v(src0)
-* reltol 1e-3 in the transient, where the 3 ps step then sets the time points
-option reltol=1e-3
+* reltol 1e-3 in the transient, where the 3 ps step then sets the time points. An abstol of
+* 1 nA in place of 1 pA: the current checks of nearly off devices took a third Newton
+* iteration at most time points.
+option reltol=1e-3 abstol=1e-9
 tran 3p 36.05n 0 3p
 let vd = v(rfop) - v(rfon)
 let vsrc = v(src0)

@@ -55,9 +55,14 @@ RT0 t0 trim0 50
 
 .control
 set num_threads=1
+* The logic's XSPICE bridges make ngspice cut trtol from 7 to 1, and the truncation error then
+* shortens and rejects steps at each carrier peak under the 3 ps maximum step: xtrtol keeps 7.
+set xtrtol=7
 save v(rfop) v(rfon) vdd#branch vddl#branch
-* reltol 1e-3 in the transient, where the 3 ps step then sets the time points
-option reltol=1e-3
+* reltol 1e-3 in the transient, where the 3 ps step then sets the time points. An abstol of
+* 1 nA in place of 1 pA: the current checks of nearly off devices took a third Newton
+* iteration at most time points.
+option reltol=1e-3 abstol=1e-9
 tran 3p 87.6n 0 3p
 let vd = v(rfop) - v(rfon)
 let ivdd = -vdd#branch
