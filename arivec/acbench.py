@@ -91,8 +91,6 @@ def deck_text(states, ac_line, out_file, probes=()):
         f".include {ROOT / 'benches/parts/balun.spice'}",
         f".include {ROOT / 'benches/parts/load100.spice'}",
         "* 50 ohm source, open-circuit voltage AC 1, into the bench balun",
-        "* KLU in place of SPARSE 1.3: about half the CPU time a state",
-        ".options klu",
         "VS src0 0 DC 0 AC 1",
         "RS src0 src 50",
         "XBAL src rfip rfin vcm balun",
@@ -110,8 +108,8 @@ def deck_text(states, ac_line, out_file, probes=()):
     # The direct Newton solve of the operating point fails at every state, and gmin stepping
     # finishes it, so noopiter goes straight to gmin stepping. Gmin falls by at most 5x a step
     # in place of 10x: each step then converges in fewer iterations, and the state in about a
-    # fifth less CPU time. Device bypass made gmin stepping fail on mismatch samples, so it
-    # stays off.
+    # fifth less CPU time. Device bypass and the KLU solver were faster but made gmin stepping
+    # fail on mismatch samples, so both stay off.
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite",
               "option noinit noopiter gminfactor=5", "save v(rfop) v(rfon) v(src) vs#branch"
               + "".join(f" {v}" for v in _probe_vectors(probes))]
