@@ -19,9 +19,11 @@ integration, reltol 1e-4) still apply to every operating point and to the other 
 |---|---|---|
 | trim, sim, words, gain, trimsweep, core | `option noopiter` | each state's operating point goes straight to dynamic gmin stepping |
 | trim, sim, words, gain, trimsweep, core | `option gminfactor=5` | gmin falls by at most 5x a step in place of 10x, and each step converges in fewer iterations |
-| step, crossings, ripple, ip1db | `option reltol=1e-3` before `tran` | the maximum step sets the time points, and none is rejected |
+| step, crossings, ripple, ip1db | `option reltol=1e-3` before `tran` | the maximum step sets the time points where trtol is 7 (section 10) |
 | step, crossings, ripple, ip1db | maximum step 3 ps in place of 2 ps | a third fewer time points |
 | step, crossings, ripple, ip1db | `.options klu` | the KLU sparse solver in place of SPARSE 1.3 |
+| step, crossings, ripple | `set xtrtol=7` | ngspice keeps its trtol of 7, where the logic's XSPICE bridges would cut it to 1 (section 10) |
+| step, crossings, ripple, ip1db | `option abstol=1e-9` before `tran` | a time point converges in two Newton iterations in place of three (section 10) |
 
 The direct Newton solve of an AC state's operating point never converges, so every state used
 to spend 100 iterations on it before gmin stepping. Two causes were found by removing blocks
@@ -239,6 +241,12 @@ The settings below were tried on the extracted core and rejected.
 | no gmin stepping (gminsteps=0) in the AC benches | eight trim states at tt | source stepping failed and ngspice fell back to a transient operating point, which the bench refuses |
 | device bypass in the AC benches | trim on mismatch sample 1, schematic | gmin stepping failed |
 | KLU in the AC benches | trim on mismatch samples 3 and 8, schematic | gmin stepping failed |
+| KLU in the AC benches, again with gminfactor 5 | trim at slow_hot, run klu-trim-slow_hot | code 56 at trim word 14 failed dynamic and true gmin stepping, source stepping and the transient operating point (section 10) |
+| gminfactor 3, 7 or 10 in the AC benches | sixteen states at tt, run opx2 | 4395, 5569 and 6429 iterations against 3864 |
+| itl2 100 or 200 in the AC benches | sixteen states at tt, run opx2 | 3860 and 5460 iterations against 3864 |
+| itl2 20 or 30 in the AC benches | the 64 codes at trim word 14, tt, run opx2 | 15881 and 11882 iterations against 10928 |
+| reltol 3e-4 or 1e-3, abstol 1e-10 in the AC benches' operating points | sixteen states at tt, run opx2 | 3447, 3386 and 3848 iterations against 3864 |
+| `option trtol`, vntol 1e-5 or reltol 3e-3 in the transients | the first 8 ns of crossings at tt, run tol8 | no iteration saved (ngspice overrides trtol where XSPICE devices are present) |
 
 ## 8. Runs
 
@@ -257,6 +265,11 @@ as CI runs the samples at tt only.
 | opx | 1cb9c3b | eight trim states at tt (codes 0 to 56, trim word 14) in one deck, ngspice alone, with each gminfactor |
 | gmin-4, gmin-5 | efbf22b | trim and trimsweep at tt with the 8 samples and at the other three corners, the core bench at the four corners and words at tt and slow_hot, with gminfactor 4 and with 5, each in one `signoff sim` with -j 2 or -j 1, 20 simulations sharing the 8 cores |
 | tmax-2, tmax-3 | 9107098 | crossings at the four corners, ripple and ip1db at tt and slow_hot, step at tt, at 2 ps and at 3 ps, each bench's corners in one `signoff sim` with -j 1 a corner, 20 simulations sharing the 8 cores; ripple also at 4 ps (tmax-4) |
+| opx2 | c062f57 | sixteen states at tt (codes 0 to 60 in steps of 4 at trim word 14, 10 GHz) in one deck, ngspice alone, with each setting; also with KLU |
+| tol8 | c062f57 | the first 8 ns of crossings and of ripple at tt, ngspice alone with `rusage all`, with each transient setting |
+| base2-BENCH-C | c062f57 | the transients and the AC benches before the changes of section 10, from a copy of the commit whose trim bench takes its two sweeps one after the other |
+| tol-BENCH-C | c36a3f9 | the transients with xtrtol 7 and abstol 1 nA |
+| klu-BENCH-C | 45c3f5e | the AC benches with KLU, from a copy as for base2 |
 
 ## 9. CPU time in CI
 
@@ -296,3 +309,99 @@ ripple bench. What is left to try: an operating point from the previous state's 
 the AC benches, which ngspice's `ac` does not offer (every `ac` starts gmin stepping from zero),
 and the 80 tail-switch fingers of the extraction merged into the schematic's four devices,
 which the layout's flow would have to do.
+
+## 10. Transient tolerances, and the AC operating point
+
+The transient benches with the logic (step, crossings and ripple) now keep ngspice's trtol of
+7, and every transient bench checks device currents to 1 nA in place of 1 pA. Together these
+cut 15 to 30 % of a transient's CPU time, and every figure agrees with the old one within
+0.03 deg, 0.06 dB and 0.02 ns. The AC benches are unchanged: no setting was found that cuts the
+operating point of a state and holds at every corner.
+
+The XSPICE bridges of the logic make ngspice lower trtol from 7 to 1 ("Reducing trtol to 1 for
+xspice 'A' devices" in each log), and `option trtol` cannot set it back. The truncation error
+then shortened about 28 % of the steps to near 2.65 ps, twice in each carrier period, and
+rejected 246 time points in the first 8 ns of crossings at tt. The control variable xtrtol sets
+the value that ngspice uses. With 7 (or 3, which gives the same run) every step is the 3 ps
+maximum and no time point is rejected. The ip1db bench has no XSPICE devices and kept 7.
+
+A time point then took three Newton iterations almost everywhere. reltol 3e-3 and vntol 1e-5
+changed no count, but abstol did, so the third iteration comes from the current checks of
+devices that carry almost no current. With abstol at 1 pA, 10 pA, 100 pA, 1 nA and 10 nA the
+first 8 ns of crossings took 8066, 8046, 6698, 5745 and 5688 iterations for 2703 time points,
+and 1 nA is taken. It moved the carrier at the output by 0.0008 dB and 0.005 deg in every
+nanosecond alike, so the slot errors, which are phase differences, hardly move.
+
+The table below gives the first 8 ns of each bench at tt, ngspice alone (run tol8). Time points
+include the rejected ones.
+
+| bench | settings | time points | rejected | iterations | user s |
+|---|---|---|---|---|---|
+| crossings | trtol 1, abstol 1 pA (before) | 3027 | 246 | 8940 | 83.5 |
+| crossings | xtrtol 7 | 2703 | 0 | 8066 | 73.6 |
+| crossings | xtrtol 7, abstol 1 nA (after) | 2703 | 0 | 5745 | 53.4 |
+| ripple | trtol 1, abstol 1 pA (before) | 3039 | 256 | 6962 | 58.0 |
+| ripple | xtrtol 7, abstol 1 nA (after) | 2703 | 0 | 5745 | 49.6 |
+
+The table below gives each row's figure before and after at every corner where the row runs.
+At tt both runs are this round's (base2 and tol); at the other corners the figure before is
+that of run tmax-3 (section 6), whose tt figures the base2 runs repeat exactly. Every figure
+agrees within 0.03 deg, 0.06 dB, 0.002 mW and 0.016 ns, against 0.05 deg and 0.1 dB taken
+as the same for a transient.
+
+| bench | corner | figures | before | after | largest difference |
+|---|---|---|---|---|---|
+| crossings | tt | cross_err_deg, soa_warnings | 1.6571, 0 | 1.6332, 0 | 0.0239 |
+| crossings | slow_hot | cross_err_deg, soa_warnings | 0.9195, 0 | 0.9438, 0 | 0.0243 |
+| crossings | slow_cold | cross_err_deg, soa_warnings | 0.7467, 0 | 0.7661, 0 | 0.0194 |
+| crossings | fast_cold | cross_err_deg, soa_warnings | 1.8155, 0 | 1.7958, 0 | 0.0197 |
+| step | tt | step_err_deg, power_mw | 1.7375, 101.9536 | 1.7141, 101.9551 | 0.0234 |
+| step | tt | settle_amp_ns, settle_phase_ns | 2.1781, 1.7422 | 2.1625, 1.7391 | 0.0156 |
+| ripple | tt | sideband_dbc | -77.0121 | -77.0666 | 0.0545 |
+| ripple | slow_hot | sideband_dbc | -74.4044 | -74.4129 | 0.0085 |
+| ip1db | tt | ip1db_dbm | -2.2970 | -2.2941 | 0.0029 |
+| ip1db | slow_hot | ip1db_dbm | -0.4296 | -0.4258 | 0.0038 |
+
+The ripple bench's windows of the codes that are not the worst moved more (code 48 at tt:
+-81.61 against -81.26 dBc), as each carries the tail of its code's settling (section 3).
+
+The table below gives the user time of each run in CPU-minutes, `signoff sim` with -j 1 and
+three simulations of this round sharing the 8 cores with other work, the runs before and after
+of a bench at tt started together.
+
+| bench | corner | before | after | saved |
+|---|---|---|---|---|
+| ripple | tt | 14.91 | 12.66 | 15 % |
+| ripple | slow_hot | 15.06 | 11.99 | 20 % |
+| step | tt | 12.23 | 8.80 | 28 % |
+| crossings | tt | 5.08 | 3.57 | 30 % |
+| crossings | slow_hot, slow_cold, fast_cold | not run | 3.34, 3.47, 3.24 | |
+| ip1db | tt | 4.99 | 4.64 | 7 % |
+| ip1db | slow_hot | not run | 4.33 | |
+
+Scaled to the estimates of section 9, the transients of a CI run save about 13 CPU-minutes
+(ripple 4.2, crossings 5.0, step 3.0, ip1db 0.6), short of the 20 that the Verilog-A model and
+the OpenROAD flow need. The whole CI has not been run with these settings.
+
+The AC benches spend nearly all their time in the operating points. One trim deck of eight
+states (codes 0 to 56 at trim word 14, tt, 31 frequencies) took 20.4 s: about 2 s to read and expand
+the netlist, 18.0 s of operating points (2380 iterations, three quarters of it in device loads,
+with PSP alone about 40 % of the CPU time) and 0.55 s of AC. Of the 64 codes at word 14, 48 take
+128 iterations (15 gmin steps of about 8), 12 take about 245, and the four at 45 deg from an axis
+(8, 24, 40 and 56, half of the trim procedure's eight states) take 467, where three gmin steps
+fail after 50 iterations each.
+
+ngspice gives no way to start a state from the solution of the one before. Every `ac` solves
+its operating point from the start, as dynamic gmin stepping first sets every node to 0 V.
+With the direct Newton solve left on, the same state solved twice in a row still failed its
+100 direct iterations, because the HBTs restart from their junction initial values. A nodeset is
+fixed when the deck is read, and a deck for each state would cost more in reading than the
+state's operating point.
+
+KLU was tried once more. On the sixteen states of run opx2 it took 16.0 s and 2432 iterations
+against 30.9 s and 3864 with SPARSE 1.3, with S21 within 2e-7, and in the benches it gave the
+same figures to the fourth decimal on tt and its 8 samples (trim 17.24 against 20.38
+CPU-minutes, trimsweep 11.90 against 14.64). At slow_hot, though, the trim state of code 56 at
+word 14 failed every fallback down to the transient operating point, and the core bench
+printed 19 failed dynamic gmin steppings that true gmin stepping had to recover. The AC benches
+therefore stay on SPARSE 1.3. The other settings tried are in section 7.
