@@ -52,9 +52,12 @@ RT0   t0    trim0 50
 *---- run ---------------------------------------------------------------------
 .control
 set num_threads=1
+* The logic's XSPICE bridges cut trtol to 1, which rejects steps at the carrier peaks
+set xtrtol=7
 save v(rfop) v(rfon)
-* reltol 1e-3 lets the 3 ps maximum step set the time points
-option reltol=1e-3
+* reltol 1e-3 lets the 3 ps maximum step set the time points. abstol 1 nA in place of 1 pA,
+* since the current checks of nearly off devices took a third Newton iteration a point.
+option reltol=1e-3 abstol=1e-9
 tran 3p 32.6n 0 3p
 let vd = v(rfop) - v(rfon)
 set wr_singlescale

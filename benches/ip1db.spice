@@ -61,8 +61,9 @@ RTQ0 0   tq0   50
 .control
 set num_threads=1
 save v(rfop) v(rfon) v(src0)
-* reltol 1e-3 lets the 3 ps maximum step set the time points
-option reltol=1e-3
+* reltol 1e-3 lets the 3 ps maximum step set the time points. abstol 1 nA in place of 1 pA,
+* since the current checks of nearly off devices took a third Newton iteration a point.
+option reltol=1e-3 abstol=1e-9
 tran 3p 36.05n 0 3p
 let vd = v(rfop) - v(rfon)
 let vsrc = v(src0)
