@@ -1,6 +1,6 @@
-# ---------------------------------------------------------------------------------------------
+###############################################################################
 # modelbench.py  Verilog-A model fitted and set against the transistors
-# ---------------------------------------------------------------------------------------------
+###############################################################################
 
 import math
 import os
@@ -67,8 +67,7 @@ class BenchError(RuntimeError):
     """A simulation that failed or left no usable output."""
 
 
-# ---------------------------------------------------------------------------------------------
-# fits
+#---- fits --------------------------------------------------------------------
 
 def word_bits(w):
     """The five bits of a word, bit 0 first."""
@@ -282,8 +281,7 @@ def fit_ppf(f, runs, rin, cin):
     return params, float(np.max(np.abs(a @ x - b)) / scale)
 
 
-# ---------------------------------------------------------------------------------------------
-# comparison
+#---- comparison --------------------------------------------------------------
 
 def compare(s21_model, s21_transistors):
     """Both sides' 64 states at one frequency: model_err_deg, the difference of their RMS phase
@@ -330,8 +328,7 @@ def read_states(path):
     return rows
 
 
-# ---------------------------------------------------------------------------------------------
-# ngspice
+#---- ngspice -----------------------------------------------------------------
 
 def _env_file(name):
     v = os.environ.get(name)
@@ -419,8 +416,7 @@ def _one_point(name, f):
         raise MeasurementError(f"{name}: one point at 10 GHz expected, got {f}")
 
 
-# ---------------------------------------------------------------------------------------------
-# block benches
+#---- block benches -----------------------------------------------------------
 
 def bias_bench(folder):
     """The bias tree swept over the 32 trim words, with two steering-node replicas on each trim
@@ -648,8 +644,7 @@ def ppf_bench(folder, levels, rin, cin):
     return d["frequency"], runs
 
 
-# ---------------------------------------------------------------------------------------------
-# the model
+#---- the model ---------------------------------------------------------------
 
 def fit_model(folder, supplies):
     """Every block bench at the sign-off corner, and the model's parameters from them.
@@ -783,8 +778,7 @@ def trim_model(folder, card, supplies):
     return trimproc.run_trim(meas)
 
 
-# ---------------------------------------------------------------------------------------------
-# commands
+#---- commands ----------------------------------------------------------------
 
 def _cpu_s():
     """User time of this process and its finished simulations, in seconds."""

@@ -1,15 +1,6 @@
-"""Post scripts of the transient benches: read what a deck wrote in its run folder and print the
-figures that the specification's rows judge (section 5 definitions, in arivec.measure).
-
-    python3 -m arivec.post step        step_err_deg, power_mw, settle_amp_ns, settle_phase_ns
-                                                                     (benches/step.spice)
-    python3 -m arivec.post crossings   cross_err_deg, soa_warnings   (benches/crossings.spice)
-    python3 -m arivec.post ripple      sideband_dbc                  (benches/ripple.spice)
-    python3 -m arivec.post ip1db       ip1db_dbm                     (benches/ip1db.spice)
-
-The run folder is $SIGNOFF_DIR; the corner's supplies come from $SIGNOFF_VDD and
-$SIGNOFF_VDD_LOGIC. A missing record, an unparsed line or a failed measurement exits non-zero.
-"""
+###############################################################################
+# post.py  Post scripts of the transient benches
+###############################################################################
 
 import os
 import re

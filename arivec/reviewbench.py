@@ -1,21 +1,6 @@
-"""Block benches of the design review on the whole circuit, at 10 GHz: the steering words (R1,
-R2), the gain budget (R4) and the trim range (R5, and the trim DAC's range and steps).
-
-Each command solves its states in one ngspice deck through arivec.acbench.run_states (the
-sign-off header and cells, circuits/arivec.spice, the bench balun and the 100 ohm next stage;
-each state has its own operating point and one AC point at 10 GHz), then prints its figures as
-"name = value". Lines starting with '#' are notes for the reader, never figures.
-
-S21 = sqrt(2) (V(rfop) - V(rfon)) / V_source, V_source = 1 (the 50 ohm source's open-circuit
-voltage, AC 1), as in the specification, section 5.
-
-Commands (run by `signoff` as command benches):
-    python3 -m arivec.reviewbench words       I+ path alone, all 32 words (R1, R2)
-    python3 -m arivec.reviewbench gain        code 0: port to bases, VGA and EF gains (R4)
-    python3 -m arivec.reviewbench trimsweep   Q against I gain over all 32 trim words (R5)
-A failed simulation, a missing output or a figure that cannot be formed ends the command with a
-non-zero exit and prints why; no figure is printed unless every figure of the bench was formed.
-"""
+###############################################################################
+# reviewbench.py  Design review block benches at 10 GHz
+###############################################################################
 
 import math
 import os
@@ -44,8 +29,7 @@ BUDGET_DB = (("port to bases", -2.5), ("VGA", 3.6), ("EF", -1.3),
              ("50 to 100 ohm reference", -3.0), ("total", -3.2))
 
 
-# ---------------------------------------------------------------------------------------------
-# figures (pure functions of the solved voltages)
+#---- figures (pure functions of the solved voltages) -------------------------
 
 def _vector(name, x, n):
     """A finite complex vector of n values, or MeasurementError."""
@@ -156,8 +140,7 @@ def trim_figures(s21_q_words, s21_i_words):
     }
 
 
-# ---------------------------------------------------------------------------------------------
-# states and runs
+#---- states and runs ---------------------------------------------------------
 
 def path_state(wi, trim_word=WORD0):
     """The 17 logic bits of the I+ path alone at word wi: sel_i = 0 (I+ carries the I tail),
