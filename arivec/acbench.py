@@ -1,24 +1,8 @@
-"""Small-signal benches of the whole phase shifter on transistors: the trim procedure and the
-64-state sweep (specification, sections 1 and 5; architecture, section 5, bench "trim").
-
-Each run writes one ngspice deck into its run folder: the sign-off header ($SIGNOFF_HEADER: the
-corner's models, temperature, seed and supplies), the cells ($SIGNOFF_NETLIST: the leaf blocks,
-schematic or extracted), the top (circuits/arivec.spice) and the bench parts (balun, next stage).
-The logic's 17 outputs are static in an AC run, so they are DC sources at the logic levels; the
-level shifters, base drivers and bias carry them to the VGAs as in the transient benches.
-
-S21 = sqrt(2) (V(rf_out_p) - V(rf_out_n)) / V_source, with V_source the 50 ohm source's
-open-circuit voltage (AC 1); S11 from the source node's voltage and current.
-
-Commands (run by `signoff` as command benches, or by `make sim`):
-    python3 -m arivec.acbench trim      the production trim, then 64 states over 8 to 11 GHz
-    python3 -m arivec.acbench sim       64 states over 8 to 11 GHz at the 0 dB trim word
-    python3 -m arivec.acbench trim --die N
-        the same trim on mismatch die N at the typical corner outside signoff (`make trim
-        DIE=mcN`): the kit's mismatch model sections with ngspice's seed N, the blocks'
-        schematics, in build/trim/mcN/
-A failed simulation, a missing output or an unparsed line ends the command with a non-zero exit.
-"""
+###############################################################################
+# acbench.py  Small-signal benches of the whole macro
+###############################################################################
+# The logic's 17 outputs are static in an AC run, so they are DC sources at the logic levels.
+# S21 = sqrt(2) (V(rf_out_p) - V(rf_out_n)) / V_source with V_source = 1 (AC, open circuit).
 
 import concurrent.futures
 import os
