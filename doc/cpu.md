@@ -247,6 +247,7 @@ The settings below were tried on the extracted core and rejected.
 | itl2 20 or 30 in the AC benches | the 64 codes at trim word 14, tt, run opx2 | 15881 and 11882 iterations against 10928 |
 | reltol 3e-4 or 1e-3, abstol 1e-10 in the AC benches' operating points | sixteen states at tt, run opx2 | 3447, 3386 and 3848 iterations against 3864 |
 | `option trtol`, vntol 1e-5 or reltol 3e-3 in the transients | the first 8 ns of crossings at tt, run tol8 | no iteration saved (ngspice overrides trtol where XSPICE devices are present) |
+| KLU in the AC benches, each deck that fails under KLU solved again with SPARSE 1.3 | trim at tt with its 8 samples, trim at slow_hot, trimsweep at fast_cold and the model bench at slow_hot, run kluf | the same figures (trim at tt and its samples, trimsweep at fast_cold, to every printed digit), but trimsweep at fast_cold took 107.6 against 110.3 s, and at slow_hot KLU failed decks that were then solved twice: trim took 587 s and the model bench 582 s against about 235 and 267 s |
 
 ## 8. Runs
 
@@ -270,6 +271,7 @@ as CI runs the samples at tt only.
 | base2-BENCH-C | c062f57 | the transients and the AC benches before the changes of section 10, from a copy of the commit whose trim bench takes its two sweeps one after the other |
 | tol-BENCH-C | c36a3f9 | the transients with xtrtol 7 and abstol 1 nA |
 | klu-BENCH-C | 45c3f5e | the AC benches with KLU, from a copy as for base2 |
+| kluf | 5a22e60 and later | the AC benches with KLU and a SPARSE 1.3 retry of any deck that fails, `signoff sim` with -j 3 (trim at tt) or -j 1, four benches at once; baseline of trimsweep at fast_cold from the commit of tol-BENCH-C |
 
 ## 9. CPU time in CI
 
