@@ -181,6 +181,24 @@ The findings are listed in the order in which they were raised.
      - ``make crossings`` (doc/crossings.md)
      - all rows met at the four crossings, weight error 0.82 to 1.03 % (crossings-3,
        extracted core; 1.29 to 1.61 % with 44 ohm in crossings-1)
+   * - M1
+     - The transistor benches drove the level shifters from sg13g2_buf_2, while the routed logic
+       buffered its outputs with sg13g2_buf_1 into 81 fF a shifter (0.65 ns edges at the slow
+       corner).
+     - low
+     - The flow buffers its ports with sg13g2_buf_2.
+     - ``flow`` bench, the routed netlist's output cells
+     - every output through sg13g2_buf_2, setup slack 1.94 ns, hold slack 0.121 ns (flow-2)
+   * - M2
+     - In ngspice the AC gain of the core's selft=0 HBTs drops by 0.17 dB at tt when an HBT with
+       self-heating on stands after the core in the deck, and not when it stands before. The
+       whole macro has such devices after the core, so every transistor bench carries it.
+     - medium
+     - None yet: the cause inside ngspice is not known, nor which answer is right. The model's
+       block benches do not carry it, and the model's states agree with the transistors' in
+       phase within 0.13 deg.
+     - run order-1; ``model`` bench, state_phase_diff_max_deg and the mean S21 of both
+     - open (doc/failures.md, item 34)
 
 3. Runs
 =======
@@ -230,3 +248,16 @@ from this step on, the whole-circuit benches run on the extracted VGA core.
    * - ci-9
      - ``time .ci/run`` likewise on the commit that made the AC benches' 10 GHz lookup one
        function (the same figures).
+   * - logic-1
+     - ``signoff sim signoff/arivec.toml`` with the benches decoder, reset and flow on the logic as
+       first built.
+   * - flow-2
+     - ``signoff sim signoff/arivec.toml flow`` with the ports buffered by sg13g2_buf_2.
+   * - model-1
+     - ``signoff sim signoff/arivec.toml model --corner CORNER -j 1`` at the four corners
+       (extracted core).
+   * - fault-1
+     - The model bench at tt on a copy with the planted PPF fault applied (extracted core).
+   * - order-1
+     - ngspice on the model's core bench deck at tt, state 0, with the combiner or one
+       follower-sized HBT with self-heating on added before or after the core.
