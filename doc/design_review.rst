@@ -7,7 +7,9 @@ arivec design review
 
 This table holds every fault that a review of arivec found, with the fix or the reason for none
 and the test or run that covers it. R1 to R10 come from the review of the architecture plan,
-case 1 from the second review, and V1 to V7 from the review of the first cut on transistors.
+case 1 from the second review, V1 to V7 from the review of the first cut on transistors, L1
+from the drawn core, X1 from the corner crossings, and M1 and M2 from the model and the logic's
+flow.
 Each figure names the run that made it and whether it comes from the schematic or the extracted
 layout. The runs are listed in section 3.
 
