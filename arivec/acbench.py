@@ -146,6 +146,27 @@ def _spiceinit(folder):
     os.replace(tmp, dest)
 
 
+def run_deck(folder, name, text):
+    """Write the deck NAME.sp into the folder and run ngspice on it; return its log."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as fh:
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
+                           stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    # 'singular matrix' alone is not a failure: ngspice says it when its first operating-point
+    # attempt fails and then goes on to gmin or source stepping. An operating point taken from a
+    # transient ("transient op") is no DC solution, so it fails the run.
+    bad = [ln for ln in text.splitlines()
+           if ln.lower().startswith("error") or "timestep too small" in ln.lower()
+           or "no convergence" in ln.lower() or "transient op" in ln.lower()]
+    if r.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck} (exit {r.returncode}): "
+                         f"{'; '.join(bad[:3]) or 'see ' + str(log)}")
+    return text
+
+
 def run_states(states, folder, name, band, probes=()):
     """Solve the states; return (freqs, vd, vin, iin), each (n_states, n_freqs) but freqs.
     With probes, a fifth item: {name: (n_states, n_freqs) complex array}."""
@@ -156,24 +177,7 @@ def run_states(states, folder, name, band, probes=()):
         out.unlink()
     ac = (f"ac lin {F_BAND[2]} {F_BAND[0]:g} {F_BAND[1]:g}" if band
           else f"ac lin 1 {F_TRIM:g} {F_TRIM:g}")
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(states, ac, out.name, probes))
-    log = folder / f"{name}.log"
-    with open(log, "w") as fh:
-        r = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
-                           stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    # 'singular matrix' alone is not a failure: ngspice says it when its first operating-point
-    # attempt fails and then goes on to gmin or source stepping; a point that never converges
-    # ends in an error line or leaves no data, which read_wrdata refuses.
-    # An operating point that ngspice takes from a transient ("transient op", after gmin and
-    # source stepping failed) is no DC solution: it fails the run too.
-    bad = [ln for ln in text.splitlines()
-           if ln.lower().startswith("error") or "timestep too small" in ln.lower()
-           or "no convergence" in ln.lower() or "transient op" in ln.lower()]
-    if r.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck} (exit {r.returncode}): "
-                         f"{'; '.join(bad[:3]) or 'see ' + str(log)}")
+    run_deck(folder, name, deck_text(states, ac, out.name, probes))
     names = [n for n, _ in probes]
     d = measure.read_wrdata(out, ["vd", "vin", "iin"] + names, states=len(states))
     f = d["frequency"]

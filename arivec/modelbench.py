@@ -6,7 +6,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -377,24 +376,10 @@ def read_echo(text, names):
 
 
 def run_deck(folder, name, text, outputs=()):
-    """Write and run one deck. The decks append to their outputs, so those are removed first;
-    a non-zero exit or an error line in the log fails the run."""
+    """Write and run one deck. The decks append to their outputs, so those are removed first."""
     for out in outputs:
         (folder / out).unlink(missing_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as fh:
-        r = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
-                           stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [ln for ln in text.splitlines()
-           if ln.lower().startswith("error") or "no convergence" in ln.lower()
-           or "timestep too small" in ln.lower() or "transient op" in ln.lower()]
-    if r.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck} (exit {r.returncode}): "
-                         f"{'; '.join(bad[:3]) or 'see ' + str(log)}")
-    return text
+    return acbench.run_deck(folder, name, text)
 
 
 def _deck_head(title):
