@@ -1,6 +1,6 @@
-// ---------------------------------------------------------------------------------------------
+//=============================================================================
 // arivec.va  Small-signal and compression model of the arivec macro
-// ---------------------------------------------------------------------------------------------
+//=============================================================================
 
 `include "disciplines.vams"
 
