@@ -1,28 +1,8 @@
-"""Generate the small test inputs in tests/cases/ (ngspice `wrdata` files, good and garbled).
-
-Usage: python3 tests/cases/make_cases.py [OUTDIR]     (default: this file's folder)
-
-The files copy the layout that ngspice-45 writes for `wrdata` under `set wr_singlescale` and
-`set wr_vecnames` (and `set appendwrite` for one block per state): a header of vector names,
-each as " %-15s", the scale first and a complex vector as two columns of the same name; then
-each point as "% .8e " per column. tests/test_measure.py checks this layout against a file that
-ngspice itself writes. Every file opens with a '#' line naming this generator; the reader skips
-such lines before the header.
-
-Contents (S21 at 10 GHz from a 1 V AC source, V_out,p = -V_out,n = S21 / (2 sqrt 2)):
-  ac_states_q1db.txt        64 blocks, one per code: ideal vectors with the Q path 1 dB high,
-                            S21_k = 0.5 exp(j 30 deg) (cos t_k + j 10^(1/20) sin t_k)
-  ac_states_63.txt          the same with code 63 missing (wrong state count)
-  ac_nan.txt                the same with one NaN field (code 17's v(outn) real part)
-  ac_truncated.txt          the same cut inside the last field of code 33's line (no final
-                            newline; what is left of the field still reads as a number)
-  ac_short_row.txt          the same with one row missing its last field
-  ac_missing_column.txt     64 blocks without the v(outn) columns
-  ac_garbled_field.txt      the same as the first with one field not a number
-  ac_no_singlescale.txt     one block whose scale repeats (written without wr_singlescale)
-  ac_header_only.txt        a header and no data
-  tran_tone.txt             a 1 ns transient, 4 ps steps: v(out) = 0.3 cos(2 pi 10 GHz t + 40 deg)
-"""
+###############################################################################
+# make_cases.py  Small ngspice wrdata files for the tests, good and garbled
+###############################################################################
+# The files copy the layout that ngspice writes for wrdata with wr_singlescale and wr_vecnames,
+# which tests/test_measure.py checks against a file that ngspice itself writes.
 
 import math
 import sys
