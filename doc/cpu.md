@@ -407,3 +407,38 @@ CPU-minutes, trimsweep 11.90 against 14.64). At slow_hot, though, the trim state
 word 14 failed every fallback down to the transient operating point, and the core bench
 printed 19 failed dynamic gmin steppings that true gmin stepping had to recover. The AC benches
 therefore stay on SPARSE 1.3. The other settings tried are in section 7.
+
+## 11. CPU time in CI with the model and the flow
+
+Run ci-10 is `time .ci/run` with an empty HOME on a clean clone of commit 6847f8f, which adds
+the Verilog-A model bench at the four corners, its planted fault, the reset test, the OpenROAD
+flow and the planted logic fault to the work of ci-9, with the transient settings of section 10.
+It was green in 26.2 minutes of wall time and 146.9 CPU-minutes of user time (1.2 minutes of
+system time) on the 8-core machine, within the 150 CPU-minutes that a two-core landing allows.
+The margin is 3 CPU-minutes, and the same work varied by up to 30 % between runs here
+(section 9), so a later run may exceed the budget.
+
+CI does not print each bench's user time. The table below gives each bench's share as the sum
+of the user times that single `signoff sim` runs of this session and the last measured, naming
+the runs. They add up to about 139 CPU-minutes against the 146.9 measured, the rest being the
+build, pytest and the sign-off tool itself.
+
+| bench | runs in CI | CPU-minutes | runs measured |
+|---|---|---|---|
+| trim | 4 corners, 8 samples | 29.5 | base2-trim-tt, after2-trim-C |
+| ripple | tt, slow_hot | 24.7 | tol-ripple-C |
+| trimsweep | 4 corners, 8 samples | 20.9 | base2-trimsweep-tt, after-trimsweep-C, kluf baseline at fast_cold |
+| crossings | 4 corners | 13.6 | tol-crossings-C |
+| model, with its planted fault at tt | 4 corners, tt again | 13.5 | model-1 |
+| core (vga_core.toml) | 4 corners | 9.0 | after-core-all |
+| ip1db | tt, slow_hot | 9.0 | tol-ip1db-C |
+| step | tt | 8.8 | tol-step-tt |
+| words, with its planted fault | tt, slow_hot, twice | 6.5 | after-words-C |
+| bias, gain, ppf_load, decoder, reset, logic fault | | 2.3 | base-bias-all, after-gain-C, base-ppf_load-all, base-decoder-tt |
+| flow | once | 1.0 | flow-2 |
+| benches | | 138.8 | |
+| whole `.ci/run`, measured | | 146.9 (ci-10) | |
+
+The model bench took 2.45, 4.45, 1.85 and 2.27 CPU-minutes at tt, slow_hot, slow_cold and
+fast_cold (model-1), so slow_hot exceeds the plan's 3 minutes a corner. Its 64 transistor
+states took 237 s there, 4 s a state, where the other corners take 1.4 to 1.8 s.
