@@ -156,7 +156,9 @@ The findings are listed in the order in which they were raised.
        a 3 ps step in the transients, shorter lead-ins and power steps.
      - ``time .ci/run`` on a clean clone; doc/cpu.md
      - 111 CPU-minutes and 19.8 minutes on 8 cores for the whole ``.ci/run`` (ci-7), 130 and 22.1
-       in ci-8, 144 and 25.5 in ci-9, against 150; 217 in ci-5 and 199 in ci-6
+       in ci-8, 144 and 25.5 in ci-9, against 150; 217 in ci-5 and 199 in ci-6; with the model
+       and the flow added and the transient tolerances of doc/cpu.md, section 10, 146.9 and
+       26.2 in ci-10
    * - V7
      - The output amplitude is still moving at the end of a code slot.
      - medium
@@ -263,3 +265,10 @@ from this step on, the whole-circuit benches run on the extracted VGA core.
    * - order-1
      - ngspice on the model's core bench deck at tt, state 0, with the combiner or one
        follower-sized HBT with self-heating on added before or after the core.
+   * - ds-tt
+     - ``signoff sim signoff/arivec.toml BENCH --corner tt --samples 0 -j 1`` for trim, trimsweep
+       and ip1db, the data of the datasheet's plots (extracted core).
+   * - ci-10
+     - ``time .ci/run`` with an empty HOME on a clean clone of the commit with the model, the
+       reset test, the flow and the transient tolerances of doc/cpu.md, section 10 (extracted
+       core).

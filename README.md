@@ -29,7 +29,42 @@ The datasheet is doc/datasheet.md.
 
 ## 1. Results
 
-RESULTS_TEXT
+The table below follows the datasheet (doc/datasheet.md, section 4). Every figure is from run
+ci-10, `.ci/run` with an empty HOME on a clean clone (doc/design_review.rst, section 3), which
+was green: SIGNOFF OPEN for arivec with only the items of signoff/pending open, SIGNOFF PASS for
+vga_core, and all four planted faults caught. The transistor figures simulate the whole macro
+with the VGA core extracted from its layout and the other blocks as schematics. Corners: tt
+(27 C, 2.5 V and 1.2 V); slow_hot and slow_cold (slow MOS, worst-case R, C and HBT, 85 C and
+-40 C, 2.375 V and 1.08 V); fast_cold (fast MOS, best case, -40 C, 2.625 V and 1.32 V).
+Mismatch: eight fixed seeds at tt.
+
+| row | limit | tt | slow_hot | slow_cold | fast_cold | mismatch, tt | source |
+|---|---|---|---|---|---|---|---|
+| RMS phase error after trim, 8 to 11 GHz | at most 4.0 deg | 0.75 | 1.02 | 1.05 | 1.00 | 1.04 to 1.38 | extracted core |
+| RMS amplitude error after trim | at most 1.0 dB | 0.088 | 0.135 | 0.142 | 0.142 | 0.13 to 0.28 | extracted core |
+| mean S21 at 10 GHz, balun included | at least -8 dB | -2.98 | -6.12 | -4.02 | +0.56 | | extracted core |
+| IP1dB at 10 GHz, state 0 | at least -10 dBm | -2.29 | -0.43 | | | | extracted core |
+| sideband from 20 mVpp, 50 MHz on vdd_logic | at most -40 dBc | -77.1 | -74.4 | | | | extracted core |
+| power | at most 110 mW | 102.0 | | | | | extracted core |
+| phase error of 16 clocked codes | at most 5.6 deg | 1.71 | | | | | extracted core |
+| phase error of the crossing codes | at most 5.6 deg | 1.63 | 0.94 | 0.77 | 1.80 | | extracted core |
+| headroom, least V_CE of a conducting stack | at least 0.5 V | 0.887 | 0.762 | 0.628 | 0.938 | | extracted core |
+| model against transistors, 10 GHz | within 1.0 deg | 0.012 | 0.044 | 0.027 | 0.000 | | model and extracted core |
+| trim span below the zero word | at least 1.5 dB | 1.70 | 2.01 | 2.07 | 1.72 | 1.36 to 2.13, two miss | extracted core |
+| decoder testbench failures | 0 | 0 | | | | | RTL |
+| outputs unknown after reset | 0 | 0 | | | | | RTL |
+| routing and antenna violations | 0 | 0 | | | | | routed logic |
+| worst setup and hold slack, slow and fast cells | at least 0 ns | 1.94, 0.12 | | | | | routed logic |
+| stretch: untrimmed RMS phase error | at most 5.6 deg | 1.09 | 1.02 | 1.05 | 1.10 | not run | extracted core |
+| stretch: S11, 8 to 11 GHz | at most -10 dB | -12.9 | -12.6 | -12.7 | -13.1 | | extracted core |
+| VGA core area, as signoff reports it | | 64,226 um^2 | | | | | layout |
+
+ci-10 took 26.2 minutes of wall time and 146.9 CPU-minutes of user time on 8 cores, within the
+150 CPU-minutes that a two-core landing allows, with a margin of 3 (doc/cpu.md, section 11). The
+one row still missed is the trim span below the zero word on two mismatch samples, after four
+recorded attempts (doc/failures.md, item 19). It stands in signoff/pending, which `make check`
+prints. The design review's findings and the tests that show each fix are in
+doc/design_review.rst, and the failures met, with their attempts, in doc/failures.md.
 
 ## 2. Commands
 
