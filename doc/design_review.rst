@@ -158,7 +158,7 @@ The findings are listed in the order in which they were raised.
      - 111 CPU-minutes and 19.8 minutes on 8 cores for the whole ``.ci/run`` (ci-7), 130 and 22.1
        in ci-8, 144 and 25.5 in ci-9, against 150; 217 in ci-5 and 199 in ci-6; with the model
        and the flow added and the transient tolerances of doc/cpu.md, section 10, 146.9 and
-       26.2 in ci-10
+       26.2 in ci-10, 141.4 and 24.1 in ci-11
    * - V7
      - The output amplitude is still moving at the end of a code slot.
      - medium
@@ -272,3 +272,6 @@ from this step on, the whole-circuit benches run on the extracted VGA core.
      - ``time .ci/run`` with an empty HOME on a clean clone of the commit with the model, the
        reset test, the flow and the transient tolerances of doc/cpu.md, section 10 (extracted
        core).
+   * - ci-11
+     - ``time .ci/run`` likewise on the commit with the datasheet, the house style and the model
+       bench's decks run through the AC benches' run_deck (the same figures as ci-10).

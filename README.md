@@ -60,7 +60,9 @@ Mismatch: eight fixed seeds at tt.
 | VGA core area, as signoff reports it | | 64,226 um^2 | | | | | layout |
 
 ci-10 took 26.2 minutes of wall time and 146.9 CPU-minutes of user time on 8 cores, within the
-150 CPU-minutes that a two-core landing allows, with a margin of 3 (doc/cpu.md, section 11). The
+150 CPU-minutes that a two-core landing allows, with a margin of 3 (doc/cpu.md, section 11).
+Run ci-11, the same on the commit that adds the datasheet and the last style changes, gave the
+same figures and verdicts in 24.1 minutes and 141.4 CPU-minutes. The
 one row still missed is the trim span below the zero word on two mismatch samples, after four
 recorded attempts (doc/failures.md, item 19). It stands in signoff/pending, which `make check`
 prints. The design review's findings and the tests that show each fix are in

@@ -416,7 +416,9 @@ flow and the planted logic fault to the work of ci-9, with the transient setting
 It was green in 26.2 minutes of wall time and 146.9 CPU-minutes of user time (1.2 minutes of
 system time) on the 8-core machine, within the 150 CPU-minutes that a two-core landing allows.
 The margin is 3 CPU-minutes, and the same work varied by up to 30 % between runs here
-(section 9), so a later run may exceed the budget.
+(section 9), so a later run may exceed the budget. Run ci-11, the same on commit 4c6958d (the
+model bench's decks through the AC benches' run_deck, house style, documents), was green with
+the same figures and verdicts in 24.1 minutes and 141.4 CPU-minutes.
 
 CI does not print each bench's user time. The table below gives each bench's share as the sum
 of the user times that single `signoff sim` runs of this session and the last measured, naming
