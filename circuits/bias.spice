@@ -46,7 +46,7 @@ XCLO   vlo   vss    cap_cmim  w=36.5u  l=36.5u
 * bases pull vcm 15 to 30 mV low through its 580 ohm.
 XMP2  vcm  iref  vdd  vdd  sg13_hv_pmos  w=80u  l=1u  ng=8  ad=15.2p  as=18.2p  pd=83u  ps=104u   $ 10x, 1 mA
 XRX   vcm  vb    vss  rppd  w=2u  l=3.97u
-XQD   vb   vb    vss  vss   npn13G2  Nx=1
+XQD   vb   vb    vss  vss   npn13G2  Nx=1  selft=0  dtemp=9.6   $ its own rise at 1 mA, tt
 XCCM  vcm  vss   cap_cmim  w=36.5u  l=36.5u   $ balun centre tap's RF ground
 
 *---- trim --------------------------------------------------------------------
@@ -127,22 +127,22 @@ XMD4  vdd  hb4  s4  vss  sg13_hv_nmos  w=2u  l=0.45u  ng=1  ad=0.68p  as=0.68p  
 * area ratio of each translinear pair, so each side is eight instances (3.5 %). At a fifth of
 * the steering devices' current density they lose less to their emitter resistance than the
 * core does, and the trim steps grew 1.15x at the ends of the word. 200 ohm in each emitter
-* puts the lost voltage back.
+* puts the lost voltage back. Their own rise is under 0.3 K, so they run at ambient.
 .subckt tl_diode a e vss
-XQ1  a   a  x1  vss  npn13G2  Nx=1
+XQ1  a   a  x1  vss  npn13G2  Nx=1  selft=0
 XR1  x1  e  vss  rppd     w=2u  l=1.28u   $ 200 ohm
-XQ2  a   a  x2  vss  npn13G2  Nx=1
+XQ2  a   a  x2  vss  npn13G2  Nx=1  selft=0
 XR2  x2  e  vss  rppd     w=2u  l=1.28u
-XQ3  a   a  x3  vss  npn13G2  Nx=1
+XQ3  a   a  x3  vss  npn13G2  Nx=1  selft=0
 XR3  x3  e  vss  rppd     w=2u  l=1.28u
-XQ4  a   a  x4  vss  npn13G2  Nx=1
+XQ4  a   a  x4  vss  npn13G2  Nx=1  selft=0
 XR4  x4  e  vss  rppd     w=2u  l=1.28u
-XQ5  a   a  x5  vss  npn13G2  Nx=1
+XQ5  a   a  x5  vss  npn13G2  Nx=1  selft=0
 XR5  x5  e  vss  rppd     w=2u  l=1.28u
-XQ6  a   a  x6  vss  npn13G2  Nx=1
+XQ6  a   a  x6  vss  npn13G2  Nx=1  selft=0
 XR6  x6  e  vss  rppd     w=2u  l=1.28u
-XQ7  a   a  x7  vss  npn13G2  Nx=1
+XQ7  a   a  x7  vss  npn13G2  Nx=1  selft=0
 XR7  x7  e  vss  rppd     w=2u  l=1.28u
-XQ8  a   a  x8  vss  npn13G2  Nx=1
+XQ8  a   a  x8  vss  npn13G2  Nx=1  selft=0
 XR8  x8  e  vss  rppd     w=2u  l=1.28u
 .ends tl_diode

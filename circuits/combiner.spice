@@ -16,8 +16,9 @@ XLP   lp   outp  vss  load_inductor          $ 1 ohm more at 10 GHz
 XLN   ln   outn  vss  load_inductor
 
 *---- emitter followers -------------------------------------------------------
-XQEP  vdd  outp  rfop  vss  npn13G2  Nx=10   $ 8 mA, 0.8 mA per emitter, near peak fT
-XQEN  vdd  outn  rfon  vss  npn13G2  Nx=10
+* selft=0 like every HBT of the macro, with the static rise at tt (11.5 K at 8 mA) as dtemp
+XQEP  vdd  outp  rfop  vss  npn13G2  Nx=10  selft=0  dtemp=11.5   $ 8 mA, 0.8 mA per emitter, near peak fT
+XQEN  vdd  outn  rfon  vss  npn13G2  Nx=10  selft=0  dtemp=11.5
 
 *---- follower sinks ----------------------------------------------------------
 * The bias reference stack at 80x. The cascode and the tail-switch replica hold the lower

@@ -15,10 +15,9 @@
 * make-before-break pair of switches gives to one of them. Q+ and Q- likewise.
 *
 * Every HBT runs with selft=0. With the thermal network on, the operating point stalls on the
-* idle VGA at zero current (177 s and 6 unconverged states for the 32 words of one path, against
-* 4.9 s and none). The thermal time constant is about 5 ns (3.26 kK/W x 1.6 pF), one code slot,
-* and the static rise of the input pair lowers its V_CE, so the effect is measured with selft=1
-* at the slow corners rather than assumed away.
+* idle VGA at zero current, and ngspice's VBIC load lends a self-heating device's rise to the
+* selft=0 devices loaded after it, so a deck that mixes the two depends on device order. The
+* input pair's static rise goes in as dtemp instead.
 .subckt vga_core ip in qp qn outp outn vdd vss tail_i tail_q sel_i sel_ib sel_q sel_qb
 + bon_i4 bon_i3 bon_i2 bon_i1 bon_i0 boff_i4 boff_i3 boff_i2 boff_i1 boff_i0
 + bon_q4 bon_q3 bon_q2 bon_q1 bon_q0 boff_q4 boff_q3 boff_q2 boff_q1 boff_q0
@@ -62,8 +61,11 @@ XRKQM  tqm  vss  vss  rhigh  w=0.5u  l=120u
 .subckt vga bp bm t outp outn vdd vss b4 b3 b2 b1 b0 d4 d3 d2 d1 d0 bt sp sn e1 e2
 
 *---- input pair --------------------------------------------------------------
-XQ1  sp  bp  e1  vss  npn13G2  Nx=5  selft=0   $ 1 mA per emitter, near peak fT, under ikf
-XQ2  sn  bm  e2  vss  npn13G2  Nx=5  selft=0
+* dtemp is the conducting pair's rise at tt with its thermal network on (11.9 K at 5 mA), so
+* the tail node tracks vcm's replica diode. The idle pair carries it too, where it only moves
+* a leakage.
+XQ1  sp  bp  e1  vss  npn13G2  Nx=5  selft=0  dtemp=11.9   $ 1 mA per emitter, near peak fT, under ikf
+XQ2  sn  bm  e2  vss  npn13G2  Nx=5  selft=0  dtemp=11.9
 
 *---- degeneration ------------------------------------------------------------
 * 3.2 ohm of rsil beside 5.7 ohm of internal re: gm R_E about 1.7 for IP1dB. rppd would be

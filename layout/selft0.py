@@ -2,28 +2,36 @@
 ###############################################################################
 # selft0.py  Extracted VGA core with self-heating off
 ###############################################################################
-# The schematic runs every core HBT with selft=0: with the thermal network on, the operating
-# point stalls on the idle VGA at zero current. Magic's extraction drops instance parameters,
-# so this writes a copy of it with selft=0 on every npn13G2 and nothing else changed.
+# The schematic runs every core HBT with selft=0 and gives the input pairs their static rise as
+# dtemp. Magic's extraction drops instance parameters, so this writes a copy of it with the
+# same on every npn13G2 and nothing else changed. The input pairs are the core's only Nx = 5
+# devices.
 import re
 import sys
+
+INPUT_PAIR_DTEMP = 11.9    # K, as XQ1 and XQ2 of circuits/vga_core.spice
 
 
 def main(src, dst):
     lines = open(src).read().splitlines()
-    count = 0
+    count = inputs = 0
     out = []
     for line in lines:
         if re.search(r"\snpn13g2(\s|$)", line, re.IGNORECASE) and not line.startswith("*"):
             if re.search(r"\bselft\s*=", line, re.IGNORECASE):
                 raise SystemExit(f"{src}: already carries selft: {line}")
             line += " selft=0"
+            if re.search(r"\bnx\s*=\s*5\b", line, re.IGNORECASE):
+                line += f" dtemp={INPUT_PAIR_DTEMP:g}"
+                inputs += 1
             count += 1
         out.append(line)
     if count == 0:
         raise SystemExit(f"{src}: no npn13G2 instance found")
+    if inputs != 8:
+        raise SystemExit(f"{src}: {inputs} Nx = 5 input devices, not the 8 of the four VGAs")
     open(dst, "w").write("\n".join(out) + "\n")
-    print(f"wrote {dst}: selft=0 on {count} HBTs")
+    print(f"wrote {dst}: selft=0 on {count} HBTs, dtemp on {inputs} input devices")
 
 
 if __name__ == "__main__":
