@@ -3,10 +3,15 @@
 # vga_core.py  Layout of the VGA core on the kit's PCells
 ###############################################################################
 # Eight steering rows, one for each VGA side, with every HBT in one orientation. The out
-# devices sit mid-row with the dump and trim devices mirrored about them, and the outp and outn
+# devices sit mid-row with the dump and trim devices balanced about them, and the outp and outn
 # spines are mirror images. The two bases on each PPF output sit in adjacent rows, so the four
 # PPF trunks are short, straight and of one shape.
+#
+# A millivolt along a steering node moves a cell's share by about 4 %. Each node is therefore
+# strapped on both top metals over its whole row, through one identical via column on every
+# emitter, and fed at the centre of its out devices from a TopMetal2 lane above the row.
 import argparse
+import json
 import os
 import sys
 
@@ -20,8 +25,11 @@ import sg13g2_pycell_lib   # noqa: E402,F401  (registers the SG13_dev library)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}     # VIA[n] joins METAL[n] and METAL[n+1]
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
+METAL_NAME = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1",
+              7: "TopMetal2"}
+VIA_NAME = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4", 5: "TopVia1", 6: "TopVia2"}
 PIN = 2
 TEXT = 25
 
@@ -36,6 +44,20 @@ POLY_ENC_CONT = 0.07  # Cnt.d
 M1_ENC_CONT = 0.07    # M1.c1 is 0.05
 M1_S = 0.18           # M1.b
 MN_S_WIDE = 0.24      # M2.e (one line wider than 0.39 um)
+TV1_W = 0.42          # TV1.a
+TV1_S = 0.42          # TV1.b
+TV1_ENC_M5 = 0.1      # TV1.c
+TV1_ENC_TM1 = 0.42    # TV1.d
+TV2_W = 0.9           # TV2.a
+TV2_S = 1.06          # TV2.b
+TV2_ENC = 0.5         # TV2.c, TV2.d
+TM1_S = 1.64          # TM1.b
+TM2_S_WIDE = 5.0      # TM2.bR (a line wider than 5 um over a parallel run of 50 um)
+GRID = 0.005          # Offgrid
+
+# cut size, space and the larger of the two metals' enclosures, by via layer
+CUT = {1: (VIA_W, VIA_S, VIA_ENC), 2: (VIA_W, VIA_S, VIA_ENC), 3: (VIA_W, VIA_S, VIA_ENC),
+       4: (VIA_W, VIA_S, VIA_ENC), 5: (TV1_W, TV1_S, TV1_ENC_TM1), 6: (TV2_W, TV2_S, TV2_ENC)}
 
 #---- PCell geometry (um, from the instance origin) ---------------------------
 NPN_PITCH = 1.85                      # emitter pitch
@@ -67,23 +89,34 @@ RISER_PITCH = 1.0
 RISER_W = 0.4
 VDD_RISER_W = 3.0
 SPINE_W = 2.0
-SPINE_OFFSET = 4.0                    # each spine's centre from the row centre
 STUB_L = 51.0                         # stub beyond its spine: extracted 5.8 fF, as the PCell
-STUB_VIA_Y = (-0.7, 0.7)              # inside the strip, centred on the 5 nm grid (Offgrid)
+
+# steering-node strap and feed
+STRAP_Y = (-4.0, 4.0)                 # TopMetal1 and TopMetal2, clear of the summing-node line
+COLUMN_X = 0.6                        # via column half width: 0.65 um apart at the emitter pitch
+COLUMN_Y = 1.2                        # Metal3 to Metal5 pads, half height
+VIA2_Y = 0.725                        # Via2 pad half height, inside the emitter Metal2
+LANE_Y = (9.5, 17.5)                  # TopMetal2 feed lane, 5.5 um off both straps (TM2.bR)
+LANE_X0 = -8.4                        # 0.35 um right of the PPF trunk's Metal3
+FEED_LEG = 2.5                        # lane-to-strap leg half width, at the feed
+FEED_STACK = (-8.4, 1.8, -4.5, 5.9)   # input collector to TopMetal2, over the collector bar
+STUB_Y = (11.5, 15.5)                 # TopMetal1 stub under the lane
 BLEED_L = 120.0                       # rhigh length: 355 kohm at w = 0.5 um
 BLEED_X = -59.5                       # first bleed column, clear of the gate labels
 BLEED_PITCH = 2.0
 
-# Steering row, left to right: (instance, Nx, collector, base line). Out devices in the
-# middle; dumps and trim instances mirrored about them by size.
+# Steering row, left to right: (instance, Nx, collector, base line). QO3 sits on the feed with
+# the other out devices beside it, 16 against 15 units, and the dumps outside them, 15 against
+# 16. Each side holds 37 units, with two trim instances at its outer end.
 STEER_ROW = [
     ("QTA", 3, "vdd", "bt"), ("QD4A", 8, "vdd", "d4"), ("QTB", 3, "vdd", "bt"),
-    ("QD3", 8, "vdd", "d3"), ("QD0", 1, "vdd", "d0"),
-    ("QO4A", 8, "out", "b4"), ("QO2", 4, "out", "b2"), ("QO0", 1, "out", "b0"),
-    ("QO3", 8, "out", "b3"), ("QO1", 2, "out", "b1"), ("QO4B", 8, "out", "b4"),
-    ("QD1", 2, "vdd", "d1"), ("QD2", 4, "vdd", "d2"), ("QTC", 3, "vdd", "bt"),
-    ("QD4B", 8, "vdd", "d4"), ("QTD", 3, "vdd", "bt"),
+    ("QD2", 4, "vdd", "d2"), ("QD1", 2, "vdd", "d1"), ("QD0", 1, "vdd", "d0"),
+    ("QO2", 4, "out", "b2"), ("QO4A", 8, "out", "b4"), ("QO3", 8, "out", "b3"),
+    ("QO4B", 8, "out", "b4"), ("QO1", 2, "out", "b1"), ("QO0", 1, "out", "b0"),
+    ("QD3", 8, "vdd", "d3"), ("QTC", 3, "vdd", "bt"), ("QD4B", 8, "vdd", "d4"),
+    ("QTD", 3, "vdd", "bt"),
 ]
+FEED_DEVICE = "QO3"
 
 # Rows from the top: (VGA, side, PPF output on its input base). I- and Q- take their bases
 # crossed, so each PPF output feeds a P row of one VGA and the N row of its partner.
@@ -96,6 +129,10 @@ VGAS = [("xvip", "tail_i", "sel_ib", 0), ("xvim", "tail_i", "sel_i", 1),
 
 def um(x):
     return int(round(x * 1000))
+
+
+def snap(x):
+    return round(x / GRID) * GRID
 
 
 class Drawing:
@@ -120,22 +157,29 @@ class Drawing:
         nx = max(1, int((w - size) // (size + space)) + 1)
         ny = max(1, int((h - size) // (size + space)) + 1)
         cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
-        x0 = cx - (nx * size + (nx - 1) * space) / 2
-        y0 = cy - (ny * size + (ny - 1) * space) / 2
+        x0 = snap(cx - (nx * size + (nx - 1) * space) / 2)
+        y0 = snap(cy - (ny * size + (ny - 1) * space) / 2)
         for i in range(nx):
             for j in range(ny):
                 xa, ya = x0 + i * (size + space), y0 + j * (size + space)
                 self.box(layer, xa, ya, xa + size, ya + size)
+        return nx * ny
 
-    def via(self, lower, upper, x1, y1, x2, y2, enc=VIA_ENC):
-        """A via array from Metal`lower` to Metal`upper` filling the box, with pads."""
+    def via(self, lower, upper, x1, y1, x2, y2, enc=None):
+        """A via array from Metal`lower` to Metal`upper` filling the box, with pads. Returns
+        the cut count of each via layer."""
         w, h = abs(x2 - x1), abs(y2 - y1)
-        if min(w, h) < VIA_W + 2 * enc:
-            raise ValueError(f"via box {w:.3f} x {h:.3f} um is too small")
+        counts = {}
         for n in range(lower, upper):
+            size, space, pad = CUT[n]
+            if enc is not None and n < 5:
+                pad = enc
+            if min(w, h) < size + 2 * pad:
+                raise ValueError(f"via box {w:.3f} x {h:.3f} um is too small for {VIA_NAME[n]}")
             self.metal(n, x1, y1, x2, y2)
             self.metal(n + 1, x1, y1, x2, y2)
-            self.cuts(VIA[n], x1, y1, x2, y2, VIA_W, VIA_S, enc)
+            counts[VIA_NAME[n]] = self.cuts(VIA[n], x1, y1, x2, y2, size, space, pad)
+        return counts
 
     def label(self, n, text, x1, y1, x2, y2):
         """A port or probed net: pin shape and text on Metal`n`."""
@@ -161,6 +205,16 @@ def npn_width(nx):
 ROW_W = sum(npn_width(nx) for _, nx, _, _ in STEER_ROW)
 
 
+def row_devices():
+    """(instance, Nx, collector, base line, emitter x list) of a row, from its left edge."""
+    x, devices = 0.0, []
+    for name, nx, coll, base in STEER_ROW:
+        ox = x - NPN_LEFT
+        devices.append((name, nx, coll, base, [round(ox + NPN_PITCH * j, 3) for j in range(nx)]))
+        x += npn_width(nx)
+    return devices
+
+
 def out_span():
     """x of the out devices' outlines, from the row's left edge."""
     x, span = 0.0, []
@@ -171,14 +225,41 @@ def out_span():
     return span[0][0], span[-1][1]
 
 
+def feed_x():
+    """The feed device's centre, where the lane meets the strap."""
+    for name, _, _, _, emitters in row_devices():
+        if name == FEED_DEVICE:
+            return (emitters[0] + emitters[-1]) / 2
+    raise ValueError(f"no {FEED_DEVICE} in the steering row")
+
+
+def strap_x():
+    emitters = [e for *_, es in row_devices() for e in es]
+    return emitters[0] - COLUMN_X - 0.6, emitters[-1] + COLUMN_X + 0.6
+
+
+def emitter_column(d, x, y0):
+    """One emitter's via column from its Metal2 to TopMetal1. Returns the cut counts."""
+    counts = {"Via2": d.cuts(VIA[2], x - COLUMN_X, y0 - VIA2_Y, x + COLUMN_X, y0 + VIA2_Y,
+                             *CUT[2])}
+    for n in (3, 4, 5):
+        d.metal(n, x - COLUMN_X, y0 - COLUMN_Y, x + COLUMN_X, y0 + COLUMN_Y)
+    for n in (3, 4):
+        counts[VIA_NAME[n]] = d.cuts(VIA[n], x - COLUMN_X, y0 - COLUMN_Y, x + COLUMN_X,
+                                     y0 + COLUMN_Y, *CUT[n])
+    counts["TopVia1"] = d.cuts(VIA[5], x - COLUMN_X, y0 - COLUMN_Y, x + COLUMN_X, y0 + COLUMN_Y,
+                               TV1_W, TV1_S, TV1_ENC_M5)
+    return counts
+
+
 def steer_row(d, x0, y0, riser_x):
-    """One steering side: the devices, their straps, the node strip and the row's lines. Base
-    line k ends on the riser at riser_x[k], the vdd line on riser_x[-1].
-    Returns the x of each device's centre."""
+    """One steering side: the devices, their straps, the node strip and strap, and the row's
+    lines. Base line k ends on the riser at riser_x[k], the vdd line on riser_x[-1].
+    Returns the x of each device's centre and the cut counts of one emitter column."""
     xo = out_span()
-    x, centres = x0, []
-    for _, nx, coll, base in STEER_ROW:
-        ox = x - NPN_LEFT
+    centres = []
+    for _, nx, coll, base, emitters in row_devices():
+        ox = x0 + emitters[0]
         d.pcell("npn13G2", ox, y0, Nx=nx)
         cx = ox + NPN_PITCH * (nx - 1) / 2
         centres.append(cx)
@@ -195,11 +276,16 @@ def steer_row(d, x0, y0, riser_x):
         ly = y0 + BASE_TOP - k * BASE_PITCH
         d.metal(1, cx - 0.2, y0 + NPN_BASE_Y, cx + 0.2, ly - BASE_H)
         d.via(1, 2, cx - 0.2, ly - BASE_H, cx + 0.2, ly)
-        x += npn_width(nx)
 
-    # steering node strip over every emitter, reaching back to the input device's jumper
-    d.metal(2, x0 - GAP_Q + 0.3, y0 + NPN_EMIT_Y[0], centres[-1] + NPN_EMIT_X + NPN_PITCH * 1.5,
+        for e in emitters:
+            column = emitter_column(d, x0 + e, y0)
+
+    # steering node: Metal2 strip over every emitter, strap on both top metals
+    first = x0 + row_devices()[0][4][0]
+    d.metal(2, first - NPN_EMIT_X, y0 + NPN_EMIT_Y[0], centres[-1] + NPN_EMIT_X + NPN_PITCH * 1.5,
             y0 + NPN_EMIT_Y[1])
+    sx = strap_x()
+    d.via(6, 7, x0 + sx[0], y0 + STRAP_Y[0], x0 + sx[1], y0 + STRAP_Y[1])
 
     # summing-node line over the out devices, vdd line over the whole row
     d.metal(2, x0 + xo[0] + 2.0, y0 + OUT_LINE[0], x0 + xo[1] - 2.0, y0 + OUT_LINE[1])
@@ -211,22 +297,26 @@ def steer_row(d, x0, y0, riser_x):
         first = min(c for c, (_, _, _, base) in zip(centres, STEER_ROW) if base == net)
         d.metal(2, first - 0.5, ly - BASE_H, riser_x[k] + RISER_W / 2, ly)
         d.via(2, 3, riser_x[k] - RISER_W / 2, ly - BASE_H, riser_x[k] + RISER_W / 2, ly)
-    return centres
+    return centres, column
 
 
 #---- input device, degeneration and tail switch ------------------------------
-def input_stage(d, x0, y0):
-    """Q1 (or Q2) left of the row, its rsil, the collector jumper to the strip and the base
-    strap up to Metal3. Returns the rsil's x, its bottom head's y and the base's x."""
+def input_stage(d, x0, y0, lane_end):
+    """Q1 (or Q2) left of the row, its rsil, the collector's feed to the strap's centre and the
+    base strap up to Metal3. Returns the rsil's x, its bottom head's y, the base's x and the
+    feed stack's cut counts."""
     qx = x0 - GAP_Q - NPN_RIGHT - NPN_PITCH * 4
     d.pcell("npn13G2", qx, y0, Nx=5)
     right = qx + NPN_EMIT_X + NPN_PITCH * 4
 
-    # collector jumper: the collector bar runs right into the gap, then down to the strip
-    jx = x0 - GAP_Q + 0.5
-    d.metal(1, right - 0.5, y0 + 1.02, jx + 1.0, y0 + 1.46)
-    d.metal(1, jx, y0 - 0.6, jx + 1.0, y0 + 1.46)
-    d.via(1, 2, jx, y0 - 0.6, jx + 1.0, y0 + 0.6)
+    # feed: collector bar widened, stacked to the lane, lane to a leg down onto the strap
+    x1, y1, x2, y2 = FEED_STACK
+    d.metal(1, qx - NPN_EMIT_X, y0 + 1.02, right, y0 + y1)
+    stack = d.via(1, 7, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
+    d.metal(7, x0 + x1, y0 + y1, x0 + x2, y0 + LANE_Y[1])
+    d.metal(7, x0 + LANE_X0, y0 + LANE_Y[0], x0 + lane_end, y0 + LANE_Y[1])
+    fx = x0 + feed_x()
+    d.metal(7, fx - FEED_LEG, y0 + STRAP_Y[1] - 1.0, fx + FEED_LEG, y0 + LANE_Y[0] + 1.0)
 
     # base strap, under the trunk
     cx = qx + NPN_PITCH * 2
@@ -239,7 +329,7 @@ def input_stage(d, x0, y0):
     d.pcell("rsil", rx, ry, w="10u", l="3.34u")
     d.metal(2, rx + 0.02, y0 + NPN_EMIT_Y[0], qx - NPN_EMIT_X + 0.5, y0 + NPN_EMIT_Y[1])
     d.via(1, 2, rx + 0.3, ry + RSIL_HEAD_TOP[0], rx + 9.7, ry + RSIL_HEAD_TOP[1], VIA_ENC_SIDE)
-    return rx, ry + (RSIL_HEAD_BOT[0] + RSIL_HEAD_BOT[1]) / 2, cx
+    return rx, ry + (RSIL_HEAD_BOT[0] + RSIL_HEAD_BOT[1]) / 2, cx, stack
 
 
 def tail_switch(d, x, y, tail_x, t_x, gate, head_ys):
@@ -314,12 +404,14 @@ def bleed(d, x, y_tail, up, t_x, vss_x):
 #---- core --------------------------------------------------------------------
 def core(d):
     """The four VGAs, their trunks, risers, spines and switches. Returns the wire lengths that
-    the report names."""
+    the report names and the geometry that the strap's resistance is computed from."""
     riser = [ROW_W + RISER_GAP + k * RISER_PITCH for k in range(len(BASE_NETS))]
     riser.append(riser[-1] + 1.0 + VDD_RISER_W / 2)
     xo = out_span()
-    centre = (xo[0] + xo[1]) / 2
-    spine = {"p": centre - SPINE_OFFSET, "n": centre + SPINE_OFFSET}
+    centre = feed_x()
+    half = npn_width(dict((n, nx) for n, nx, _, _ in STEER_ROW)[FEED_DEVICE]) / 2
+    spine = {"p": centre - half, "n": centre + half}      # on the feed device's outline
+    lane_end = centre + half + SPINE_W / 2 + STUB_L + 2.0
     sw_x = -51.0
     tail_x, vss_x = sw_x - 1.5, sw_x - 3.0
     y_top = VDD_LINE[1] + 2.0
@@ -327,8 +419,8 @@ def core(d):
 
     for r, (vga, side, ppf) in enumerate(ROWS):
         y0 = -r * ROW_PITCH
-        steer_row(d, 0.0, y0, riser)
-        rx, hy, bx = input_stage(d, 0.0, y0)
+        centres, column = steer_row(d, 0.0, y0, riser)
+        rx, hy, bx, stack = input_stage(d, 0.0, y0, lane_end)
         heads.setdefault(vga, []).append((hy, rx))
         trunks.setdefault(ppf, []).append((bx, y0 + TAP_Y))
 
@@ -337,18 +429,20 @@ def core(d):
         d.via(2, 5, sx - SPINE_W / 2, y0 + OUT_LINE[0], sx + SPINE_W / 2, y0 + OUT_LINE[1])
 
         # neutralizing stub
-        # The PCell's own collector Metal1 couples the steering node to its summing node by
-        # 5.8 fF. The other summing node runs over the strip for an equal coupling, which
-        # cancels it because the two steering nodes of a VGA swing in antiphase.
+        # The PCell's own collector Metal1 couples the steering node to its summing node. A
+        # TopMetal1 stub of the other summing node under the feed lane adds an equal coupling,
+        # which cancels it because the two steering nodes of a VGA swing in antiphase.
         other = spine["n" if side == "p" else "p"]
         outward = 1 if other > centre else -1
         end = other + outward * (SPINE_W / 2 + STUB_L)
-        d.via(3, 5, other - SPINE_W / 2, y0 + STUB_VIA_Y[0],
-              other + SPINE_W / 2, y0 + STUB_VIA_Y[1])
-        d.metal(3, other - outward * SPINE_W / 2, y0 + NPN_EMIT_Y[0], end, y0 + NPN_EMIT_Y[1])
+        d.metal(6, other - outward * (SPINE_W / 2 + 0.5), y0 + STUB_Y[0], end, y0 + STUB_Y[1])
+        inset = TV1_ENC_TM1 - TV1_ENC_M5
+        d.cuts(VIA[5], other - SPINE_W / 2, y0 + STUB_Y[0] + inset, other + SPINE_W / 2,
+               y0 + STUB_Y[1] - inset, TV1_W, TV1_S, TV1_ENC_M5)
 
         # probed nets: steering node and emitter
-        d.label(2, f"{vga}_s{side}", -1.6, y0 - 0.7, -0.6, y0 + 0.7)
+        x1, y1, x2, y2 = FEED_STACK
+        d.label(2, f"{vga}_s{side}", x1 + 1.0, y0 + y1 + 1.0, x1 + 2.0, y0 + y1 + 2.0)
         e = "e1" if side == "p" else "e2"
         d.label(2, f"{vga}_{e}", -16.0, y0 + NPN_EMIT_Y[0], -15.0, y0 + NPN_EMIT_Y[1])
 
@@ -406,14 +500,67 @@ def core(d):
     d.metal(3, vss_x - 0.3, bottom, vss_x + 0.3, y_top)
     d.label(3, "vss", vss_x - 0.3, y_top - 1.0, vss_x + 0.3, y_top)
 
-    # summing-node spines, mirrored about the row centre, down to the last stub
+    # summing-node spines, mirrored about the feed, from the first stub to the last out line
+    spine_top = STUB_Y[1] + 0.5
     for side, sx in spine.items():
-        d.metal(5, sx - SPINE_W / 2, last + NPN_EMIT_Y[0], sx + SPINE_W / 2, y_top)
-        d.label(5, f"out{side}", sx - SPINE_W / 2, y_top - 1.0, sx + SPINE_W / 2, y_top)
-    lengths["spine"] = y_top - last - NPN_EMIT_Y[0]
+        d.metal(5, sx - SPINE_W / 2, last + OUT_LINE[0], sx + SPINE_W / 2, spine_top)
+        d.label(5, f"out{side}", sx - SPINE_W / 2, spine_top - 1.0, sx + SPINE_W / 2, spine_top)
+    lengths["spine"] = spine_top - last - OUT_LINE[0]
     lengths["stub"] = SPINE_W + STUB_L
     lengths["out_line"] = xo[1] - xo[0] - 4.0
-    return lengths
+    lengths["feed lane"] = lane_end - LANE_X0
+    return lengths, geometry(centres, column, stack, riser)
+
+
+def port_name(net, group):
+    """The core's port that base line `net` of an I or Q row hangs on."""
+    if net == "bt":
+        return f"btrim_{group}"
+    return f"{ {'b': 'bon', 'd': 'boff'}[net[0]]}_{group}{net[1]}"
+
+
+def geometry(centres, column, stack, riser):
+    """What the steering straps and base lines are drawn of, for layout/strips.py: every length
+    and width in um, each row's x from its left edge and y from its emitter centre line."""
+    x1, y1, x2, y2 = FEED_STACK
+    fx = feed_x()
+    stack_x, stack_y = (x1 + x2) / 2, (y1 + y2) / 2
+    lane_mid = (LANE_Y[0] + LANE_Y[1]) / 2
+    lane_w = LANE_Y[1] - LANE_Y[0]
+    rows = []
+    for r, (vga, side, _) in enumerate(ROWS):
+        rows.append({"vga": vga, "side": side, "group": "i" if vga[2] == "i" else "q",
+                     "y0": -r * ROW_PITCH})
+    group_top = {}
+    for r, row in enumerate(rows):
+        group_top.setdefault(row["group"], row["y0"] + BASE_TOP - 0.5)
+    base_lines = {}
+    for k, net in enumerate(BASE_NETS):
+        ly = BASE_TOP - k * BASE_PITCH
+        base_lines[net] = {"y": ly - BASE_H / 2, "width": BASE_H, "riser_x": riser[k],
+                           "strap_length": NPN_BASE_Y - (ly - BASE_H)}
+    return {
+        "rows": rows,
+        "devices": [{"name": n, "nx": nx, "collector": c, "base": b, "emitters": es}
+                    for n, nx, c, b, es in row_devices()],
+        "feed": {
+            "device": FEED_DEVICE, "x": fx,
+            "cuts": stack,
+            "wires": [["TopMetal2", lane_mid - stack_y, x2 - x1],
+                      ["TopMetal2", fx - stack_x, lane_w],
+                      ["TopMetal2", LANE_Y[0] - STRAP_Y[1], 2 * FEED_LEG]],
+        },
+        "strip": {"layers": {"Metal2": NPN_EMIT_Y[1] - NPN_EMIT_Y[0]}},
+        "strap": {"layers": {"TopMetal1": STRAP_Y[1] - STRAP_Y[0],
+                             "TopMetal2": STRAP_Y[1] - STRAP_Y[0]}},
+        "column": column,
+        "base": {
+            "lines": base_lines, "line_layer": "Metal2",
+            "strap_layer": "Metal1", "strap_width": 0.4, "strap_cuts": {"Via1": 1},
+            "riser_layer": "Metal3", "riser_width": RISER_W, "riser_cuts": {"Via2": 1},
+            "ports": group_top,
+        },
+    }
 
 
 def picture(gds, png):
@@ -434,11 +581,16 @@ def main(argv):
     ap = argparse.ArgumentParser(description="Draw the VGA core.")
     ap.add_argument("gds", nargs="?", default="build/layout/vga_core.gds")
     ap.add_argument("--png", help="also write a picture of the layout")
+    ap.add_argument("--geometry", help="strap geometry for layout/strips.py (default: beside "
+                    "the GDS, .json)")
     args = ap.parse_args(argv)
     d = Drawing("vga_core")
-    lengths = core(d)
+    lengths, geo = core(d)
     os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
     d.layout.write(args.gds)
+    geo_path = args.geometry or os.path.splitext(args.gds)[0] + ".json"
+    with open(geo_path, "w") as fh:
+        json.dump(geo, fh, indent=1)
     bb = d.top.dbbox()
     print(f"wrote {args.gds}: {bb.width():.1f} x {bb.height():.1f} um")
     for name, value in lengths.items():
