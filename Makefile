@@ -10,6 +10,7 @@ SIGNOFF    ?= signoff
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS        := build/layout/vga_core.gds
+GEOMETRY   := build/layout/vga_core.json
 EXTRACTED  := build/extracted/vga_core_selft0.spice
 OSDI       := build/model/arivec.osdi
 MODEL_RUN  := build/model/$(CORNER)/spec/model/$(CORNER)
@@ -30,10 +31,13 @@ build: $(EXTRACTED) $(OSDI)
 $(GDS): layout/vga_core.py
 	$(PYTHON_EXE) layout/vga_core.py $@
 
-# core_netlist is emptied so that signoff extracts with Magic, then selft=0 as in the schematic
-$(EXTRACTED): $(GDS) circuits/vga_core.spice layout/selft0.py
+# core_netlist is emptied so that signoff extracts with Magic, then selft=0 as in the schematic,
+# then the steering straps and base lines as resistor ladders from the drawn geometry, which
+# vga_core.py writes beside the GDS
+$(EXTRACTED): $(GDS) circuits/vga_core.spice layout/selft0.py layout/strips.py
 	$(SIGNOFF) extract -D core_netlist= signoff/vga_core.toml vga_core --to build/extracted/magic
-	$(PYTHON) layout/selft0.py build/extracted/magic/vga_core.spice $@
+	$(PYTHON) layout/selft0.py build/extracted/magic/vga_core.spice build/extracted/magic/vga_core_selft0.spice
+	$(PYTHON) layout/strips.py ladder $(GEOMETRY) build/extracted/magic/vga_core_selft0.spice $@
 
 $(OSDI): model/arivec.va
 	mkdir -p $(dir $@)
@@ -71,7 +75,9 @@ layout:
 	$(PYTHON_EXE) layout/vga_core.py $(GDS)
 	$(MAKE) -B $(EXTRACTED)
 	$(SIGNOFF) run signoff/vga_core.toml
-	$(PYTHON) layout/netcap.py build/extracted/magic/vga_core.spice ip in qp qn outp outn
+	$(PYTHON) layout/netcap.py build/extracted/magic/vga_core.spice ip in qp qn outp outn \
+	  xvip_sp xvip_sn xvip_sp:outp xvip_sp:outn xvip_sn:outn xvip_sn:outp
+	$(PYTHON) layout/strips.py drop $(GEOMETRY) $(EXTRACTED) --out build/strips
 
 # The model bench at one corner, its 64 states beside the transistors', then the model alone at
 # every trim word (build/model/touchstone/trimNN/codeKK.ts). A missed row still prints the table

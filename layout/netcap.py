@@ -3,8 +3,8 @@
 # netcap.py  Extracted capacitance of named nets
 ###############################################################################
 # A net's capacitance is the sum of every extracted capacitor with one end on it: to ground
-# and to every other net. A net with no capacitor, an unreadable value or a missing file is an
-# error, never a zero.
+# and to every other net. A pair A:B is the coupling between two nets alone. A net or pair with
+# no capacitor, an unreadable value or a missing file is an error, never a zero.
 import re
 import sys
 from collections import Counter
@@ -24,7 +24,7 @@ def farads(token):
 
 
 def net_capacitance(text, nets):
-    """{net: farads} for each asked net (names match without case)."""
+    """{net: farads} for each asked net or A:B pair (names match without case)."""
     total = Counter()
     for number, line in enumerate(text.splitlines(), start=1):
         tok = line.split()
@@ -33,8 +33,12 @@ def net_capacitance(text, nets):
         if len(tok) < 4:
             raise NetcapError(f"line {number}: capacitor with {len(tok)} fields: {line.strip()!r}")
         value = farads(tok[3])
-        for node in {tok[1].lower(), tok[2].lower()}:
+        a, b = tok[1].lower(), tok[2].lower()
+        for node in {a, b}:
             total[node] += value
+        if a != b:
+            total[f"{a}:{b}"] += value
+            total[f"{b}:{a}"] += value
     missing = [n for n in nets if total[n.lower()] <= 0]
     if missing:
         raise NetcapError(f"no extracted capacitance on {', '.join(missing)}")
@@ -52,7 +56,7 @@ def main(argv):
         print(f"error: {argv[0]}: {err}", file=sys.stderr)
         return 1
     for net, c in caps.items():
-        print(f"{net:10s} {c * 1e15:8.2f} fF")
+        print(f"{net:14s} {c * 1e15:8.2f} fF")
     return 0
 
 

@@ -132,8 +132,9 @@ def assign(row_devices, geo_devices, steer, out, group):
 
 
 def steering_ladder(lad, geo, row, pairs, steer, inputs):
-    """Feed, strap, Metal2 strip and one via column per emitter, with a tap node on each
-    device's emitter. The net's own name stays on the input device's collector."""
+    """Feed, strap and one via column per emitter, with a tap node on each device's emitter
+    (the device's own Metal2, which joins its emitters and nothing else). The net's own name
+    stays on the input device's collector."""
     if len(inputs) != 1:
         raise LadderError(f"{steer}: {len(inputs)} input devices with their collector on it")
     column = cuts(geo["column"])
@@ -145,10 +146,8 @@ def steering_ladder(lad, geo, row, pairs, steer, inputs):
         lad.taps[(dev.index, 3)] = f"{steer}_e{i}"
         lad.add(f"{steer}_e{i}", f"{steer}_u{i}", column / g["nx"], f"{steer} {g['name']} columns")
         if i:
-            dx = centres[i] - centres[i - 1]
-            lad.add(f"{steer}_e{i - 1}", f"{steer}_e{i}", parallel(geo["strip"]["layers"], dx),
-                    f"{steer} strip")
-            lad.add(f"{steer}_u{i - 1}", f"{steer}_u{i}", parallel(geo["strap"]["layers"], dx),
+            lad.add(f"{steer}_u{i - 1}", f"{steer}_u{i}",
+                    parallel(geo["strap"]["layers"], centres[i] - centres[i - 1]),
                     f"{steer} strap")
     r_feed = cuts(geo["feed"]["cuts"]) + sum(wire(*w) for w in geo["feed"]["wires"])
     lad.add(steer, f"{steer}_u{feed[0]}", r_feed, f"{steer} feed")
@@ -232,6 +231,7 @@ MODELS = ["cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res
 
 # I+ on at word 31, Q at word 0, trim word 14 (btrim 21 mV under vhi); rails as the bias tree
 # sets them at 2.5 V.
+VHI = 2.2
 DROP_DECK = """\
 * strap drop of the extracted core at the full word, typical corner
 {models}
@@ -243,7 +243,7 @@ Xcore ip in qp qn outp outn vdd vss tail_i tail_q sel_i sel_ib sel_q sel_qb
 + btrim btrim vga_core
 Vdd    vdd    0  2.5
 Vss    vss    0  0
-Vhi    vhi    0  2.2
+Vhi    vhi    0  {vhi}
 Vlo    vlo    0  1.85
 Vtrim  btrim  0  2.179
 Vcm    ip     0  1.45
@@ -267,21 +267,29 @@ print {nodes} > {out}
 
 
 def drop(geo, netlist, folder):
-    """Simulated drop along each I+ strap and base line at the full word (I+ conducts)."""
+    """Simulated drops of the I+ rows at the full word, in volts: {steering net: (spread of
+    the out emitters, spread of the out devices' V_BE, strap from the feed to its far end,
+    largest base-line drop of an out device)}."""
     folder.mkdir(parents=True, exist_ok=True)
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
     init = ["set num_threads=1"] + [f"osdi {p}" for p in sorted((models / "osdi").glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    rows = [r for r in geo["rows"] if r["vga"] == "xvip"]
-    outs = [i for i, g in enumerate(geo["devices"]) if g["collector"] == "out"]
-    nodes = []
-    for r in rows:
-        steer = f"{r['vga']}_s{r['side']}"
-        nodes += [f"xcore.{steer}"] + [f"xcore.{steer}_e{i}" for i in outs]
+    devices = geo["devices"]
+    feed = [i for i, g in enumerate(devices) if g["name"] == geo["feed"]["device"]][0]
+    outs = [i for i, g in enumerate(devices) if g["collector"] == "out"]
+    rows = [(r, row) for r, row in enumerate(geo["rows"]) if row["vga"] == "xvip"]
+    probes = {}
+    for r, row in rows:
+        steer = f"{row['vga']}_s{row['side']}"
+        probes[steer] = {
+            "e": [f"{steer}_e{i}" for i in outs],
+            "b": [f"{port_name(devices[i]['base'], row['group'])}_r{r}_b{i}" for i in outs],
+            "u": [f"{steer}_u{feed}", f"{steer}_u0", f"{steer}_u{len(devices) - 1}"]}
+    nodes = [n for p in probes.values() for group in p.values() for n in group]
     out = folder / "drop.txt"
     deck = DROP_DECK.format(
         models="\n".join(f".lib {models / 'models' / m}" for m in MODELS), netlist=netlist,
-        nodes=" ".join(f"v({n})" for n in nodes), out=out)
+        nodes=" ".join(f"v(xcore.{n})" for n in nodes), out=out.name, vhi=VHI)
     (folder / "drop.sp").write_text(deck)
     if out.exists():
         out.unlink()
@@ -293,17 +301,19 @@ def drop(geo, netlist, folder):
         raise LadderError(f"ngspice failed, see {folder / 'drop.log'}")
     values = {}
     for line in out.read_text().splitlines():
-        m = re.match(r"\s*v\(([^)]+)\)\s*=\s*(\S+)", line)
+        m = re.match(r"\s*v\(xcore\.([^)]+)\)\s*=\s*(\S+)", line)
         if m:
             values[m.group(1).lower()] = float(m.group(2))
     missing = [n for n in nodes if n.lower() not in values]
     if missing:
         raise LadderError(f"no voltage for {', '.join(missing[:3])} in {out}")
     result = {}
-    for r in rows:
-        steer = f"{r['vga']}_s{r['side']}"
-        taps = [values[f"xcore.{steer}_e{i}"] for i in outs]
-        result[steer] = (values[f"xcore.{steer}"] - min(taps), max(taps) - min(taps))
+    for steer, p in probes.items():
+        e = [values[n] for n in p["e"]]
+        vbe = [values[b] - values[n] for b, n in zip(p["b"], p["e"])]
+        u_feed, u_left, u_right = (values[n] for n in p["u"])
+        result[steer] = (max(e) - min(e), max(vbe) - min(vbe),
+                         max(u_left, u_right) - u_feed, VHI - min(values[b] for b in p["b"]))
     return result
 
 
@@ -328,9 +338,11 @@ def main(argv):
             print(f"wrote {args.out}: {len(lad.resistors)} ladder resistors, "
                   f"{len(lad.taps)} device terminals moved")
             return 0
-        for steer, (feed, spread) in drop(geo, Path(args.netlist).resolve(), Path(args.out)).items():
-            print(f"{steer:10s} feed to farthest out emitter {feed * 1e3:6.3f} mV, "
-                  f"out emitters within {spread * 1e3:6.3f} mV (full word, tt)")
+        print("full word at tt, simulated on the extracted core with the ladders (mV):")
+        print(f"{'node':10s} {'out emitters':>13s} {'out V_BE':>9s} {'strap':>6s} {'base line':>10s}")
+        for steer, v in drop(geo, Path(args.netlist).resolve(), Path(args.out)).items():
+            print(f"{steer:10s} {v[0] * 1e3:13.3f} {v[1] * 1e3:9.3f} {v[2] * 1e3:6.3f} "
+                  f"{v[3] * 1e3:10.3f}")
         return 0
     except (OSError, KeyError, json.JSONDecodeError, LadderError) as err:
         print(f"error: {err}", file=sys.stderr)

@@ -89,18 +89,19 @@ RISER_PITCH = 1.0
 RISER_W = 0.4
 VDD_RISER_W = 3.0
 SPINE_W = 2.0
-STUB_L = 51.0                         # stub beyond its spine: extracted 5.8 fF, as the PCell
+STUB_L = 44.5                         # stub beyond its spine
 
 # steering-node strap and feed
-STRAP_Y = (-4.0, 4.0)                 # TopMetal1 and TopMetal2, clear of the summing-node line
+STRAP_Y = (-6.0, 2.5)                 # TopMetal1 and TopMetal2, 1.7 um under the summing-node line
 COLUMN_X = 0.6                        # via column half width: 0.65 um apart at the emitter pitch
-COLUMN_Y = 1.2                        # Metal3 to Metal5 pads, half height
+COLUMN_Y = 0.9                        # Metal3 to Metal5 pads, half height, under the collector bar
 VIA2_Y = 0.725                        # Via2 pad half height, inside the emitter Metal2
-LANE_Y = (9.5, 17.5)                  # TopMetal2 feed lane, 5.5 um off both straps (TM2.bR)
+LANE_Y = (8.0, 15.9)                  # TopMetal2 feed lane, 5 um off both straps (TM2.bR)
 LANE_X0 = -8.4                        # 0.35 um right of the PPF trunk's Metal3
 FEED_LEG = 2.5                        # lane-to-strap leg half width, at the feed
 FEED_STACK = (-8.4, 1.8, -4.5, 5.9)   # input collector to TopMetal2, over the collector bar
-STUB_Y = (11.5, 15.5)                 # TopMetal1 stub under the lane
+STUB_Y = (8.5, 11.5)                  # TopMetal1 stub under the lane
+SHIELD_Y = (13.2, 15.9)               # TopMetal1 under the lane, joined to it, 1.7 um off the stub
 BLEED_L = 120.0                       # rhigh length: 355 kohm at w = 0.5 um
 BLEED_X = -59.5                       # first bleed column, clear of the gate labels
 BLEED_PITCH = 2.0
@@ -280,10 +281,10 @@ def steer_row(d, x0, y0, riser_x):
         for e in emitters:
             column = emitter_column(d, x0 + e, y0)
 
-    # steering node: Metal2 strip over every emitter, strap on both top metals
-    first = x0 + row_devices()[0][4][0]
-    d.metal(2, first - NPN_EMIT_X, y0 + NPN_EMIT_Y[0], centres[-1] + NPN_EMIT_X + NPN_PITCH * 1.5,
-            y0 + NPN_EMIT_Y[1])
+    # steering node strap on both top metals
+    # The devices' emitter Metal2 is left in islands. A Metal2 strip between them carried
+    # current from the out devices sideways into the idle dumps' columns, which left the out
+    # emitters 0.2 mV apart at the full word.
     sx = strap_x()
     d.via(6, 7, x0 + sx[0], y0 + STRAP_Y[0], x0 + sx[1], y0 + STRAP_Y[1])
 
@@ -440,6 +441,12 @@ def core(d):
         d.cuts(VIA[5], other - SPINE_W / 2, y0 + STUB_Y[0] + inset, other + SPINE_W / 2,
                y0 + STUB_Y[1] - inset, TV1_W, TV1_S, TV1_ENC_M5)
 
+        # stub shield
+        # Bare, a stub couples sideways to the strap of the row above by about 1.7 fF, which
+        # unbalances that row. A TopMetal1 line of this row's own steering node, joined to the
+        # lane, sits between them and takes that coupling as part of the stub's.
+        d.via(6, 7, LANE_X0, y0 + SHIELD_Y[0], lane_end, y0 + SHIELD_Y[1])
+
         # probed nets: steering node and emitter
         x1, y1, x2, y2 = FEED_STACK
         d.label(2, f"{vga}_s{side}", x1 + 1.0, y0 + y1 + 1.0, x1 + 2.0, y0 + y1 + 2.0)
@@ -500,12 +507,13 @@ def core(d):
     d.metal(3, vss_x - 0.3, bottom, vss_x + 0.3, y_top)
     d.label(3, "vss", vss_x - 0.3, y_top - 1.0, vss_x + 0.3, y_top)
 
-    # summing-node spines, mirrored about the feed, from the first stub to the last out line
-    spine_top = STUB_Y[1] + 0.5
+    # summing-node spines, mirrored about the feed, over every row's lane and strap alike
+    spine_top = LANE_Y[1] + 1.0
+    spine_bottom = last + STRAP_Y[0] - 1.0
     for side, sx in spine.items():
-        d.metal(5, sx - SPINE_W / 2, last + OUT_LINE[0], sx + SPINE_W / 2, spine_top)
+        d.metal(5, sx - SPINE_W / 2, spine_bottom, sx + SPINE_W / 2, spine_top)
         d.label(5, f"out{side}", sx - SPINE_W / 2, spine_top - 1.0, sx + SPINE_W / 2, spine_top)
-    lengths["spine"] = spine_top - last - OUT_LINE[0]
+    lengths["spine"] = spine_top - spine_bottom
     lengths["stub"] = SPINE_W + STUB_L
     lengths["out_line"] = xo[1] - xo[0] - 4.0
     lengths["feed lane"] = lane_end - LANE_X0
@@ -550,7 +558,6 @@ def geometry(centres, column, stack, riser):
                       ["TopMetal2", fx - stack_x, lane_w],
                       ["TopMetal2", LANE_Y[0] - STRAP_Y[1], 2 * FEED_LEG]],
         },
-        "strip": {"layers": {"Metal2": NPN_EMIT_Y[1] - NPN_EMIT_Y[0]}},
         "strap": {"layers": {"TopMetal1": STRAP_Y[1] - STRAP_Y[0],
                              "TopMetal2": STRAP_Y[1] - STRAP_Y[0]}},
         "column": column,

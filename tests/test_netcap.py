@@ -30,6 +30,17 @@ def test_names_without_case():
     assert netcap.net_capacitance(NETLIST, ["A"])["A"] == pytest.approx(3.5e-15)
 
 
+def test_coupling_of_a_pair():
+    caps = netcap.net_capacitance(NETLIST, ["a:b", "B:A"])
+    assert caps["a:b"] == pytest.approx(1.5e-15)
+    assert caps["B:A"] == pytest.approx(1.5e-15)
+
+
+def test_pair_without_coupling_is_an_error():
+    with pytest.raises(netcap.NetcapError, match="b:vdd"):
+        netcap.net_capacitance(NETLIST, ["b:vdd"])
+
+
 def test_missing_net_is_an_error():
     with pytest.raises(netcap.NetcapError, match="outp"):
         netcap.net_capacitance(NETLIST, ["a", "outp"])
