@@ -220,7 +220,7 @@ def build(geo, text):
         tok[terminal] = node
         lines[index] = " ".join(tok)
     cards = [f"* strap and base-line ladders, layout/strips.py: {len(lad.resistors)} resistors"]
-    cards += [f"Rlad{k} {a} {b} {ohms:.6g}" for k, (a, b, ohms, _) in enumerate(lad.resistors)]
+    cards += [f"Rlad{k} {a} {b} {ohms:.9g}" for k, (a, b, ohms, _) in enumerate(lad.resistors)]
     lines[end:end] = cards
     return "\n".join(lines) + "\n", lad
 
