@@ -37,7 +37,8 @@ $(GDS): layout/vga_core.py
 $(EXTRACTED): $(GDS) circuits/vga_core.spice layout/selft0.py layout/strips.py
 	$(SIGNOFF) extract -D core_netlist= signoff/vga_core.toml vga_core --to build/extracted/magic
 	$(PYTHON) layout/selft0.py build/extracted/magic/vga_core.spice build/extracted/magic/vga_core_selft0.spice
-	$(PYTHON) layout/strips.py ladder $(GEOMETRY) build/extracted/magic/vga_core_selft0.spice $@
+	$(PYTHON) layout/strips.py ladder --no-base-lines $(GEOMETRY) \
+	  build/extracted/magic/vga_core_selft0.spice $@
 
 $(OSDI): model/arivec.va
 	mkdir -p $(dir $@)
@@ -77,7 +78,10 @@ layout:
 	$(SIGNOFF) run signoff/vga_core.toml
 	$(PYTHON) layout/netcap.py build/extracted/magic/vga_core.spice ip in qp qn outp outn \
 	  xvip_sp xvip_sn xvip_sp:outp xvip_sp:outn xvip_sn:outn xvip_sn:outp
-	$(PYTHON) layout/strips.py drop $(GEOMETRY) $(EXTRACTED) --out build/strips
+	$(PYTHON) layout/strips.py drop $(GEOMETRY) $(EXTRACTED) --out build/strips/straps
+	$(PYTHON) layout/strips.py ladder $(GEOMETRY) build/extracted/magic/vga_core_selft0.spice \
+	  build/strips/base_lines.spice
+	$(PYTHON) layout/strips.py drop $(GEOMETRY) build/strips/base_lines.spice --out build/strips/base_lines
 
 # The model bench at one corner, its 64 states beside the transistors', then the model alone at
 # every trim word (build/model/touchstone/trimNN/codeKK.ts). A missed row still prints the table

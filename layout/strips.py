@@ -194,7 +194,7 @@ def base_ladders(lad, geo, rows):
             above_y, above = y, node
 
 
-def build(geo, text):
+def build(geo, text, base_lines=True):
     """The netlist with the ladders in place, and the ladder."""
     lines, start, end, devices = read_core(text)
     nets = {t.lower() for line in lines[start:end] for t in line.split()[1:]}
@@ -209,7 +209,8 @@ def build(geo, text):
         pairs = assign(steering, geo["devices"], steer, f"out{row['side']}", row["group"])
         steering_ladder(lad, geo, row, pairs, steer, inputs)
         rows.append((row, pairs))
-    base_ladders(lad, geo, rows)
+    if base_lines:
+        base_ladders(lad, geo, rows)
 
     new_nodes = {n for a, b, _, _ in lad.resistors for n in (a, b)} - nets
     clash = new_nodes & nets
@@ -269,7 +270,7 @@ print {nodes} > {out}
 def drop(geo, netlist, folder):
     """Simulated drops of the I+ rows at the full word, in volts: {steering net: (spread of
     the out emitters, spread of the out devices' V_BE, strap from the feed to its far end,
-    largest base-line drop of an out device)}."""
+    largest base-line drop of an out device, or None where the netlist has no base ladders)}."""
     folder.mkdir(parents=True, exist_ok=True)
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
     init = ["set num_threads=1"] + [f"osdi {p}" for p in sorted((models / "osdi").glob("*.osdi"))]
@@ -278,12 +279,14 @@ def drop(geo, netlist, folder):
     feed = [i for i, g in enumerate(devices) if g["name"] == geo["feed"]["device"]][0]
     outs = [i for i, g in enumerate(devices) if g["collector"] == "out"]
     rows = [(r, row) for r, row in enumerate(geo["rows"]) if row["vga"] == "xvip"]
+    with_base = "_r0_b" in netlist.read_text()
     probes = {}
     for r, row in rows:
         steer = f"{row['vga']}_s{row['side']}"
         probes[steer] = {
             "e": [f"{steer}_e{i}" for i in outs],
-            "b": [f"{port_name(devices[i]['base'], row['group'])}_r{r}_b{i}" for i in outs],
+            "b": [f"{port_name(devices[i]['base'], row['group'])}_r{r}_b{i}" for i in outs]
+            if with_base else [],
             "u": [f"{steer}_u{feed}", f"{steer}_u0", f"{steer}_u{len(devices) - 1}"]}
     nodes = [n for p in probes.values() for group in p.values() for n in group]
     out = folder / "drop.txt"
@@ -310,10 +313,11 @@ def drop(geo, netlist, folder):
     result = {}
     for steer, p in probes.items():
         e = [values[n] for n in p["e"]]
-        vbe = [values[b] - values[n] for b, n in zip(p["b"], p["e"])]
+        b = [values[n] for n in p["b"]] or [VHI] * len(e)
+        vbe = [vb - ve for vb, ve in zip(b, e)]
         u_feed, u_left, u_right = (values[n] for n in p["u"])
         result[steer] = (max(e) - min(e), max(vbe) - min(vbe),
-                         max(u_left, u_right) - u_feed, VHI - min(values[b] for b in p["b"]))
+                         max(u_left, u_right) - u_feed, VHI - min(b) if p["b"] else None)
     return result
 
 
@@ -325,6 +329,8 @@ def main(argv):
     a.add_argument("geometry")
     a.add_argument("netlist")
     a.add_argument("out")
+    a.add_argument("--no-base-lines", action="store_true",
+                   help="leave the base lines as extracted (steering straps only)")
     b = sub.add_parser("drop", help="simulated drop along the I+ straps at the full word (tt)")
     b.add_argument("geometry")
     b.add_argument("netlist")
@@ -333,16 +339,17 @@ def main(argv):
     try:
         geo = json.loads(Path(args.geometry).read_text())
         if args.cmd == "ladder":
-            text, lad = build(geo, Path(args.netlist).read_text())
+            text, lad = build(geo, Path(args.netlist).read_text(), not args.no_base_lines)
             Path(args.out).write_text(text)
             print(f"wrote {args.out}: {len(lad.resistors)} ladder resistors, "
                   f"{len(lad.taps)} device terminals moved")
             return 0
         print("full word at tt, simulated on the extracted core with the ladders (mV):")
-        print(f"{'node':10s} {'out emitters':>13s} {'out V_BE':>9s} {'strap':>6s} {'base line':>10s}")
+        print(f"{'node':10s} {'out emitters':>13s} {'out V_BE':>9s} {'strap':>6s} {'base line':>12s}")
         for steer, v in drop(geo, Path(args.netlist).resolve(), Path(args.out)).items():
+            base = "as extracted" if v[3] is None else f"{v[3] * 1e3:.3f}"
             print(f"{steer:10s} {v[0] * 1e3:13.3f} {v[1] * 1e3:9.3f} {v[2] * 1e3:6.3f} "
-                  f"{v[3] * 1e3:10.3f}")
+                  f"{base:>12s}")
         return 0
     except (OSError, KeyError, json.JSONDecodeError, LadderError) as err:
         print(f"error: {err}", file=sys.stderr)
