@@ -131,7 +131,7 @@ def assign(row_devices, geo_devices, steer, out, group):
     return pairs
 
 
-def steering_ladder(lad, geo, row, pairs, steer, inputs):
+def steering_ladder(lad, geo, pairs, steer, inputs):
     """Feed, strap and one via column per emitter, with a tap node on each device's emitter
     (the device's own Metal2, which joins its emitters and nothing else). The net's own name
     stays on the input device's collector."""
@@ -207,7 +207,7 @@ def build(geo, text, base_lines=True):
         steering = [d for d in devices if d.e == steer]
         inputs = [d for d in devices if d.c == steer]
         pairs = assign(steering, geo["devices"], steer, f"out{row['side']}", row["group"])
-        steering_ladder(lad, geo, row, pairs, steer, inputs)
+        steering_ladder(lad, geo, pairs, steer, inputs)
         rows.append((row, pairs))
     if base_lines:
         base_ladders(lad, geo, rows)

@@ -27,8 +27,6 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
-METAL_NAME = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1",
-              7: "TopMetal2"}
 VIA_NAME = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4", 5: "TopVia1", 6: "TopVia2"}
 PIN = 2
 TEXT = 25
@@ -51,8 +49,6 @@ TV1_ENC_TM1 = 0.42    # TV1.d
 TV2_W = 0.9           # TV2.a
 TV2_S = 1.06          # TV2.b
 TV2_ENC = 0.5         # TV2.c, TV2.d
-TM1_S = 1.64          # TM1.b
-TM2_S_WIDE = 5.0      # TM2.bR (a line wider than 5 um over a parallel run of 50 um)
 GRID = 0.005          # Offgrid
 
 # cut size, space and the larger of the two metals' enclosures, by via layer
@@ -96,12 +92,12 @@ STRAP_Y = (-6.0, 2.5)                 # TopMetal1 and TopMetal2, 1.7 um under th
 COLUMN_X = 0.6                        # via column half width: 0.65 um apart at the emitter pitch
 COLUMN_Y = 0.9                        # Metal3 to Metal5 pads, half height, under the collector bar
 VIA2_Y = 0.725                        # Via2 pad half height, inside the emitter Metal2
-LANE_Y = (8.0, 15.9)                  # TopMetal2 feed lane, 5 um off both straps (TM2.bR)
+LANE_Y = (8.0, 15.9)                  # TopMetal2 feed lane, 5 um off both straps (TM2.bR 5.0)
 LANE_X0 = -8.4                        # 0.35 um right of the PPF trunk's Metal3
 FEED_LEG = 2.5                        # lane-to-strap leg half width, at the feed
 FEED_STACK = (-8.4, 1.8, -4.5, 5.9)   # input collector to TopMetal2, over the collector bar
 STUB_Y = (8.5, 11.5)                  # TopMetal1 stub under the lane
-SHIELD_Y = (13.2, 15.9)               # TopMetal1 under the lane, joined to it, 1.7 um off the stub
+SHIELD_Y = (13.2, 15.9)               # TopMetal1 under the lane, 1.7 um off the stub (TM1.b 1.64)
 BLEED_L = 120.0                       # rhigh length: 355 kohm at w = 0.5 um
 BLEED_X = -59.5                       # first bleed column, clear of the gate labels
 BLEED_PITCH = 2.0
@@ -254,8 +250,8 @@ def emitter_column(d, x, y0):
 
 
 def steer_row(d, x0, y0, riser_x):
-    """One steering side: the devices, their straps, the node strip and strap, and the row's
-    lines. Base line k ends on the riser at riser_x[k], the vdd line on riser_x[-1].
+    """One steering side: the devices, their straps, the node's via columns and strap, and the
+    row's lines. Base line k ends on the riser at riser_x[k], the vdd line on riser_x[-1].
     Returns the x of each device's centre and the cut counts of one emitter column."""
     xo = out_span()
     centres = []
@@ -420,7 +416,7 @@ def core(d):
 
     for r, (vga, side, ppf) in enumerate(ROWS):
         y0 = -r * ROW_PITCH
-        centres, column = steer_row(d, 0.0, y0, riser)
+        _, column = steer_row(d, 0.0, y0, riser)
         rx, hy, bx, stack = input_stage(d, 0.0, y0, lane_end)
         heads.setdefault(vga, []).append((hy, rx))
         trunks.setdefault(ppf, []).append((bx, y0 + TAP_Y))
@@ -517,17 +513,10 @@ def core(d):
     lengths["stub"] = SPINE_W + STUB_L
     lengths["out_line"] = xo[1] - xo[0] - 4.0
     lengths["feed lane"] = lane_end - LANE_X0
-    return lengths, geometry(centres, column, stack, riser)
+    return lengths, geometry(column, stack, riser)
 
 
-def port_name(net, group):
-    """The core's port that base line `net` of an I or Q row hangs on."""
-    if net == "bt":
-        return f"btrim_{group}"
-    return f"{ {'b': 'bon', 'd': 'boff'}[net[0]]}_{group}{net[1]}"
-
-
-def geometry(centres, column, stack, riser):
+def geometry(column, stack, riser):
     """What the steering straps and base lines are drawn of, for layout/strips.py: every length
     and width in um, each row's x from its left edge and y from its emitter centre line."""
     x1, y1, x2, y2 = FEED_STACK
@@ -540,7 +529,7 @@ def geometry(centres, column, stack, riser):
         rows.append({"vga": vga, "side": side, "group": "i" if vga[2] == "i" else "q",
                      "y0": -r * ROW_PITCH})
     group_top = {}
-    for r, row in enumerate(rows):
+    for row in rows:
         group_top.setdefault(row["group"], row["y0"] + BASE_TOP - 0.5)
     base_lines = {}
     for k, net in enumerate(BASE_NETS):
