@@ -340,6 +340,7 @@ def main(argv):
         geo = json.loads(Path(args.geometry).read_text())
         if args.cmd == "ladder":
             text, lad = build(geo, Path(args.netlist).read_text(), not args.no_base_lines)
+            Path(args.out).parent.mkdir(parents=True, exist_ok=True)
             Path(args.out).write_text(text)
             print(f"wrote {args.out}: {len(lad.resistors)} ladder resistors, "
                   f"{len(lad.taps)} device terminals moved")
