@@ -7,6 +7,10 @@
 # steering net and each steering base net of the extracted core at its devices and joins the
 # pieces with the resistance of the drawn wires, from the geometry that layout/vga_core.py
 # writes beside the GDS.
+#
+# Note that the base lines' series resistance also lifts the RF impedance at each steering base
+# above the base driver's decoupling, which the netlist the benches simulate leaves out for now
+# (--no-base-lines).
 import argparse
 import json
 import os
