@@ -60,6 +60,24 @@ def parallel(layers, length):
     return 1.0 / sum(1.0 / wire(name, length, width) for name, width in layers.items())
 
 
+def strap(geo, xa, xb):
+    """The strap from xa to xb: its layers in parallel, piece by piece, with each layer left
+    out over its gaps [x1, x2]."""
+    layers = geo["strap"]["layers"]
+    gaps = geo["strap"].get("gaps", {})
+    cuts_x = sorted({xa, xb} | {x for spans in gaps.values() for span in spans for x in span
+                                if xa < x < xb})
+    total = 0.0
+    for a, b in zip(cuts_x, cuts_x[1:]):
+        mid = (a + b) / 2
+        present = {name: w for name, w in layers.items()
+                   if not any(g[0] <= mid <= g[1] for g in gaps.get(name, []))}
+        if not present:
+            raise LadderError(f"strap has no layer from {a} to {b} um")
+        total += parallel(present, b - a)
+    return total
+
+
 def port_name(net, group):
     if net == "bt":
         return f"btrim_{group}"
@@ -150,8 +168,7 @@ def steering_ladder(lad, geo, pairs, steer, inputs):
         lad.taps[(dev.index, 3)] = f"{steer}_e{i}"
         lad.add(f"{steer}_e{i}", f"{steer}_u{i}", column / g["nx"], f"{steer} {g['name']} columns")
         if i:
-            lad.add(f"{steer}_u{i - 1}", f"{steer}_u{i}",
-                    parallel(geo["strap"]["layers"], centres[i] - centres[i - 1]),
+            lad.add(f"{steer}_u{i - 1}", f"{steer}_u{i}", strap(geo, centres[i - 1], centres[i]),
                     f"{steer} strap")
     r_feed = cuts(geo["feed"]["cuts"]) + sum(wire(*w) for w in geo["feed"]["wires"])
     lad.add(steer, f"{steer}_u{feed[0]}", r_feed, f"{steer} feed")

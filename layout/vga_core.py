@@ -85,7 +85,7 @@ RISER_PITCH = 1.0
 RISER_W = 0.4
 VDD_RISER_W = 3.0
 SPINE_W = 2.0
-STUB_L = 44.5                         # stub beyond its spine
+STUB_L = 46.2                         # stub beyond its spine
 
 # steering-node strap and feed
 STRAP_Y = (-6.0, 2.5)                 # TopMetal1 and TopMetal2, 1.7 um under the summing-node line
@@ -97,6 +97,7 @@ LANE_X0 = -8.4                        # 0.35 um right of the PPF trunk's Metal3
 FEED_LEG = 2.5                        # lane-to-strap leg half width, at the feed
 FEED_STACK = (-8.4, 1.8, -4.5, 5.9)   # input collector to TopMetal2, over the collector bar
 STUB_Y = (8.5, 11.5)                  # TopMetal1 stub under the lane
+SPINE_HOLE = 2.0                      # TopMetal1 held this far from a spine's centre
 SHIELD_Y = (13.2, 15.9)               # TopMetal1 under the lane, 1.7 um off the stub (TM1.b 1.64)
 BLEED_L = 120.0                       # rhigh length: 355 kohm at w = 0.5 um
 BLEED_X = -59.5                       # first bleed column, clear of the gate labels
@@ -235,6 +236,35 @@ def strap_x():
     return emitters[0] - COLUMN_X - 0.6, emitters[-1] + COLUMN_X + 0.6
 
 
+def spine_x():
+    """The summing-node spines, on the feed device's outline."""
+    fx = feed_x()
+    half = npn_width(dict((n, nx) for n, nx, _, _ in STEER_ROW)[FEED_DEVICE]) / 2
+    return {"p": fx - half, "n": fx + half}
+
+
+def pieces(x1, x2):
+    """[x1, x2] less the TopMetal1 holes over the spines."""
+    out, x = [], x1
+    for sx in sorted(spine_x().values()):
+        if x1 < sx < x2:
+            out.append((x, sx - SPINE_HOLE))
+            x = sx + SPINE_HOLE
+    return out + [(x, x2)]
+
+
+def holes():
+    return [[sx - SPINE_HOLE, sx + SPINE_HOLE] for sx in sorted(spine_x().values())]
+
+
+def topmetal_pair(d, x1, y1, x2, y2):
+    """TopMetal2 over [x1, x2] on TopMetal1 pieces that keep clear of the spines, joined by
+    TopVia2 arrays."""
+    d.metal(7, x1, y1, x2, y2)
+    for a, b in pieces(x1, x2):
+        d.via(6, 7, a, y1, b, y2)
+
+
 def emitter_column(d, x, y0):
     """One emitter's via column from its Metal2 to TopMetal1. Returns the cut counts."""
     counts = {"Via2": d.cuts(VIA[2], x - COLUMN_X, y0 - VIA2_Y, x + COLUMN_X, y0 + VIA2_Y,
@@ -280,9 +310,10 @@ def steer_row(d, x0, y0, riser_x):
     # steering node strap on both top metals
     # The devices' emitter Metal2 is left in islands. A Metal2 strip between them carried
     # current from the out devices sideways into the idle dumps' columns, which left the out
-    # emitters 0.2 mV apart at the full word.
+    # emitters 0.2 mV apart at the full word. TopMetal1 stays clear of the spines, where it
+    # coupled each steering node to both summing nodes by 1.6 fF.
     sx = strap_x()
-    d.via(6, 7, x0 + sx[0], y0 + STRAP_Y[0], x0 + sx[1], y0 + STRAP_Y[1])
+    topmetal_pair(d, x0 + sx[0], y0 + STRAP_Y[0], x0 + sx[1], y0 + STRAP_Y[1])
 
     # summing-node line over the out devices, vdd line over the whole row
     d.metal(2, x0 + xo[0] + 2.0, y0 + OUT_LINE[0], x0 + xo[1] - 2.0, y0 + OUT_LINE[1])
@@ -406,9 +437,8 @@ def core(d):
     riser.append(riser[-1] + 1.0 + VDD_RISER_W / 2)
     xo = out_span()
     centre = feed_x()
-    half = npn_width(dict((n, nx) for n, nx, _, _ in STEER_ROW)[FEED_DEVICE]) / 2
-    spine = {"p": centre - half, "n": centre + half}      # on the feed device's outline
-    lane_end = centre + half + SPINE_W / 2 + STUB_L + 2.0
+    spine = spine_x()
+    lane_end = spine["n"] + SPINE_W / 2 + STUB_L + 2.0
     sw_x = -51.0
     tail_x, vss_x = sw_x - 1.5, sw_x - 3.0
     y_top = VDD_LINE[1] + 2.0
@@ -441,7 +471,8 @@ def core(d):
         # Bare, a stub couples sideways to the strap of the row above by about 1.7 fF, which
         # unbalances that row. A TopMetal1 line of this row's own steering node, joined to the
         # lane, sits between them and takes that coupling as part of the stub's.
-        d.via(6, 7, LANE_X0, y0 + SHIELD_Y[0], lane_end, y0 + SHIELD_Y[1])
+        for a, b in pieces(LANE_X0, lane_end):
+            d.via(6, 7, a, y0 + SHIELD_Y[0], b, y0 + SHIELD_Y[1])
 
         # probed nets: steering node and emitter
         x1, y1, x2, y2 = FEED_STACK
@@ -548,7 +579,8 @@ def geometry(column, stack, riser):
                       ["TopMetal2", LANE_Y[0] - STRAP_Y[1], 2 * FEED_LEG]],
         },
         "strap": {"layers": {"TopMetal1": STRAP_Y[1] - STRAP_Y[0],
-                             "TopMetal2": STRAP_Y[1] - STRAP_Y[0]}},
+                             "TopMetal2": STRAP_Y[1] - STRAP_Y[0]},
+                  "gaps": {"TopMetal1": holes()}},
         "column": column,
         "base": {
             "lines": base_lines, "line_layer": "Metal2",

@@ -64,6 +64,16 @@ def test_strap_column_and_feed():
     assert r[frozenset({"xvip_sp", "xvip_sp_u0"})] == pytest.approx(4.5 + 0.22)
 
 
+def test_strap_gap_leaves_one_layer():
+    geo = copy.deepcopy(GEOMETRY)
+    geo["strap"] = {"layers": {"TopMetal1": 2.0, "TopMetal2": 2.0},
+                    "gaps": {"TopMetal1": [[4.0, 6.0]]}}
+    r = resistors(strips.build(geo, NETLIST)[0])
+    both = 1 / (2.0 / 0.018 + 2.0 / 0.011)
+    expected = both * (10.925 - 2.0) + 0.011 * 2.0 / 2.0
+    assert r[frozenset({"xvip_sp_u0", "xvip_sp_u1"})] == pytest.approx(expected)
+
+
 def test_base_line_and_riser():
     text, _ = strips.build(GEOMETRY, NETLIST)
     r = resistors(text)
