@@ -22,7 +22,9 @@ from pathlib import Path
 
 #---- kit values (typical) ----------------------------------------------------
 # Sheet resistance in ohm per square and via resistance in ohm per cut, from the typical
-# corner of the kit's Magic extraction rules ("resist" and "contact" lines).
+# corner of the kit's Magic extraction rules ("resist" and "contact" lines). The one netlist
+# serves every corner. The kit's high corner is 17 % up on Metal2 to Metal5, 17 and 36 % on the
+# top metals and 2.2 times on Via1 to Via4.
 SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
          "TopMetal1": 0.018, "TopMetal2": 0.011}
 CUT_R = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
@@ -155,8 +157,8 @@ def assign(row_devices, geo_devices, steer, out, group):
 
 def steering_ladder(lad, geo, pairs, steer, inputs):
     """Feed, strap and one via column per emitter, with a tap node on each device's emitter
-    (the device's own Metal2, which joins its emitters and nothing else). The net's own name
-    stays on the input device's collector."""
+    (the device's own Metal2, which joins its emitters and nothing else). A device's columns
+    are lumped at its centre. The net's own name stays on the input device's collector."""
     if len(inputs) != 1:
         raise LadderError(f"{steer}: {len(inputs)} input devices with their collector on it")
     column = cuts(geo["column"])
