@@ -32,14 +32,12 @@ $(GDS): layout/vga_core.py
 	$(PYTHON_EXE) layout/vga_core.py $@
 
 # core_netlist is emptied so that signoff extracts with Magic, then selft=0 as in the schematic,
-# then the steering straps as resistor ladders from the geometry that vga_core.py writes beside
-# the GDS. The base lines' ladder is left out of it: their series resistance moves word 16 by
-# 6 % at 10 GHz, a base-line problem still open, so `make layout` only prints its drops.
+# then the steering straps and base lines as resistor ladders from the geometry that
+# vga_core.py writes beside the GDS
 $(EXTRACTED): $(GDS) circuits/vga_core.spice layout/selft0.py layout/strips.py
 	$(SIGNOFF) extract -D core_netlist= signoff/vga_core.toml vga_core --to build/extracted/magic
 	$(PYTHON) layout/selft0.py build/extracted/magic/vga_core.spice build/extracted/magic/vga_core_selft0.spice
-	$(PYTHON) layout/strips.py ladder --no-base-lines $(GEOMETRY) \
-	  build/extracted/magic/vga_core_selft0.spice $@
+	$(PYTHON) layout/strips.py ladder $(GEOMETRY) build/extracted/magic/vga_core_selft0.spice $@
 
 $(OSDI): model/arivec.va
 	mkdir -p $(dir $@)

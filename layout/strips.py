@@ -169,6 +169,7 @@ def base_ladders(lad, geo, rows):
             by_line[g["base"]].append((sum(g["emitters"]) / len(g["emitters"]), i, g, dev))
         for net, devs in by_line.items():
             line = base["lines"][net]
+            stack = {layer: line["width"] for layer in base["stack_layers"]}
             port = port_name(net, group)
             strap = wire(base["strap_layer"], line["strap_length"], base["strap_width"]) + \
                 cuts(base["strap_cuts"])
@@ -179,12 +180,13 @@ def base_ladders(lad, geo, rows):
                 lad.add(tap, node, strap, f"{port} row {r} {g['name']} strap")
                 if j:
                     lad.add(f"{port}_r{r}_l{devs[j - 1][1]}", node,
-                            wire(base["line_layer"], x - devs[j - 1][0], line["width"]),
-                            f"{port} row {r} line")
+                            parallel(stack, x - devs[j - 1][0]), f"{port} row {r} line")
             x_last, i_last = devs[-1][0], devs[-1][1]
             junction = f"{port}_r{r}"
+            # stacked to short of the first riser, then the bottom layer alone to its own
             lad.add(f"{port}_r{r}_l{i_last}", junction,
-                    wire(base["line_layer"], line["riser_x"] - x_last, line["width"]) +
+                    parallel(stack, line["stack_end"] - x_last) +
+                    wire(base["line_layer"], line["riser_x"] - line["stack_end"], line["width"]) +
                     cuts(base["riser_cuts"]), f"{port} row {r} line to riser")
             junctions[port].append((row["y0"] + line["y"], junction))
     for port, nodes in junctions.items():
@@ -193,8 +195,8 @@ def base_ladders(lad, geo, rows):
         nodes.sort(key=lambda t: -t[0])
         above_y, above = y_port, port
         for y, node in nodes:
-            lad.add(above, node, wire(base["riser_layer"], abs(above_y - y), base["riser_width"]),
-                    f"{port} riser")
+            risers = {layer: base["riser_width"] for layer in base["riser_layers"]}
+            lad.add(above, node, parallel(risers, abs(above_y - y)), f"{port} riser")
             above_y, above = y, node
 
 

@@ -12,6 +12,7 @@
 # emitter, and fed at the centre of its out devices from a TopMetal2 lane above the row.
 import argparse
 import json
+import math
 import os
 import sys
 
@@ -75,14 +76,18 @@ ROW_PITCH = 27.0
 OUT_LINE = (4.2, 5.2)                 # summing-node line above a row
 VDD_LINE = (8.0, 10.0)                # 2.8 um off the summing-node line, which it loads
 BASE_TOP = -3.9                       # first base line below a row
-BASE_PITCH = 1.2                      # 0.9 um apart: the lines' coupling is their load
-BASE_H = 0.3
+BASE_PITCH = 1.2                      # 0.4 um apart (M2.e 0.24, Mn.e likewise)
+BASE_H = 0.8                          # on Metal2 to Metal4 up to the risers
+BASE_LAYERS = (2, 3, 4)
+BASE_TIE = 8.0                        # Via2 and Via3 bars along a line, at most this far apart
+BASE_STRAP_W = 1.3                    # device base to its line on Metal1, 3 x 2 Via1
 BASE_NETS = ["b4", "b3", "b2", "b1", "b0", "d4", "d3", "d2", "d1", "d0", "bt"]
 GAP_Q = 2.0                           # input device outline to the first steering device
 TAP_Y = -5.0                          # base strap's via to the trunk, below a row
 RISER_GAP = 1.5
-RISER_PITCH = 1.0
-RISER_W = 0.4
+RISER_PITCH = 1.6
+RISER_W = 1.2                         # Metal3 and Metal4, 0.4 um apart (Mn.e)
+RISER_LAYERS = (3, 4)
 VDD_RISER_W = 3.0
 SPINE_W = 2.0
 STUB_L = 44.5                         # stub beyond its spine
@@ -148,11 +153,16 @@ class Drawing:
     def metal(self, n, x1, y1, x2, y2):
         self.box(METAL[n], x1, y1, x2, y2)
 
+    @staticmethod
+    def fit(w, h, size, space, enc):
+        """Cuts across and along a w x h box less its enclosure."""
+        w, h = w - 2 * enc, h - 2 * enc
+        return (max(1, int((w - size) // (size + space)) + 1),
+                max(1, int((h - size) // (size + space)) + 1))
+
     def cuts(self, layer, x1, y1, x2, y2, size, space, enc):
         """As many cuts as fit in the box less its enclosure, centred."""
-        w, h = abs(x2 - x1) - 2 * enc, abs(y2 - y1) - 2 * enc
-        nx = max(1, int((w - size) // (size + space)) + 1)
-        ny = max(1, int((h - size) // (size + space)) + 1)
+        nx, ny = self.fit(abs(x2 - x1), abs(y2 - y1), size, space, enc)
         cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
         x0 = snap(cx - (nx * size + (nx - 1) * space) / 2)
         y0 = snap(cy - (ny * size + (ny - 1) * space) / 2)
@@ -200,6 +210,11 @@ def npn_width(nx):
 
 
 ROW_W = sum(npn_width(nx) for _, nx, _, _ in STEER_ROW)
+
+
+def base_stack_end():
+    """Right end of the stacked base lines, 0.4 um short of the first riser (Mn.e)."""
+    return ROW_W + RISER_GAP - RISER_W / 2 - 0.4
 
 
 def row_devices():
@@ -271,8 +286,9 @@ def steer_row(d, x0, y0, riser_x):
         # base strap to its line
         k = BASE_NETS.index(base)
         ly = y0 + BASE_TOP - k * BASE_PITCH
-        d.metal(1, cx - 0.2, y0 + NPN_BASE_Y, cx + 0.2, ly - BASE_H)
-        d.via(1, 2, cx - 0.2, ly - BASE_H, cx + 0.2, ly)
+        half = BASE_STRAP_W / 2
+        d.metal(1, cx - half, y0 + NPN_BASE_Y, cx + half, ly - BASE_H)
+        d.via(1, 2, cx - half, ly - BASE_H, cx + half, ly)
 
         for e in emitters:
             column = emitter_column(d, x0 + e, y0)
@@ -289,11 +305,23 @@ def steer_row(d, x0, y0, riser_x):
     d.metal(2, x0 + 1.0, y0 + VDD_LINE[0], riser_x[-1] + VDD_RISER_W / 2, y0 + VDD_LINE[1])
     d.via(2, 3, riser_x[-1] - VDD_RISER_W / 2, y0 + VDD_LINE[0], riser_x[-1] + VDD_RISER_W / 2,
           y0 + VDD_LINE[1])
+    # base lines
+    # The steering bases need a low impedance at 10 GHz as much as at DC: a 0.3 um Metal2 line
+    # of 45 ohm put the far devices' bases above the drivers' decoupling and skewed the RF
+    # weights by 6 %. Each line is stacked on Metal2 to Metal4 along the row, tied every few
+    # microns, and goes on in Metal2 alone across the lower risers to its own.
     for k, net in enumerate(BASE_NETS):
         ly = y0 + BASE_TOP - k * BASE_PITCH
-        first = min(c for c, (_, _, _, base) in zip(centres, STEER_ROW) if base == net)
-        d.metal(2, first - 0.5, ly - BASE_H, riser_x[k] + RISER_W / 2, ly)
-        d.via(2, 3, riser_x[k] - RISER_W / 2, ly - BASE_H, riser_x[k] + RISER_W / 2, ly)
+        first = min(c for c, (_, _, _, base) in zip(centres, STEER_ROW) if base == net) - 0.5
+        end = base_stack_end()
+        d.metal(2, first, ly - BASE_H, riser_x[k] + RISER_W / 2, ly)
+        for n in BASE_LAYERS[1:]:
+            d.metal(n, first, ly - BASE_H, end, ly)
+        ties = max(1, math.ceil((end - first - 1.0) / BASE_TIE))
+        for j in range(ties + 1):
+            tx = first + (end - first - 1.0) * j / ties
+            d.via(BASE_LAYERS[0], BASE_LAYERS[-1], tx, ly - BASE_H, tx + 1.0, ly)
+        d.via(2, RISER_LAYERS[-1], riser_x[k] - RISER_W / 2, ly - BASE_H, riser_x[k] + RISER_W / 2, ly)
     return centres, column
 
 
@@ -496,7 +524,8 @@ def core(d):
         for k, net in enumerate(BASE_NETS):
             port = {"b": "bon", "d": "boff"}.get(net[0], "btrim")
             name = f"btrim_{g}" if net == "bt" else f"{port}_{g}{net[1]}"
-            d.metal(3, riser[k] - RISER_W / 2, yb, riser[k] + RISER_W / 2, ya)
+            for n in RISER_LAYERS:
+                d.metal(n, riser[k] - RISER_W / 2, yb, riser[k] + RISER_W / 2, ya)
             d.label(3, name, riser[k] - RISER_W / 2, ya - 1.0, riser[k] + RISER_W / 2, ya)
     d.metal(3, riser[-1] - VDD_RISER_W / 2, bottom, riser[-1] + VDD_RISER_W / 2, y_top)
     d.label(3, "vdd", riser[-1] - VDD_RISER_W / 2, y_top - 1.0, riser[-1] + VDD_RISER_W / 2, y_top)
@@ -535,6 +564,7 @@ def geometry(column, stack, riser):
     for k, net in enumerate(BASE_NETS):
         ly = BASE_TOP - k * BASE_PITCH
         base_lines[net] = {"y": ly - BASE_H / 2, "width": BASE_H, "riser_x": riser[k],
+                           "stack_end": base_stack_end(),
                            "strap_length": NPN_BASE_Y - (ly - BASE_H)}
     return {
         "rows": rows,
@@ -552,8 +582,11 @@ def geometry(column, stack, riser):
         "column": column,
         "base": {
             "lines": base_lines, "line_layer": "Metal2",
-            "strap_layer": "Metal1", "strap_width": 0.4, "strap_cuts": {"Via1": 1},
-            "riser_layer": "Metal3", "riser_width": RISER_W, "riser_cuts": {"Via2": 1},
+            "stack_layers": [f"Metal{n}" for n in BASE_LAYERS],
+            "strap_layer": "Metal1", "strap_width": BASE_STRAP_W,
+            "strap_cuts": {"Via1": math.prod(Drawing.fit(BASE_STRAP_W, BASE_H, *CUT[1]))},
+            "riser_layers": [f"Metal{n}" for n in RISER_LAYERS], "riser_width": RISER_W,
+            "riser_cuts": {"Via2": math.prod(Drawing.fit(RISER_W, BASE_H, *CUT[2]))},
             "ports": group_top,
         },
     }
