@@ -31,13 +31,14 @@ build: $(EXTRACTED) $(OSDI)
 $(GDS): layout/vga_core.py
 	$(PYTHON_EXE) layout/vga_core.py $@
 
-# core_netlist is emptied so that signoff extracts with Magic, then selft=0 as in the schematic,
-# then the steering straps and base lines as resistor ladders from the geometry that
-# vga_core.py writes beside the GDS
-$(EXTRACTED): $(GDS) circuits/vga_core.spice layout/selft0.py layout/strips.py
+# core_netlist is emptied so that signoff extracts with Magic. Then selft=0 as in the schematic,
+# the tail switches' parallel fingers as one device each, and the steering straps and base lines
+# as resistor ladders from the geometry that vga_core.py writes beside the GDS.
+$(EXTRACTED): $(GDS) circuits/vga_core.spice layout/selft0.py layout/fingers.py layout/strips.py
 	$(SIGNOFF) extract -D core_netlist= signoff/vga_core.toml vga_core --to build/extracted/magic
 	$(PYTHON) layout/selft0.py build/extracted/magic/vga_core.spice build/extracted/magic/vga_core_selft0.spice
-	$(PYTHON) layout/strips.py ladder $(GEOMETRY) build/extracted/magic/vga_core_selft0.spice $@
+	$(PYTHON) layout/fingers.py build/extracted/magic/vga_core_selft0.spice build/extracted/magic/vga_core_merged.spice
+	$(PYTHON) layout/strips.py ladder $(GEOMETRY) build/extracted/magic/vga_core_merged.spice $@
 
 $(OSDI): model/arivec.va
 	mkdir -p $(dir $@)
@@ -77,10 +78,7 @@ layout:
 	$(SIGNOFF) run signoff/vga_core.toml
 	$(PYTHON) layout/netcap.py build/extracted/magic/vga_core.spice ip in qp qn outp outn \
 	  xvip_sp xvip_sn xvip_sp:outp xvip_sp:outn xvip_sn:outn xvip_sn:outp
-	$(PYTHON) layout/strips.py drop $(GEOMETRY) $(EXTRACTED) --out build/strips/straps
-	$(PYTHON) layout/strips.py ladder $(GEOMETRY) build/extracted/magic/vga_core_selft0.spice \
-	  build/strips/base_lines.spice
-	$(PYTHON) layout/strips.py drop $(GEOMETRY) build/strips/base_lines.spice --out build/strips/base_lines
+	$(PYTHON) layout/strips.py drop $(GEOMETRY) $(EXTRACTED) --out build/strips
 
 # The model bench at one corner, its 64 states beside the transistors', then the model alone at
 # every trim word (build/model/touchstone/trimNN/codeKK.ts). A missed row still prints the table

@@ -6,11 +6,9 @@
 # where a millivolt moves a cell's share by about 4 %, is absent from it. This splits each
 # steering net and each steering base net of the extracted core at its devices and joins the
 # pieces with the resistance of the drawn wires, from the geometry that layout/vga_core.py
-# writes beside the GDS.
-#
-# Note that the base lines' series resistance also lifts the RF impedance at each steering base
-# above the base driver's decoupling, which the netlist the benches simulate leaves out for now
-# (--no-base-lines).
+# writes beside the GDS. The base lines' series resistance also sets the RF impedance at each
+# steering base, between the device and the base driver's decoupling, so the lines' capacitance
+# stays lumped on the port node as the extraction gives it.
 import argparse
 import json
 import os
@@ -219,7 +217,7 @@ def base_ladders(lad, geo, rows):
             above_y, above = y, node
 
 
-def build(geo, text, base_lines=True):
+def build(geo, text):
     """The netlist with the ladders in place, and the ladder."""
     lines, start, end, devices = read_core(text)
     nets = {t.lower() for line in lines[start:end] for t in line.split()[1:]}
@@ -234,8 +232,7 @@ def build(geo, text, base_lines=True):
         pairs = assign(steering, geo["devices"], steer, f"out{row['side']}", row["group"])
         steering_ladder(lad, geo, pairs, steer, inputs)
         rows.append((row, pairs))
-    if base_lines:
-        base_ladders(lad, geo, rows)
+    base_ladders(lad, geo, rows)
 
     new_nodes = {n for a, b, _, _ in lad.resistors for n in (a, b)} - nets
     clash = new_nodes & nets
@@ -354,8 +351,6 @@ def main(argv):
     a.add_argument("geometry")
     a.add_argument("netlist")
     a.add_argument("out")
-    a.add_argument("--no-base-lines", action="store_true",
-                   help="leave the base lines as extracted (steering straps only)")
     b = sub.add_parser("drop", help="simulated drop along the I+ straps at the full word (tt)")
     b.add_argument("geometry")
     b.add_argument("netlist")
@@ -364,7 +359,7 @@ def main(argv):
     try:
         geo = json.loads(Path(args.geometry).read_text())
         if args.cmd == "ladder":
-            text, lad = build(geo, Path(args.netlist).read_text(), not args.no_base_lines)
+            text, lad = build(geo, Path(args.netlist).read_text())
             Path(args.out).parent.mkdir(parents=True, exist_ok=True)
             Path(args.out).write_text(text)
             print(f"wrote {args.out}: {len(lad.resistors)} ladder resistors, "

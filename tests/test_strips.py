@@ -20,7 +20,7 @@ C1 xvip_sp vss 1f
 .ends vga_core
 """
 
-LINE = {"y": -4.05, "width": 0.3, "riser_x": 20.0, "strap_length": 2.8}
+LINE = {"y": -4.05, "width": 0.3, "riser_x": 20.0, "stack_end": 15.0, "strap_length": 2.8}
 GEOMETRY = {
     "rows": [{"vga": "xvip", "side": "p", "group": "i", "y0": 0.0}],
     "devices": [{"name": "QO0", "nx": 1, "collector": "out", "base": "b0", "emitters": [0.0]},
@@ -31,8 +31,9 @@ GEOMETRY = {
     "strap": {"layers": {"TopMetal1": 2.0}},
     "column": {"Via2": 3, "TopVia1": 1},
     "base": {"lines": {"b0": LINE, "d1": LINE}, "line_layer": "Metal2",
+             "stack_layers": ["Metal2", "Metal3"],
              "strap_layer": "Metal1", "strap_width": 0.4, "strap_cuts": {"Via1": 1},
-             "riser_layer": "Metal3", "riser_width": 0.4, "riser_cuts": {"Via2": 1},
+             "riser_layers": ["Metal3", "Metal4"], "riser_width": 0.4, "riser_cuts": {"Via2": 1},
              "ports": {"i": -4.4}},
 }
 
@@ -78,8 +79,10 @@ def test_base_line_and_riser():
     text, _ = strips.build(GEOMETRY, NETLIST)
     r = resistors(text)
     assert r[frozenset({"bon_i0_r0_b0", "bon_i0_r0_l0"})] == pytest.approx(0.11 * 2.8 / 0.4 + 9)
-    assert r[frozenset({"bon_i0_r0_l0", "bon_i0_r0"})] == pytest.approx(0.088 * 20 / 0.3 + 9)
-    assert r[frozenset({"bon_i0", "bon_i0_r0"})] == pytest.approx(0.088 * 0.35 / 0.4)
+    # stacked on two layers to x = 15, then Metal2 alone to the riser at 20
+    assert r[frozenset({"bon_i0_r0_l0", "bon_i0_r0"})] == pytest.approx(
+        0.088 * 15 / 0.3 / 2 + 0.088 * 5 / 0.3 + 9)
+    assert r[frozenset({"bon_i0", "bon_i0_r0"})] == pytest.approx(0.088 * 0.35 / 0.4 / 2)
 
 
 def test_taps_move_emitters_and_bases_only():
