@@ -52,10 +52,12 @@ XCCM  vcm  vss   cap_cmim  w=36.5u  l=36.5u   $ balun centre tap's RF ground
 *---- trim --------------------------------------------------------------------
 * V(btrim) - vhi = VT ln(I_dac/I_fix), so a trim cell of Nx 12 carries T = 12 I_dac/I_fix units
 * against the word's 31, and its path gain is 31/(31 + T). With Iu = 5 uA and I_fix = 45 Iu:
-*   Q side  I_dac = (5 + w) Iu        T_Q = 12 (5 + w)/45
-*   I side  I_dac = (3 + 31 - w) Iu   T_I = 12 (34 - w)/45
+*   Q side  I_dac = (6 + w) Iu        T_Q = 12 (6 + w)/45
+*   I side  I_dac = (2 + 31 - w) Iu   T_I = 12 (33 - w)/45
 * The Q/I ratio of the two mirrored hyperbolas is nearly straight in dB: 0.128 to 0.130 dB a
-* step, 0 dB at word 14.5. The pedestals keep every translinear device above a few uA.
+* step, with equal cells at word 13.5. The typical die starts 0.3 dB Q-high, so the pedestals
+* put its zero at word 16, mid-range, and the reset word is 16. The pedestals also keep every
+* translinear device above a few uA.
 XMP3  vdac  iref  vdd  vdd  sg13_hv_pmos  w=3.2u  l=1u  ng=1  ad=1.09p  as=1.09p  pd=7.08u  ps=7.08u   $ 40 uA DAC reference
 XMND  vdac  vdac  vss  vss  sg13_hv_nmos  w=8u    l=2u  ng=8  ad=1.52p  as=1.82p  pd=11u    ps=13.6u
 
@@ -70,21 +72,21 @@ XMPO   btrim_q  vdq   vdd  vdd  sg13_hv_pmos  w=120u  l=1u  ng=12  ad=22.8p  as=
 XQBQ   btrim_q  eq    vss  tl_diode
 XQAQ   vhi      eq    vss  tl_diode
 XMFQ   eq       vdac  vss  vss  sg13_hv_nmos  w=45u   l=2u  ng=45  ad=8.6p   as=8.9p   pd=62.2u  ps=64.6u  $ I_fix, 45 units
-XMPDA  vdq      vdac  vss  vss  sg13_hv_nmos  w=5u    l=2u  ng=5   ad=0.96p  as=1.26p  pd=7.0u   ps=9.6u   $ 5-unit pedestal
-XMPDB  eq       vdac  vss  vss  sg13_hv_nmos  w=5u    l=2u  ng=5   ad=0.96p  as=1.26p  pd=7.0u   ps=9.6u
+XMPDA  vdq      vdac  vss  vss  sg13_hv_nmos  w=6u    l=2u  ng=6   ad=1.14p  as=1.44p  pd=8.28u  ps=10.9u  $ 6-unit pedestal
+XMPDB  eq       vdac  vss  vss  sg13_hv_nmos  w=6u    l=2u  ng=6   ad=1.14p  as=1.44p  pd=8.28u  ps=10.9u
 XTRQ2  eq   trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0
 + vdac vdd vss trim_dac
 
 * I side, from the complement word
 XTRI   vdi  trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0 trim_h4 trim_h3 trim_h2 trim_h1 trim_h0
 + vdac vdd vss trim_dac
-XMPDC  vdi      vdac  vss  vss  sg13_hv_nmos  w=3u    l=2u  ng=3   ad=0.72p  as=0.72p  pd=5.44u  ps=5.44u  $ 3-unit pedestal
+XMPDC  vdi      vdac  vss  vss  sg13_hv_nmos  w=2u    l=2u  ng=2   ad=0.38p  as=0.68p  pd=2.76u  ps=5.36u  $ 2-unit pedestal
 XMPDI  vdi      vdi   vdd  vdd  sg13_hv_pmos  w=120u  l=1u  ng=12  ad=22.8p  as=25.8p  pd=125u   ps=145u
 XMPOI  btrim_i  vdi   vdd  vdd  sg13_hv_pmos  w=120u  l=1u  ng=12  ad=22.8p  as=25.8p  pd=125u   ps=145u
 XQBI   btrim_i  ei    vss  tl_diode
 XQAI   vhi      ei    vss  tl_diode
 XMFI   ei       vdac  vss  vss  sg13_hv_nmos  w=45u   l=2u  ng=45  ad=8.6p   as=8.9p   pd=62.2u  ps=64.6u
-XMPDD  ei       vdac  vss  vss  sg13_hv_nmos  w=3u    l=2u  ng=3   ad=0.72p  as=0.72p  pd=5.44u  ps=5.44u
+XMPDD  ei       vdac  vss  vss  sg13_hv_nmos  w=2u    l=2u  ng=2   ad=0.38p  as=0.68p  pd=2.76u  ps=5.36u
 XTRI2  ei   trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0 trim_h4 trim_h3 trim_h2 trim_h1 trim_h0
 + vdac vdd vss trim_dac
 

@@ -52,14 +52,12 @@ Rc2 c2_src code2 50
 Rc1 code1 0 50
 Rc0 code0 0 50
 
-* Trim word 14 (01110), held: the 0 dB code, equal to the reset value.
-Rt4 trim4 0 50
-Vt3 t3_src 0 {vdd_logic}
-Vt2 t2_src 0 {vdd_logic}
-Vt1 t1_src 0 {vdd_logic}
-Rt3 t3_src trim3 50
-Rt2 t2_src trim2 50
-Rt1 t1_src trim1 50
+* Trim word 16 (10000), held: the 0 dB code, equal to the reset value.
+Vt4 t4_src 0 {vdd_logic}
+Rt4 t4_src trim4 50
+Rt3 trim3 0 50
+Rt2 trim2 0 50
+Rt1 trim1 0 50
 Rt0 trim0 0 50
 
 Xlogic clk rst_n code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0
