@@ -3,6 +3,7 @@
 ###############################################################################
 CORNER     ?= tt
 DIE        ?= mc1
+SAMPLES    ?= 32
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
 OPENVAF    ?= openvaf
@@ -15,7 +16,7 @@ OSDI       := build/model/arivec.osdi
 MODEL_RUN  := build/model/$(CORNER)/spec/model/$(CORNER)
 PLOTS      := build/plots
 
-.PHONY: all build sim trim logic test check crossings layout model plots clean
+.PHONY: all build sim trim logic test check crossings budget layout model plots clean
 
 #---- build -------------------------------------------------------------------
 
@@ -66,6 +67,17 @@ CROSSINGS := ss_cold,ff_hot_low,ss_fastrc,ff_slowrc
 crossings: build
 	$(SIGNOFF) sim benches/crossings/arivec_crossings.toml words gain ppf_load bias level_shifter \
 	  base_driver --corner $(CROSSINGS) -j 1 --out build/crossings
+
+# The mismatch budget of the I/Q imbalance at tt (outside CI; the figures are recorded in
+# doc/budget.md): the nominal die, then SAMPLES fixed-seed samples, each trimmed once with every
+# device group mismatched alone and once with all of them.
+BUDGET := build/budget
+budget: build
+	$(SIGNOFF) sim benches/budget/budget.toml budget --corner tt --samples 0 -j 1 \
+	  --out $(BUDGET)/nominal
+	$(SIGNOFF) sim benches/budget/budget.toml budget --corner tt --samples $(SAMPLES) -j 2 \
+	  --out $(BUDGET)/mc
+	$(PYTHON) -m arivec.budget report $(BUDGET) $(SAMPLES)
 
 layout:
 	$(PYTHON_EXE) layout/vga_core.py $(GDS)

@@ -153,14 +153,31 @@ def phase_errors(s21_states):
     A_k = 20 log10 |S21_k|;  RMS amplitude error = sqrt( sum_{k=0..63} (A_k - mean A)^2 / 64 ).
     Mean S21 = mean of A_k over the 64 states (in dB).
     """
-    s = _states(s21_states)
+    return _errors(np.arange(N_STATES), _states(s21_states))
+
+
+def code_errors(codes, s21_states):
+    """The figures of phase_errors over some of the codes only (the trim procedure's eight
+    states, say): e_k and A_k for k in codes, RMS phase error over the codes but code 0, RMS
+    amplitude error and mean S21 over all of them. The codes must begin with 0, the reference."""
+    k = np.asarray(codes)
+    if k.ndim != 1 or k.size < 2 or k[0] != 0 or np.unique(k).size != k.size \
+            or np.any((k < 0) | (k >= N_STATES)):
+        raise MeasurementError(f"codes {list(k)}: need two or more distinct codes 0..63, code 0 "
+                               f"first")
+    s = _finite("s21_states", s21_states)
+    if s.shape != k.shape:
+        raise MeasurementError(f"{s.size} S21 values for {k.size} codes")
+    return _errors(k, s.astype(complex))
+
+
+def _errors(k, s):
     a = amplitude_db(s)
-    k = np.arange(N_STATES)
     phi = np.degrees(np.angle(s))
     e = wrap_deg(phi - phi[0] - k * STEP_DEG)
     e[0] = 0.0
-    rms_phase = math.sqrt(float(np.sum(e[1:] ** 2)) / (N_STATES - 1))
-    rms_amp = math.sqrt(float(np.sum((a - a.mean()) ** 2)) / N_STATES)
+    rms_phase = math.sqrt(float(np.sum(e[1:] ** 2)) / (k.size - 1))
+    rms_amp = math.sqrt(float(np.sum((a - a.mean()) ** 2)) / k.size)
     return StateErrors(e_deg=e, a_db=a, rms_phase_deg=rms_phase, rms_amp_db=rms_amp,
                        mean_s21_db=float(a.mean()))
 
