@@ -239,7 +239,7 @@ def trim_group(folder, netlists):
             "cpu_s": (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)}
 
 
-def cmd_run():
+def cmd_run(only=()):
     folder = acbench._folder()
     sources = [acbench._env_path("SIGNOFF_NETLIST"), ROOT / "circuits/arivec.spice"]
     texts = [p.read_text() for p in sources]
@@ -248,6 +248,8 @@ def cmd_run():
         names |= {c.split()[1].lower() for _, c in cards(t) if c.lower().startswith(".subckt")}
     seed = os.environ.get("SIGNOFF_SEED", "")
     groups = GROUPS if seed else ("all",)       # the nominal die has no mismatch to split
+    if only:
+        groups = [g for g in groups if g in only]
     result = {"seed": int(seed) if seed else None, "groups": {}}
     for g in groups:
         sub = folder / g
@@ -369,15 +371,16 @@ def cmd_report(run_dir, n_samples):
 
 def main(argv):
     try:
-        if argv == ["run"]:
-            return cmd_run()
+        if argv[:1] == ["run"] and set(argv[1:]) <= set(GROUPS):
+            return cmd_run(argv[1:])
         if len(argv) == 3 and argv[0] == "report":
             return cmd_report(argv[1], int(argv[2]))
     except (BudgetError, acbench.BenchError, measure.MeasurementError, trimproc.TrimError,
             ValueError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
-    print("usage: python3 -m arivec.budget run | report RUN_DIR SAMPLES", file=sys.stderr)
+    print(f"usage: python3 -m arivec.budget run [GROUP ...] | report RUN_DIR SAMPLES\n"
+          f"groups: {' '.join(GROUPS)}", file=sys.stderr)
     return 2
 
 
