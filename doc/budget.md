@@ -79,8 +79,8 @@ error by 0.73 deg, against 0.48 deg with every group mismatched, and a robust es
 median absolute deviation) gives the same 0.75 and 0.51 deg. An F test puts the chance of so
 large a ratio at about 1.3 %. The first six draws of seeds 1 to 32 had unit spread and no
 correlation beyond the statistical error, so the seeds themselves are not the cause, and no
-other cause was found. The all-groups sample with the largest
-imbalance (+0.83 dB) takes word 21.
+other cause was found. The all-groups sample with the largest imbalance (seed 9, +0.83 dB)
+takes word 21.
 
 ## 4. Dominant group and the cut
 
@@ -106,20 +106,32 @@ variances (upper value).
 |---|---|---|---|---|
 | none (run budget-1) | 0.129 | 0.73 | 0.168 | |
 | five Nx 1 input instances a side, estimate | 0.058 | 0.32 | 0.12 to 0.15 | 40 input devices in place of 8 |
-| five Nx 1 input instances a side, run budget-split | SPLIT_IN | SPLIT_INQ | SPLIT_ALL | |
+| five Nx 1 input instances a side, run budget-split | 0.043 | 0.29 | 0.132 | |
 | twice the rsil (6.4 ohm), estimate | 0.105 | | 0.15 to 0.17 | 1.8 dB of VGA gain |
 
-SPLIT_TEXT
+Run budget-split is a diagnostic, not a design: a copy of the extracted core in which each Nx 5
+input HBT is five Nx 1 instances on the same nodes, so that its parasitics are those of the
+drawn Nx 5 device. The copy was made by a short script outside the project's files, and the
+budget bench ran on it for the nominal die and for the input and all-groups trims of seeds 1 to
+32 (44 CPU-minutes). The deck holds 32 more HBTs, so its draws are not those of budget-1. Its
+nominal die gives the same word and imbalance as budget-1 (17 and +0.314 dB). The input group's
+sigma fell threefold, more than the square root of 5, and the all-groups sigma fell from 0.168
+to 0.132 dB, with words 15 to 20 (sigma 1.22) against 14 to 21. After trim, the eight states'
+RMS phase error came to 0.785 deg on average (at most 1.397) and the RMS amplitude error to
+0.108 dB (at most 0.234). In this run the input group's quadrature spread (0.29 deg) stays below
+the all-groups spread (0.31 deg).
 
 The trim word moves by about 0.13 dB a word, so the present spread is 1.3 words (1 sigma) and
 the chosen words of the samples spread by 1.47 words with the rounding. In CI the span below the
-zero word ran out on the samples whose zero word was 19 or 20, two to three words above the
-nominal 17. Centring the nominal zero word on the 0 dB code (design review, W3) moves that limit
-to five or six words, about four sigma of the present spread. Splitting the input devices as
-well brings the spread to about 0.9 to 1.15 words. The steer and trim groups both act through
-the trim cells' share of each steering node, which is set by the trim cells' area against the
-out devices' area and by each translinear pair's area ratio. Cuts there (more instances for the
-Nx 8 out devices and the trim cells) were not estimated.
+zero word ran out on the samples whose zero word was 19 or 20 (run ci-7), two to three words
+above the nominal 17. Centring the nominal zero word on the 0 dB code (design review, W3) moves
+that limit to five or six words, about four sigma of the present spread. Splitting the input
+devices as well brings the spread to about 1 word (0.132 dB in run budget-split).
+
+The steer and trim groups both act through the trim cells' share of each steering node, which is
+set by the trim cells' area against the out devices' area and by each translinear pair's area
+ratio. Cuts there (more instances for the Nx 8 out devices and the trim cells) were not
+estimated.
 
 ## 5. Cost
 
