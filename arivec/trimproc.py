@@ -2,7 +2,7 @@
 # trimproc.py  Production I/Q gain trim
 ###############################################################################
 # The fit takes S21_k = sum over the enabled paths p of g_p x word_p(k) / 31. The Q trim cells
-# carry T_Q(w) = d (6 + w) / 31 units and the I cells T_I(w) = d (2 + 31 - w) / 31, d = 12 x 31 / 45,
+# carry T_Q(w) = d (6 + w) / 31 units and the I cells T_I(w) = d (2 + 31 - w) / 31, d = 12 x 31 / 47,
 # against the word's 31, so G(w) = L(w) - L(16) with L(w) = 20 log10((31 + T_I) / (31 + T_Q)).
 
 from __future__ import annotations
@@ -16,7 +16,7 @@ TRIM_CODES = tuple(range(0, 64, 8))   # eight states: 0, 8, ..., 56
 PATHS = ("Ip", "Im", "Qp", "Qm")
 W_FULL = 31                            # full steering word
 WORD0 = 16                             # reset word: the typical die's zero, mid-range
-D_DESIGN = 12.0 * 31.0 / 45.0          # trim cell units at a DAC current of 31 units
+D_DESIGN = 12.0 * 31.0 / 47.0          # trim cell units at a DAC current of 31 units
 PED_Q = 6                              # Q pedestal under the word, DAC units
 PED_I = 2                              # I pedestal under the complement word, DAC units
 WORD_MAX = 31                          # 5-bit trim word

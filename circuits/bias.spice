@@ -51,15 +51,16 @@ XCCM  vcm  vss   cap_cmim  w=36.5u  l=36.5u   $ balun centre tap's RF ground
 
 *---- trim --------------------------------------------------------------------
 * V(btrim) - vhi = VT ln(I_dac/I_fix), so a trim cell of Nx 12 carries T = 12 I_dac/I_fix units
-* against the word's 31, and its path gain is 31/(31 + T). With Iu = 5 uA and I_fix = 45 Iu:
-*   Q side  I_dac = (6 + w) Iu        T_Q = 12 (6 + w)/45
-*   I side  I_dac = (2 + 31 - w) Iu   T_I = 12 (33 - w)/45
-* The Q/I ratio of the two mirrored hyperbolas is nearly straight in dB: 0.128 to 0.130 dB a
-* step, with equal cells at word 13.5. The typical die starts 0.3 dB Q-high, so the pedestals
+* against the word's 31, and its path gain is 31/(31 + T). With Iu = 5 uA and I_fix = 47 Iu:
+*   Q side  I_dac = (6 + w) Iu        T_Q = 12 (6 + w)/47
+*   I side  I_dac = (2 + 31 - w) Iu   T_I = 12 (33 - w)/47
+* The Q/I ratio of the two mirrored hyperbolas is nearly straight in dB: 0.123 to 0.125 dB a
+* step, with equal cells at word 13.5. I_fix of 47 units in place of 45 keeps a mismatch
+* sample's largest step under 0.15 dB. The typical die starts 0.3 dB Q-high, so the pedestals
 * put its zero at word 16, mid-range, and the reset word is 16. The pedestals also keep every
 * translinear device above a few uA.
 XMP3  vdac  iref  vdd  vdd  sg13_hv_pmos  w=3.2u  l=1u  ng=1  ad=1.09p  as=1.09p  pd=7.08u  ps=7.08u   $ 40 uA DAC reference
-XMND  vdac  vdac  vss  vss  sg13_hv_nmos  w=8u    l=2u  ng=8  ad=1.52p  as=1.82p  pd=11u    ps=13.6u
+XMND  vdac  vdac  vss  vss  sg13_hv_nmos  w=16u   l=4u  ng=8  ad=3.04p  as=3.64p  pd=22u    ps=27.2u
 
 * Q side
 * Each unit is steered to MPD or to vdd, so its sink never leaves saturation. MPO copies I_dac
@@ -71,22 +72,22 @@ XMPD   vdq      vdq   vdd  vdd  sg13_hv_pmos  w=120u  l=1u  ng=12  ad=22.8p  as=
 XMPO   btrim_q  vdq   vdd  vdd  sg13_hv_pmos  w=120u  l=1u  ng=12  ad=22.8p  as=25.8p  pd=125u   ps=145u
 XQBQ   btrim_q  eq    vss  tl_diode
 XQAQ   vhi      eq    vss  tl_diode
-XMFQ   eq       vdac  vss  vss  sg13_hv_nmos  w=45u   l=2u  ng=45  ad=8.6p   as=8.9p   pd=62.2u  ps=64.6u  $ I_fix, 45 units
-XMPDA  vdq      vdac  vss  vss  sg13_hv_nmos  w=6u    l=2u  ng=6   ad=1.14p  as=1.44p  pd=8.28u  ps=10.9u  $ 6-unit pedestal
-XMPDB  eq       vdac  vss  vss  sg13_hv_nmos  w=6u    l=2u  ng=6   ad=1.14p  as=1.44p  pd=8.28u  ps=10.9u
+XMFQ   eq       vdac  vss  vss  sg13_hv_nmos  w=94u   l=4u  ng=47  ad=18.0p  as=18.6p  pd=129.9u  ps=134.9u  $ I_fix, 47 units
+XMPDA  vdq      vdac  vss  vss  sg13_hv_nmos  w=12u   l=4u  ng=6   ad=2.28p  as=2.88p  pd=16.56u  ps=21.8u   $ 6-unit pedestal
+XMPDB  eq       vdac  vss  vss  sg13_hv_nmos  w=12u   l=4u  ng=6   ad=2.28p  as=2.88p  pd=16.56u  ps=21.8u
 XTRQ2  eq   trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0
 + vdac vdd vss trim_dac
 
 * I side, from the complement word
 XTRI   vdi  trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0 trim_h4 trim_h3 trim_h2 trim_h1 trim_h0
 + vdac vdd vss trim_dac
-XMPDC  vdi      vdac  vss  vss  sg13_hv_nmos  w=2u    l=2u  ng=2   ad=0.38p  as=0.68p  pd=2.76u  ps=5.36u  $ 2-unit pedestal
+XMPDC  vdi      vdac  vss  vss  sg13_hv_nmos  w=4u    l=4u  ng=2   ad=0.76p  as=1.36p  pd=5.52u   ps=10.72u  $ 2-unit pedestal
 XMPDI  vdi      vdi   vdd  vdd  sg13_hv_pmos  w=120u  l=1u  ng=12  ad=22.8p  as=25.8p  pd=125u   ps=145u
 XMPOI  btrim_i  vdi   vdd  vdd  sg13_hv_pmos  w=120u  l=1u  ng=12  ad=22.8p  as=25.8p  pd=125u   ps=145u
 XQBI   btrim_i  ei    vss  tl_diode
 XQAI   vhi      ei    vss  tl_diode
-XMFI   ei       vdac  vss  vss  sg13_hv_nmos  w=45u   l=2u  ng=45  ad=8.6p   as=8.9p   pd=62.2u  ps=64.6u
-XMPDD  ei       vdac  vss  vss  sg13_hv_nmos  w=2u    l=2u  ng=2   ad=0.38p  as=0.68p  pd=2.76u  ps=5.36u
+XMFI   ei       vdac  vss  vss  sg13_hv_nmos  w=94u   l=4u  ng=47  ad=18.0p  as=18.6p  pd=129.9u  ps=134.9u
+XMPDD  ei       vdac  vss  vss  sg13_hv_nmos  w=4u    l=4u  ng=2   ad=0.76p  as=1.36p  pd=5.52u   ps=10.72u
 XTRI2  ei   trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0 trim_h4 trim_h3 trim_h2 trim_h1 trim_h0
 + vdac vdd vss trim_dac
 
@@ -103,11 +104,13 @@ XCTQ  btrim_q  vhi  cap_cmim  w=36.5u  l=36.5u
 .subckt trim_dac out h4 h3 h2 h1 h0 hb4 hb3 hb2 hb1 hb0 vref vdd vss
 
 *---- unit sinks --------------------------------------------------------------
-XMU0  s0  vref  vss  vss  sg13_hv_nmos  w=1u   l=2u  ng=1   ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   $ 5 uA a finger
-XMU1  s1  vref  vss  vss  sg13_hv_nmos  w=2u   l=2u  ng=2   ad=0.38p  as=0.68p  pd=2.76u  ps=5.36u
-XMU2  s2  vref  vss  vss  sg13_hv_nmos  w=4u   l=2u  ng=4   ad=0.76p  as=1.06p  pd=5.52u  ps=8.12u
-XMU3  s3  vref  vss  vss  sg13_hv_nmos  w=8u   l=2u  ng=8   ad=1.52p  as=1.82p  pd=11u    ps=13.6u
-XMU4  s4  vref  vss  vss  sg13_hv_nmos  w=16u  l=2u  ng=16  ad=3.04p  as=3.34p  pd=22.1u  ps=24.7u
+* 2 x 4 um a unit: at 1 x 2 um the units' own mismatch put 0.02 to 0.03 dB of DNL on the trim
+* steps of a mismatch sample, at the LSB and at bit 3.
+XMU0  s0  vref  vss  vss  sg13_hv_nmos  w=2u   l=4u  ng=1   ad=0.68p  as=0.68p  pd=5.36u   ps=5.36u   $ 5 uA a finger
+XMU1  s1  vref  vss  vss  sg13_hv_nmos  w=4u   l=4u  ng=2   ad=0.76p  as=1.36p  pd=5.52u   ps=10.72u
+XMU2  s2  vref  vss  vss  sg13_hv_nmos  w=8u   l=4u  ng=4   ad=1.52p  as=2.12p  pd=11.04u  ps=16.24u
+XMU3  s3  vref  vss  vss  sg13_hv_nmos  w=16u  l=4u  ng=8   ad=3.04p  as=3.64p  pd=22u     ps=27.2u
+XMU4  s4  vref  vss  vss  sg13_hv_nmos  w=32u  l=4u  ng=16  ad=6.08p  as=6.68p  pd=44.2u   ps=49.4u
 
 *---- steering switches -------------------------------------------------------
 XMS0  out  h0   s0  vss  sg13_hv_nmos  w=2u  l=0.45u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ a few mV at 80 uA

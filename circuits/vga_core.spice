@@ -61,11 +61,21 @@ XRKQM  tqm  vss  vss  rhigh  w=0.5u  l=120u
 .subckt vga bp bm t outp outn vdd vss b4 b3 b2 b1 b0 d4 d3 d2 d1 d0 bt sp sn e1 e2
 
 *---- input pair --------------------------------------------------------------
-* dtemp is the conducting pair's rise at tt with its thermal network on (11.9 K at 5 mA), so
-* the tail node tracks vcm's replica diode. The idle pair carries it too, where it only moves
-* a leakage.
-XQ1  sp  bp  e1  vss  npn13G2  Nx=5  selft=0  dtemp=11.9   $ 1 mA per emitter, near peak fT, under ikf
-XQ2  sn  bm  e2  vss  npn13G2  Nx=5  selft=0  dtemp=11.9
+* Each side is five separate Nx = 1 devices, 1 mA each, near peak fT and under ikf. The kit
+* draws a 10 % area error per instance whatever its Nx, and the internal re of one Nx = 5
+* device set most of the die's I/Q imbalance; five draws average it. They also match vcm's
+* replica diode, an Nx = 1 at 1 mA. dtemp is a conducting device's rise at tt with its thermal
+* network on (10.2 K); the idle pair carries it too, where it only moves a leakage.
+XQ1A  sp  bp  e1  vss  npn13G2  Nx=1  selft=0  dtemp=10.2
+XQ1B  sp  bp  e1  vss  npn13G2  Nx=1  selft=0  dtemp=10.2
+XQ1C  sp  bp  e1  vss  npn13G2  Nx=1  selft=0  dtemp=10.2
+XQ1D  sp  bp  e1  vss  npn13G2  Nx=1  selft=0  dtemp=10.2
+XQ1E  sp  bp  e1  vss  npn13G2  Nx=1  selft=0  dtemp=10.2
+XQ2A  sn  bm  e2  vss  npn13G2  Nx=1  selft=0  dtemp=10.2
+XQ2B  sn  bm  e2  vss  npn13G2  Nx=1  selft=0  dtemp=10.2
+XQ2C  sn  bm  e2  vss  npn13G2  Nx=1  selft=0  dtemp=10.2
+XQ2D  sn  bm  e2  vss  npn13G2  Nx=1  selft=0  dtemp=10.2
+XQ2E  sn  bm  e2  vss  npn13G2  Nx=1  selft=0  dtemp=10.2
 
 *---- degeneration ------------------------------------------------------------
 * 3.2 ohm of rsil beside 5.7 ohm of internal re: gm R_E about 1.7 for IP1dB. rppd would be

@@ -4,12 +4,14 @@
 ###############################################################################
 # The schematic runs every core HBT with selft=0 and gives the input pairs their static rise as
 # dtemp. Magic's extraction drops instance parameters, so this writes a copy of it with the
-# same on every npn13G2 and nothing else changed. The input pairs are the core's only Nx = 5
-# devices.
+# same on every npn13G2 and nothing else changed. The input devices are those with their base
+# on a PPF output.
 import re
 import sys
 
-INPUT_PAIR_DTEMP = 11.9    # K, as XQ1 and XQ2 of circuits/vga_core.spice
+INPUT_DTEMP = 10.2          # K, as the input devices of circuits/vga_core.spice
+INPUT_BASES = {"ip", "in", "qp", "qn"}
+INPUT_COUNT = 40            # four VGAs, five a side
 
 
 def main(src, dst):
@@ -21,15 +23,15 @@ def main(src, dst):
             if re.search(r"\bselft\s*=", line, re.IGNORECASE):
                 raise SystemExit(f"{src}: already carries selft: {line}")
             line += " selft=0"
-            if re.search(r"\bnx\s*=\s*5\b", line, re.IGNORECASE):
-                line += f" dtemp={INPUT_PAIR_DTEMP:g}"
+            if line.split()[2].lower() in INPUT_BASES:
+                line += f" dtemp={INPUT_DTEMP:g}"
                 inputs += 1
             count += 1
         out.append(line)
     if count == 0:
         raise SystemExit(f"{src}: no npn13G2 instance found")
-    if inputs != 8:
-        raise SystemExit(f"{src}: {inputs} Nx = 5 input devices, not the 8 of the four VGAs")
+    if inputs != INPUT_COUNT:
+        raise SystemExit(f"{src}: {inputs} input devices, not the {INPUT_COUNT} of the four VGAs")
     open(dst, "w").write("\n".join(out) + "\n")
     print(f"wrote {dst}: selft=0 on {count} HBTs, dtemp on {inputs} input devices")
 

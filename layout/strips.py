@@ -157,8 +157,8 @@ def steering_ladder(lad, geo, pairs, steer, inputs):
     """Feed, strap and one via column per emitter, with a tap node on each device's emitter
     (the device's own Metal2, which joins its emitters and nothing else). A device's columns
     are lumped at its centre. The net's own name stays on the input device's collector."""
-    if len(inputs) != 1:
-        raise LadderError(f"{steer}: {len(inputs)} input devices with their collector on it")
+    if len(inputs) != 5:
+        raise LadderError(f"{steer}: {len(inputs)} input devices with their collector on it, not 5")
     column = cuts(geo["column"])
     centres = [sum(g["emitters"]) / len(g["emitters"]) for g, _ in pairs]
     feed = [i for i, (g, _) in enumerate(pairs) if g["name"] == geo["feed"]["device"]]

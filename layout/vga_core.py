@@ -83,6 +83,9 @@ BASE_TIE = 8.0                        # Via2 and Via3 bars along a line, at most
 BASE_STRAP_W = 1.3                    # device base to its line on Metal1, 3 x 2 Via1
 BASE_NETS = ["b4", "b3", "b2", "b1", "b0", "d4", "d3", "d2", "d1", "d0", "bt"]
 GAP_Q = 2.0                           # input device outline to the first steering device
+INPUTS = 5                            # separate Nx = 1 input devices a side
+TRUNK_X = -9.05                       # PPF trunk, between the two input devices nearest the row
+RSIL_GAP = 5.0                        # last input device's outline to its rsil
 TAP_Y = -5.0                          # base strap's via to the trunk, below a row
 RISER_GAP = 1.5
 RISER_PITCH = 1.6
@@ -358,32 +361,37 @@ def steer_row(d, x0, y0, riser_x):
 
 #---- input device, degeneration and tail switch ------------------------------
 def input_stage(d, x0, y0, lane_end):
-    """Q1 (or Q2) left of the row, its rsil, the collector's feed to the strap's centre and the
-    base strap up to Metal3. Returns the rsil's x, its bottom head's y, the base's x and the
-    feed stack's cut counts."""
-    qx = x0 - GAP_Q - NPN_RIGHT - NPN_PITCH * 4
-    d.pcell("npn13G2", qx, y0, Nx=5)
-    right = qx + NPN_EMIT_X + NPN_PITCH * 4
+    """The five input devices of one side left of the row, their rsil, the collectors' feed to
+    the strap's centre and the bases' bar to the trunk on Metal3. Returns the rsil's x, its
+    bottom head's y, the trunk's x and the feed stack's cut counts."""
+    pitch = NPN_RIGHT - NPN_LEFT
+    xs = [x0 - GAP_Q - NPN_RIGHT - k * pitch for k in range(INPUTS)]
+    for x in xs:
+        d.pcell("npn13G2", x, y0, Nx=1)
+    left, right = xs[-1] - NPN_EMIT_X, xs[0] + NPN_EMIT_X
 
-    # feed: collector bar widened, stacked to the lane, lane to a leg down onto the strap
+    # feed: one collector bar over the five, stacked to the lane, lane to a leg onto the strap
     x1, y1, x2, y2 = FEED_STACK
-    d.metal(1, qx - NPN_EMIT_X, y0 + 1.02, right, y0 + y1)
+    d.metal(1, left, y0 + 1.02, right, y0 + y1)
     stack = d.via(1, 7, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
     d.metal(7, x0 + x1, y0 + y1, x0 + x2, y0 + LANE_Y[1])
     d.metal(7, x0 + LANE_X0, y0 + LANE_Y[0], x0 + lane_end, y0 + LANE_Y[1])
     fx = x0 + feed_x()
     d.metal(7, fx - FEED_LEG, y0 + STRAP_Y[1] - 1.0, fx + FEED_LEG, y0 + LANE_Y[0] + 1.0)
 
-    # base strap, under the trunk
-    cx = qx + NPN_PITCH * 2
-    d.metal(1, cx - 0.3, y0 + NPN_BASE_Y, cx + 0.3, y0 + TAP_Y - 0.3)
-    d.via(1, 3, cx - 0.3, y0 + TAP_Y - 0.3, cx + 0.3, y0 + TAP_Y + 0.3)
+    # bases: a strap from each down to a Metal2 bar, the bar up to the trunk
+    for x in xs:
+        d.metal(1, x - 0.3, y0 + NPN_BASE_Y, x + 0.3, y0 + TAP_Y - 0.3)
+        d.via(1, 2, x - 0.3, y0 + TAP_Y - 0.3, x + 0.3, y0 + TAP_Y + 0.3)
+    d.metal(2, xs[-1] - 0.3, y0 + TAP_Y - 0.3, xs[0] + 0.3, y0 + TAP_Y + 0.3)
+    cx = x0 + TRUNK_X
+    d.via(2, 3, cx - 0.3, y0 + TAP_Y - 0.3, cx + 0.3, y0 + TAP_Y + 0.3)
 
-    # degeneration: top head under the emitter band
-    rx = x0 - 31.1
+    # degeneration: top head under the emitter band, which joins the five emitters
+    rx = xs[-1] + NPN_LEFT - RSIL_GAP - 10.0
     ry = y0 - (RSIL_HEAD_TOP[0] + RSIL_HEAD_TOP[1]) / 2
     d.pcell("rsil", rx, ry, w="10u", l="3.34u")
-    d.metal(2, rx + 0.02, y0 + NPN_EMIT_Y[0], qx - NPN_EMIT_X + 0.5, y0 + NPN_EMIT_Y[1])
+    d.metal(2, rx + 0.02, y0 + NPN_EMIT_Y[0], right, y0 + NPN_EMIT_Y[1])
     d.via(1, 2, rx + 0.3, ry + RSIL_HEAD_TOP[0], rx + 9.7, ry + RSIL_HEAD_TOP[1], VIA_ENC_SIDE)
     return rx, ry + (RSIL_HEAD_BOT[0] + RSIL_HEAD_BOT[1]) / 2, cx, stack
 
@@ -522,7 +530,7 @@ def core(d):
         (h1, rx1), (h2, rx2) = heads[vga]
         for hy, rx in heads[vga]:
             d.via(1, 2, rx + 0.3, hy - 0.13, rx + 9.7, hy + 0.13, VIA_ENC_SIDE)
-            d.metal(2, t_x - 0.3, hy - 0.2, rx + 9.98, hy + 0.2)
+            d.metal(2, rx + 0.02, hy - 0.2, t_x + 0.3, hy + 0.2)
             d.via(2, 3, t_x - 0.3, hy - 0.2, t_x + 0.3, hy + 0.2)
         sw_y = -first * ROW_PITCH - ROW_PITCH / 2 - 5.0
         tie_y, _ = tail_switch(d, sw_x, sw_y, tail_x, t_x, gate, (h1, h2))

@@ -169,12 +169,12 @@ def figures(*args, **kw):
 def test_design_law_sweep_known_answer():
     law = law_gain_db(np.arange(32))
     f = figures(-0.3)
-    # law(14) = +0.2560 dB is the word nearest +0.3 dB (law(13) = +0.3839), so G(14) = -0.044 dB
+    # law(14) = +0.2466 dB is the word nearest +0.3 dB (law(13) = +0.3699), so G(14) = -0.053 dB
     assert f["trim_zero_word"] == 14
     assert f["trim_span_up_db"] == pytest.approx(law[0] - law[14], abs=1e-9)
     assert f["trim_span_down_db"] == pytest.approx(law[14] - law[31], abs=1e-9)
-    assert f["trim_span_up_db"] == pytest.approx(1.7973, abs=1e-4)
-    assert f["trim_span_down_db"] == pytest.approx(2.1880, abs=1e-4)
+    assert f["trim_span_up_db"] == pytest.approx(1.7310, abs=1e-4)
+    assert f["trim_span_down_db"] == pytest.approx(2.1069, abs=1e-4)
     assert f["trim_step_max_db"] == pytest.approx(law[30] - law[31], abs=1e-9)
     assert f["trim_step_min_db"] == pytest.approx(law[13] - law[14], abs=1e-9)
     assert f["trim_monotonic"] == 1
@@ -185,7 +185,7 @@ def test_design_law_sweep_known_answer():
 
 def test_zero_word_follows_the_imbalance_sign():
     assert figures(0.0)["trim_zero_word"] == 16
-    assert figures(+0.4)["trim_zero_word"] == 19        # law(19) = -0.3843
+    assert figures(+0.4)["trim_zero_word"] == 19        # law(19) = -0.3701
     up = figures(+0.4)["trim_span_up_db"]
     assert up == pytest.approx(law_gain_db(0) - law_gain_db(19), abs=1e-9)
 

@@ -15,7 +15,11 @@ NETLIST = """* vga_core, extracted
 .subckt vga_core ip outp vdd vss bon_i0 boff_i1
 XA outp bon_i0 xvip_sp vss npn13g2 nx=1 selft=0
 XB vdd boff_i1 xvip_sp vss npn13g2 nx=2 selft=0
-XQ1 xvip_sp ip xvip_e1 vss npn13g2 nx=5 selft=0
+XQ1A xvip_sp ip xvip_e1 vss npn13g2 nx=1 selft=0
+XQ1B xvip_sp ip xvip_e1 vss npn13g2 nx=1 selft=0
+XQ1C xvip_sp ip xvip_e1 vss npn13g2 nx=1 selft=0
+XQ1D xvip_sp ip xvip_e1 vss npn13g2 nx=1 selft=0
+XQ1E xvip_sp ip xvip_e1 vss npn13g2 nx=1 selft=0
 C1 xvip_sp vss 1f
 .ends vga_core
 """
@@ -90,14 +94,15 @@ def test_taps_move_emitters_and_bases_only():
     x = devices(text)
     assert x["XA"][1:4] == ["outp", "bon_i0_r0_b0", "xvip_sp_e0"]
     assert x["XB"][1:4] == ["vdd", "boff_i1_r0_b1", "xvip_sp_e1"]
-    assert x["XQ1"][1:4] == ["xvip_sp", "ip", "xvip_e1"]
+    for name in ("XQ1A", "XQ1B", "XQ1C", "XQ1D", "XQ1E"):
+        assert x[name][1:4] == ["xvip_sp", "ip", "xvip_e1"]
     assert "C1 xvip_sp vss 1f" in text
 
 
 def test_ladder_sits_inside_the_subcircuit():
     lines = strips.build(GEOMETRY, NETLIST)[0].splitlines()
     assert lines[-1].startswith(".ends")
-    assert all(line.startswith(("Rlad", "*")) for line in lines[6:-1])
+    assert all(line.startswith(("Rlad", "*")) for line in lines[10:-1])
 
 
 #---- netlists that must fail -------------------------------------------------
@@ -124,8 +129,8 @@ def test_missing_steering_net_fails():
 
 
 def test_missing_input_device_fails():
-    with pytest.raises(strips.LadderError, match="0 input devices"):
-        strips.build(GEOMETRY, NETLIST.replace("XQ1 xvip_sp", "XQ1 vdd"))
+    with pytest.raises(strips.LadderError, match="4 input devices"):
+        strips.build(GEOMETRY, NETLIST.replace("XQ1E xvip_sp", "XQ1E vdd"))
 
 
 def test_missing_subcircuit_fails():

@@ -72,22 +72,22 @@ def law_db(w, d=tp.D_DESIGN, w0=16):
 
 
 def test_design_law_values():
-    # typed from the law by hand calculation with d = 124 / 15 (times 15: 961 -> 14415, d -> 124):
-    # at word 16 the I cell carries 14415 + 2108 = 16523 and the Q cell 14415 + 2728 = 17143;
-    # G(0) = 20 log10(18507 / 15159 x 17143 / 16523), G(31) = 20 log10(14663 / 19003 x 17143 / 16523)
-    assert tp.D_DESIGN == pytest.approx(124 / 15, abs=1e-12)   # the answers below are its own
+    # typed from the law by hand calculation with d = 372 / 47 (times 47: 961 -> 45167, d -> 372):
+    # at word 16 the I cell carries 45167 + 6324 = 51491 and the Q cell 45167 + 8184 = 53351;
+    # G(0) = 20 log10(57443 / 47399 x 53351 / 51491), G(31) = 20 log10(45911 / 58931 x 53351 / 51491)
+    assert tp.D_DESIGN == pytest.approx(372 / 47, abs=1e-12)   # the answers below are its own
     assert tp.WORD0 == 16
     assert float(tp.law_gain_db(16)) == 0.0
     assert float(tp.law_gain_db(0)) == pytest.approx(
-        20 * math.log10(18507 / 15159 * 17143 / 16523), abs=1e-12)
+        20 * math.log10(57443 / 47399 * 53351 / 51491), abs=1e-12)
     assert float(tp.law_gain_db(31)) == pytest.approx(
-        20 * math.log10(14663 / 19003 * 17143 / 16523), abs=1e-12)
-    assert float(tp.law_gain_db(0)) == pytest.approx(2.0533, abs=1e-4)
-    assert float(tp.law_gain_db(31)) == pytest.approx(-1.9320, abs=1e-4)
-    assert tp.law_step_db(0, +1) == pytest.approx(0.1292, abs=1e-4)
-    assert tp.law_step_db(16, +1) == pytest.approx(0.1280, abs=1e-4)
-    assert tp.law_step_db(30, +1) == pytest.approx(0.1300, abs=1e-4)
-    assert tp.law_step_db(31, +1) == pytest.approx(0.1300, abs=1e-4)     # inward at the end
+        20 * math.log10(45911 / 58931 * 53351 / 51491), abs=1e-12)
+    assert float(tp.law_gain_db(0)) == pytest.approx(1.9776, abs=1e-4)
+    assert float(tp.law_gain_db(31)) == pytest.approx(-1.8603, abs=1e-4)
+    assert tp.law_step_db(0, +1) == pytest.approx(0.1243, abs=1e-4)
+    assert tp.law_step_db(16, +1) == pytest.approx(0.1233, abs=1e-4)
+    assert tp.law_step_db(30, +1) == pytest.approx(0.1251, abs=1e-4)
+    assert tp.law_step_db(31, +1) == pytest.approx(0.1251, abs=1e-4)     # inward at the end
     for w in (0, 5, 16, 23, 31):
         assert float(tp.law_gain_db(w)) == pytest.approx(law_db(w), abs=1e-12)
 
@@ -159,9 +159,9 @@ def best_word(die):
     return min(range(32), key=lambda w: abs(die.imbalance_db(w)))
 
 
-# the design die near both ends of its range (+2.05 dB at word 0, -1.93 dB at word 31), then the
+# the design die near both ends of its range (+1.98 dB at word 0, -1.86 dB at word 31), then the
 # design die and dies of a weaker (13 / 16) and a stronger (19 / 16) trim share than the design's
-@pytest.mark.parametrize("q_db, d_die", [(q, tp.D_DESIGN) for q in (-2.0, 1.85)] + [
+@pytest.mark.parametrize("q_db, d_die", [(q, tp.D_DESIGN) for q in (-1.9, 1.8)] + [
     (q, d) for d in (tp.D_DESIGN, tp.D_DESIGN * 13 / 16, tp.D_DESIGN * 19 / 16)
     for q in (-1.35, -1.1, -0.8, -0.3, 0.0, 0.04, 0.5, 1.0, 1.1, 1.35)])
 def test_trim_recovers_the_word(q_db, d_die):
@@ -209,10 +209,10 @@ def test_out_of_range_imbalance_is_a_failed_die(q_db):
 
 
 def test_range_ends_used_by_the_range_tests():
-    # from the design law: trimmed at +1.9646 dB (word 31) and -2.0856 dB (word 0), failed at
-    # +2.0297 and -2.1503 dB; the ends themselves are -1.9320 dB (word 31), +2.0533 dB (word 0)
-    assert past_end(0.25) == pytest.approx((1.9646, -2.0856), abs=1e-4)
-    assert past_end(0.75) == pytest.approx((2.0297, -2.1503), abs=1e-4)
+    # from the design law: trimmed at +1.8916 dB (word 31) and -2.0087 dB (word 0), failed at
+    # +1.9543 and -2.0710 dB; the ends themselves are -1.8603 dB (word 31), +1.9776 dB (word 0)
+    assert past_end(0.25) == pytest.approx((1.8916, -2.0087), abs=1e-4)
+    assert past_end(0.75) == pytest.approx((1.9543, -2.0710), abs=1e-4)
 
 
 @pytest.mark.parametrize("q_db, word", [(past_end(0.25)[0], 31), (past_end(0.25)[1], 0)])
@@ -222,7 +222,7 @@ def test_imbalance_at_the_edge_of_the_range_is_trimmed(q_db, word):
 
 
 def test_weak_trim_on_the_die_runs_out_of_range_after_moves():
-    # the die's trim share is a quarter of the design's (its word 31 reaches only -0.54 dB):
+    # the die's trim share is a quarter of the design's (its word 31 reaches only -0.52 dB):
     # the predicted word falls short, the moves reach word 31 and the die is refused, never
     # clipped
     die = Die(q_db=1.2, d=tp.D_DESIGN / 4)
@@ -255,20 +255,20 @@ def test_sweep_summary_of_the_design_law():
     g = tp.law_gain_db(np.arange(32)) - 1.4          # absolute level does not matter
     s = tp.sweep_summary(g, 16)
     assert s["monotonic"] and s["falling"]
-    assert s["span_above_db"] == pytest.approx(2.0533, abs=1e-4)
-    assert s["span_below_db"] == pytest.approx(1.9320, abs=1e-4)
-    assert s["largest_step_db"] == pytest.approx(0.1300, abs=1e-4)     # word 30 to 31
-    assert s["smallest_step_db"] == pytest.approx(0.1280, abs=1e-4)    # word 13 to 14
+    assert s["span_above_db"] == pytest.approx(1.9776, abs=1e-4)
+    assert s["span_below_db"] == pytest.approx(1.8603, abs=1e-4)
+    assert s["largest_step_db"] == pytest.approx(0.1251, abs=1e-4)     # word 30 to 31
+    assert s["smallest_step_db"] == pytest.approx(0.1233, abs=1e-4)    # word 13 to 14
 
 
 def test_sweep_summary_reversed_order():
     g = tp.law_gain_db(np.arange(32))[::-1]          # rising law, 0 dB word at 15
     s = tp.sweep_summary(g, 15)
     assert s["monotonic"] and not s["falling"]
-    assert s["span_above_db"] == pytest.approx(2.0533, abs=1e-4)
-    assert s["span_below_db"] == pytest.approx(1.9320, abs=1e-4)
-    assert s["largest_step_db"] == pytest.approx(0.1300, abs=1e-4)     # word 0 to 1
-    assert s["smallest_step_db"] == pytest.approx(0.1280, abs=1e-4)    # word 17 to 18
+    assert s["span_above_db"] == pytest.approx(1.9776, abs=1e-4)
+    assert s["span_below_db"] == pytest.approx(1.8603, abs=1e-4)
+    assert s["largest_step_db"] == pytest.approx(0.1251, abs=1e-4)     # word 0 to 1
+    assert s["smallest_step_db"] == pytest.approx(0.1233, abs=1e-4)    # word 17 to 18
 
 
 def test_sweep_summary_non_monotonic_and_phase():
