@@ -11,6 +11,8 @@ SIGNOFF    ?= signoff
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS        := build/layout/vga_core.gds
 EXTRACTED  := build/extracted/vga_core_selft0.spice
+PPF_GDS    := build/layout/ppf.gds
+PPF_NET    := build/extracted/ppf.spice
 OSDI       := build/model/arivec.osdi
 MODEL_RUN  := build/model/$(CORNER)/spec/model/$(CORNER)
 PLOTS      := build/plots
@@ -21,7 +23,7 @@ PLOTS      := build/plots
 
 all: build
 
-build: $(EXTRACTED) $(OSDI)
+build: $(EXTRACTED) $(PPF_GDS) $(OSDI)
 	$(PYTHON) scripts/gen_table.py --check
 	$(PYTHON) scripts/gen_code_pwl.py --check
 	bash scripts/build_logic.sh
@@ -29,6 +31,10 @@ build: $(EXTRACTED) $(OSDI)
 # PYTHON_EXE is KLayout's Python
 $(GDS): layout/vga_core.py
 	$(PYTHON_EXE) layout/vga_core.py $@
+
+# signoff extracts the PPF itself wherever a configuration names its layout
+$(PPF_GDS): layout/ppf.py layout/vga_core.py
+	$(PYTHON_EXE) layout/ppf.py $@
 
 # core_netlist is emptied so that signoff extracts with Magic, then selft=0 as in the schematic
 $(EXTRACTED): $(GDS) circuits/vga_core.spice layout/selft0.py
@@ -67,11 +73,20 @@ crossings: build
 	$(SIGNOFF) sim benches/crossings/arivec_crossings.toml words gain ppf_load bias level_shifter \
 	  base_driver --corner $(CROSSINGS) -j 1 --out build/crossings
 
+# Both drawn blocks: drawn, checked and extracted, then the extracted capacitance of the core's
+# inputs and summing nodes and of the PPF's four outputs, which must agree within 2 fF.
 layout:
 	$(PYTHON_EXE) layout/vga_core.py $(GDS)
+	$(PYTHON_EXE) layout/ppf.py $(PPF_GDS)
 	$(MAKE) -B $(EXTRACTED)
 	$(SIGNOFF) run signoff/vga_core.toml
+	$(SIGNOFF) run signoff/ppf.toml
 	$(PYTHON) layout/netcap.py build/extracted/magic/vga_core.spice ip in qp qn outp outn
+	$(SIGNOFF) extract signoff/ppf.toml ppf --to $(dir $(PPF_NET))
+	$(PYTHON) layout/netcap.py $(PPF_NET) ip in qp qn > $(PPF_NET:.spice=.caps)
+	@awk '{ print; if (NR == 1 || $$2 < lo) lo = $$2; if (NR == 1 || $$2 > hi) hi = $$2 } \
+	  END { printf "PPF outputs within %.2f fF of each other (at most 2)\n", hi - lo; \
+	  exit (NR != 4 || hi - lo > 2) }' $(PPF_NET:.spice=.caps)
 
 # The model bench at one corner, its 64 states beside the transistors', then the model alone at
 # every trim word (build/model/touchstone/trimNN/codeKK.ts). A missed row still prints the table

@@ -40,11 +40,6 @@ XC2_3  s1_0  qp    cap_cmim  w=6.69u  l=6.69u
 XRCM_P  inp  cm  vss  rppd  w=2u  l=7.42u   $ 1 kohm, 15 um^2 of body
 XRCM_N  inn  cm  vss  rppd  w=2u  l=7.42u
 
-*---- estimated wire loads ----------------------------------------------------
-* The PPF stands along the core's left edge, each output beside its core port: about 50 um of
-* Metal3 a node. The route inside the core is in its extraction.
-XCW_I   ip  vss  cap_cmim  w=1.8u  l=1.8u   $ 5 fF
-XCW_IB  in  vss  cap_cmim  w=1.8u  l=1.8u
-XCW_Q   qp  vss  cap_cmim  w=1.8u  l=1.8u
-XCW_QB  qn  vss  cap_cmim  w=1.8u  l=1.8u
+* The wiring is drawn (layout/ppf.py) and is in the extraction that the benches simulate: the
+* outputs' runs to the core's trunks, about 10 fF each, and the stage buses.
 .ends ppf
