@@ -13,6 +13,8 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS        := build/layout/vga_core.gds
 GEOMETRY   := build/layout/vga_core.json
 EXTRACTED  := build/extracted/vga_core_selft0.spice
+PPF_GDS    := build/layout/ppf.gds
+PPF_NET    := build/extracted/ppf.spice
 OSDI       := build/model/arivec.osdi
 MODEL_RUN  := build/model/$(CORNER)/spec/model/$(CORNER)
 PLOTS      := build/plots
@@ -23,7 +25,7 @@ PLOTS      := build/plots
 
 all: build
 
-build: $(EXTRACTED) $(OSDI)
+build: $(EXTRACTED) $(PPF_GDS) $(OSDI)
 	$(PYTHON) scripts/gen_table.py --check
 	$(PYTHON) scripts/gen_code_pwl.py --check
 	bash scripts/build_logic.sh
@@ -31,6 +33,10 @@ build: $(EXTRACTED) $(OSDI)
 # PYTHON_EXE is KLayout's Python
 $(GDS): layout/vga_core.py
 	$(PYTHON_EXE) layout/vga_core.py $@
+
+# signoff extracts the PPF itself wherever a configuration names its layout
+$(PPF_GDS): layout/ppf.py layout/vga_core.py
+	$(PYTHON_EXE) layout/ppf.py $@
 
 # core_netlist is emptied so that signoff extracts with Magic. Then selft=0 as in the schematic,
 # the tail switches' parallel fingers as one device each, and the steering straps and base lines
@@ -84,13 +90,22 @@ budget: build
 	  --out $(BUDGET)/mc
 	$(PYTHON) -m arivec.budget report $(BUDGET) $(SAMPLES)
 
+# Both drawn blocks: drawn, checked and extracted, then the extracted capacitance of the core's
+# inputs and summing nodes and of the PPF's four outputs, which must agree within 2 fF.
 layout:
 	$(PYTHON_EXE) layout/vga_core.py $(GDS)
+	$(PYTHON_EXE) layout/ppf.py $(PPF_GDS)
 	$(MAKE) -B $(EXTRACTED)
 	$(SIGNOFF) run signoff/vga_core.toml
+	$(SIGNOFF) run signoff/ppf.toml
 	$(PYTHON) layout/netcap.py build/extracted/magic/vga_core.spice ip in qp qn outp outn \
 	  xvip_sp xvip_sn xvip_sp:outp xvip_sp:outn xvip_sn:outn xvip_sn:outp
 	$(PYTHON) layout/strips.py drop $(GEOMETRY) $(EXTRACTED) --out build/strips
+	$(SIGNOFF) extract signoff/ppf.toml ppf --to $(dir $(PPF_NET))
+	$(PYTHON) layout/netcap.py $(PPF_NET) ip in qp qn > $(PPF_NET:.spice=.caps)
+	@awk '{ print; if (NR == 1 || $$2 < lo) lo = $$2; if (NR == 1 || $$2 > hi) hi = $$2 } \
+	  END { printf "PPF outputs within %.2f fF of each other (at most 2)\n", hi - lo; \
+	  exit (NR != 4 || hi - lo > 2) }' $(PPF_NET:.spice=.caps)
 
 # The model bench at one corner, its 64 states beside the transistors', then the model alone at
 # every trim word (build/model/touchstone/trimNN/codeKK.ts). A missed row still prints the table
