@@ -16,7 +16,7 @@ from arivec.measure import MeasurementError
 W_FULL = 31                       # full steering word
 N_WORDS = 32                      # words 0..31 (steering and trim alike)
 BITS = (1, 2, 4, 8, 16)           # the single-bit words
-WORD0 = trimproc.WORD0            # the trim word's 0 dB code (16)
+WORD0 = trimproc.WORD0            # the trim word's 0 dB code (17)
 CODE_I = 0                        # I+ at word 31, Q word 0
 CODE_Q = 16                       # Q+ at word 31, I word 0 (+90 deg)
 SQRT2_DB = 20.0 * math.log10(math.sqrt(2.0))
@@ -190,7 +190,7 @@ def cmd_words():
     t0 = time.monotonic()
     s21, _ = _solve([path_state(w) for w in range(N_WORDS)], "words")
     fig = word_figures(s21)
-    _write_table("words.txt", "word |S21| arg_S21_deg (I+ alone, trim 16, 10 GHz)",
+    _write_table("words.txt", "word |S21| arg_S21_deg (I+ alone, trim 17, 10 GHz)",
                  [(w, abs(s), math.degrees(np.angle(s))) for w, s in enumerate(s21)])
     for k in ("word_err_pct", "bit_err_pct", "word_monotonic", "word_phase_spread_deg",
               "word0_leak_db"):

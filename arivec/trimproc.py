@@ -2,8 +2,8 @@
 # trimproc.py  Production I/Q gain trim
 ###############################################################################
 # The fit takes S21_k = sum over the enabled paths p of g_p x word_p(k) / 31. The Q trim cells
-# carry T_Q(w) = d (6 + w) / 31 units and the I cells T_I(w) = d (2 + 31 - w) / 31, d = 12 x 31 / 47,
-# against the word's 31, so G(w) = L(w) - L(16) with L(w) = 20 log10((31 + T_I) / (31 + T_Q)).
+# carry T_Q(w) = d (5 + w) / 31 units and the I cells T_I(w) = d (3 + 31 - w) / 31, d = 12 x 31 / 47,
+# against the word's 31, so G(w) = L(w) - L(17) with L(w) = 20 log10((31 + T_I) / (31 + T_Q)).
 
 from __future__ import annotations
 
@@ -15,10 +15,10 @@ import numpy as np
 TRIM_CODES = tuple(range(0, 64, 8))   # eight states: 0, 8, ..., 56
 PATHS = ("Ip", "Im", "Qp", "Qm")
 W_FULL = 31                            # full steering word
-WORD0 = 16                             # reset word: the typical die's zero, mid-range
+WORD0 = 17                             # reset word: the typical die's zero
 D_DESIGN = 12.0 * 31.0 / 47.0          # trim cell units at a DAC current of 31 units
-PED_Q = 6                              # Q pedestal under the word, DAC units
-PED_I = 2                              # I pedestal under the complement word, DAC units
+PED_Q = 5                              # Q pedestal under the word, DAC units
+PED_I = 3                              # I pedestal under the complement word, DAC units
 WORD_MAX = 31                          # 5-bit trim word
 MAX_MOVES = 3                          # one-word moves after the predicted word (a count)
 MAX_QUAD_DEG = 45.0                    # beyond this the die or bench has its I/Q signs wrong

@@ -25,7 +25,7 @@ IREF iref 0 100u
 RREF iref 0 1meg
 
 *---- logic levels ------------------------------------------------------------
-* code 0 first (wi 31, wq 0), trim 16 = 10000, through 50 ohm
+* code 0 first (wi 31, wq 0), trim 17 = 10001, through 50 ohm
 VWI4 bwi4 0     {vdd_logic}
 VWI3 bwi3 0     {vdd_logic}
 VWI2 bwi2 0     {vdd_logic}
@@ -42,7 +42,7 @@ VTQ4 btq4 0     {vdd_logic}
 VTQ3 btq3 0     0
 VTQ2 btq2 0     0
 VTQ1 btq1 0     0
-VTQ0 btq0 0     0
+VTQ0 btq0 0     {vdd_logic}
 RWI4 bwi4 wi4   50
 RWI3 bwi3 wi3   50
 RWI2 bwi2 wi2   50

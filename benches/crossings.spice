@@ -28,7 +28,7 @@ IREF iref 0 100u
 RREF iref 0 1meg
 
 *---- logic, clock and codes --------------------------------------------------
-* trim word at its 0 dB code 16
+* trim word at its 0 dB code 17
 XLOG clk rst_n code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 vddl 0
 + wi4 wi3 wi2 wi1 wi0 wq4 wq3 wq2 wq1 wq0 sel_i sel_q tq4 tq3 tq2 tq1 tq0 arivec_logic
 VCLK  clk0  0     PULSE(0 {vdd_logic} 2.5n 50p 50p 2.45n 5n)
@@ -40,7 +40,7 @@ VT4   t4    0     {vdd_logic}
 VT3   t3    0     0
 VT2   t2    0     0
 VT1   t1    0     0
-VT0   t0    0     0
+VT0   t0    0     {vdd_logic}
 RT4   t4    trim4 50
 RT3   t3    trim3 50
 RT2   t2    trim2 50

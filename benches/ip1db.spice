@@ -35,7 +35,7 @@ IREF iref 0 100u
 RREF iref 0 1meg
 
 *---- state 0 -----------------------------------------------------------------
-* wi 11111, wq 00000, signs 0, tq 10000 (the 0 dB code) through 50 ohm
+* wi 11111, wq 00000, signs 0, tq 10001 (the 0 dB code) through 50 ohm
 VHI  lhi 0     {vdd_logic}
 RWI4 lhi wi4   50
 RWI3 lhi wi3   50
@@ -53,7 +53,7 @@ RTQ4 lhi tq4   50
 RTQ3 0   tq3   50
 RTQ2 0   tq2   50
 RTQ1 0   tq1   50
-RTQ0 0   tq0   50
+RTQ0 lhi tq0   50
 
 .options klu
 

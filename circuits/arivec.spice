@@ -2,7 +2,7 @@
 * arivec.spice  Analog top of the phase shifter macro
 *******************************************************************************
 * The logic enters through its 17 outputs at 1.2 V levels. sel_i and sel_q high select I- and
-* Q-; a higher trim word lowers the Q gain and raises the I gain, with 16 the 0 dB code.
+* Q-; a higher trim word lowers the Q gain and raises the I gain, with 17 the 0 dB code.
 .subckt arivec rf_in_p rf_in_n vcm rf_out_p rf_out_n iref vdd vdd_logic vss
 + wi4 wi3 wi2 wi1 wi0 wq4 wq3 wq2 wq1 wq0 sel_i sel_q tq4 tq3 tq2 tq1 tq0
 

@@ -52,13 +52,14 @@ XCCM  vcm  vss   cap_cmim  w=36.5u  l=36.5u   $ balun centre tap's RF ground
 *---- trim --------------------------------------------------------------------
 * V(btrim) - vhi = VT ln(I_dac/I_fix), so a trim cell of Nx 12 carries T = 12 I_dac/I_fix units
 * against the word's 31, and its path gain is 31/(31 + T). With Iu = 5 uA and I_fix = 47 Iu:
-*   Q side  I_dac = (6 + w) Iu        T_Q = 12 (6 + w)/47
-*   I side  I_dac = (2 + 31 - w) Iu   T_I = 12 (33 - w)/47
+*   Q side  I_dac = (5 + w) Iu        T_Q = 12 (5 + w)/47
+*   I side  I_dac = (3 + 31 - w) Iu   T_I = 12 (34 - w)/47
 * The Q/I ratio of the two mirrored hyperbolas is nearly straight in dB: 0.123 to 0.125 dB a
-* step, with equal cells at word 13.5. I_fix of 47 units in place of 45 keeps a mismatch
-* sample's largest step under 0.15 dB. The typical die starts 0.3 dB Q-high, so the pedestals
-* put its zero at word 16, mid-range, and the reset word is 16. The pedestals also keep every
-* translinear device above a few uA.
+* step, with equal cells at word 14.5. I_fix of 47 units in place of 45 keeps a mismatch
+* sample's largest step under 0.15 dB. The drawn PPF leaves the typical die 0.3 dB Q-high and
+* the slow corners 0.1 dB Q-low, so the corners' zero words, 13 to 17, sit about mid-range and
+* the reset word is the typical die's 17. The pedestals also keep every translinear device above
+* a few uA.
 XMP3  vdac  iref  vdd  vdd  sg13_hv_pmos  w=3.2u  l=1u  ng=1  ad=1.09p  as=1.09p  pd=7.08u  ps=7.08u   $ 40 uA DAC reference
 XMND  vdac  vdac  vss  vss  sg13_hv_nmos  w=16u   l=4u  ng=8  ad=3.04p  as=3.64p  pd=22u    ps=27.2u
 
@@ -73,21 +74,21 @@ XMPO   btrim_q  vdq   vdd  vdd  sg13_hv_pmos  w=120u  l=1u  ng=12  ad=22.8p  as=
 XQBQ   btrim_q  eq    vss  tl_diode
 XQAQ   vhi      eq    vss  tl_diode
 XMFQ   eq       vdac  vss  vss  sg13_hv_nmos  w=94u   l=4u  ng=47  ad=18.0p  as=18.6p  pd=129.9u  ps=134.9u  $ I_fix, 47 units
-XMPDA  vdq      vdac  vss  vss  sg13_hv_nmos  w=12u   l=4u  ng=6   ad=2.28p  as=2.88p  pd=16.56u  ps=21.8u   $ 6-unit pedestal
-XMPDB  eq       vdac  vss  vss  sg13_hv_nmos  w=12u   l=4u  ng=6   ad=2.28p  as=2.88p  pd=16.56u  ps=21.8u
+XMPDA  vdq      vdac  vss  vss  sg13_hv_nmos  w=10u   l=4u  ng=5   ad=1.92p  as=2.52p  pd=14.0u   ps=19.2u   $ 5-unit pedestal
+XMPDB  eq       vdac  vss  vss  sg13_hv_nmos  w=10u   l=4u  ng=5   ad=1.92p  as=2.52p  pd=14.0u   ps=19.2u
 XTRQ2  eq   trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0
 + vdac vdd vss trim_dac
 
 * I side, from the complement word
 XTRI   vdi  trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0 trim_h4 trim_h3 trim_h2 trim_h1 trim_h0
 + vdac vdd vss trim_dac
-XMPDC  vdi      vdac  vss  vss  sg13_hv_nmos  w=4u    l=4u  ng=2   ad=0.76p  as=1.36p  pd=5.52u   ps=10.72u  $ 2-unit pedestal
+XMPDC  vdi      vdac  vss  vss  sg13_hv_nmos  w=6u    l=4u  ng=3   ad=1.44p  as=1.44p  pd=10.88u  ps=10.88u  $ 3-unit pedestal
 XMPDI  vdi      vdi   vdd  vdd  sg13_hv_pmos  w=120u  l=1u  ng=12  ad=22.8p  as=25.8p  pd=125u   ps=145u
 XMPOI  btrim_i  vdi   vdd  vdd  sg13_hv_pmos  w=120u  l=1u  ng=12  ad=22.8p  as=25.8p  pd=125u   ps=145u
 XQBI   btrim_i  ei    vss  tl_diode
 XQAI   vhi      ei    vss  tl_diode
 XMFI   ei       vdac  vss  vss  sg13_hv_nmos  w=94u   l=4u  ng=47  ad=18.0p  as=18.6p  pd=129.9u  ps=134.9u
-XMPDD  ei       vdac  vss  vss  sg13_hv_nmos  w=4u    l=4u  ng=2   ad=0.76p  as=1.36p  pd=5.52u   ps=10.72u
+XMPDD  ei       vdac  vss  vss  sg13_hv_nmos  w=6u    l=4u  ng=3   ad=1.44p  as=1.44p  pd=10.88u  ps=10.88u
 XTRI2  ei   trim_hb4 trim_hb3 trim_hb2 trim_hb1 trim_hb0 trim_h4 trim_h3 trim_h2 trim_h1 trim_h0
 + vdac vdd vss trim_dac
 

@@ -14,7 +14,7 @@ module arivec_ctrl (
   output logic [4:0] tq
 );
 
-  localparam logic [4:0] TRIM_0DB = 5'd16;
+  localparam logic [4:0] TRIM_0DB = 5'd17;
 
 `include "arivec_table.svh"
 

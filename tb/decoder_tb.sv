@@ -31,7 +31,7 @@ module decoder_tb;
   int printed    = 0;
   int named_seen[64];
 
-  int trims[5]           = '{0, 1, 16, 30, 31};
+  int trims[5]           = '{0, 1, 17, 30, 31};
   int step_codes[N_STEP] = '{0, 36, 8, 44, 16, 52, 24, 60, 32, 4, 40, 12, 48, 20, 56, 28};
 
   // stimulus by clock since the reset release
@@ -67,14 +67,14 @@ module decoder_tb;
   endfunction
 
   function automatic bit shows_reset();
-    return shows(0) && tq == 5'd16;
+    return shows(0) && tq == 5'd17;
   endfunction
 
   task automatic check_reset(input string when);
     if (!outputs_known())
       fail($sformatf("unknown: outputs %b %b %b %b %b %s", wi, wq, sel_i, sel_q, tq, when));
     else if (!shows_reset())
-      fail($sformatf("reset: wi=%0d wq=%0d sel_i=%0d sel_q=%0d tq=%0d %s (want 31 0 0 0 16)",
+      fail($sformatf("reset: wi=%0d wq=%0d sel_i=%0d sel_q=%0d tq=%0d %s (want 31 0 0 0 17)",
                      wi, wq, sel_i, sel_q, tq, when));
   endtask
 
@@ -167,7 +167,7 @@ module decoder_tb;
         check_reset("(first sample after the reset release)");
       end else begin
         pc = (s >= 2) ? seq_code[s - 2] : -2;
-        pt = (s >= 2) ? seq_trim[s - 2] : 16;
+        pt = (s >= 2) ? seq_trim[s - 2] : 17;
         nc = (s < n) ? seq_code[s] : -1;
         nt = (s < n) ? seq_trim[s] : -1;
         check_code(seq_code[s - 1], seq_trim[s - 1], pc, pt, nc, nt);

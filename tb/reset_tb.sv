@@ -81,7 +81,7 @@ module reset_tb;
           note($sformatf("%0d unknown output bits: wi=%b wq=%b sel_i=%b sel_q=%b tq=%b",
                          n, wi, wq, sel_i, sel_q, tq));
         else if (expect_reset() && !(wi == 5'd31 && wq == 5'd0 && !sel_i && !sel_q &&
-                                     tq == 5'd16)) begin
+                                     tq == 5'd17)) begin
           reset_errors++;
           note($sformatf("reset state expected, wi=%0d wq=%0d sel_i=%0d sel_q=%0d tq=%0d",
                          wi, wq, sel_i, sel_q, tq));

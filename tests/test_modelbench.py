@@ -65,7 +65,7 @@ def test_trim_fit_refuses_a_short_or_garbled_sweep(t_q):
         mb.fit_trim(t_q, np.ones(32))
 
 
-def test_bias_figures_read_the_units_and_the_levels_at_word_16():
+def test_bias_figures_read_the_units_and_the_levels_at_word_17():
     levels = ["v(vhi)", "itail_i", "itail_q"]
     d = {"v-sweep": np.arange(32.0), "iwq": np.full(32, 5e-3), "itq": np.full(32, 0.5e-3),
          "iwi": np.full(32, 5e-3), "iti": np.full(32, 1e-3), "v(vhi)": np.linspace(2, 2.2, 32),
@@ -73,7 +73,7 @@ def test_bias_figures_read_the_units_and_the_levels_at_word_16():
     t_q, t_i, at = mb.bias_figures(d, levels)
     assert t_q == pytest.approx(np.full(32, 3.1))
     assert t_i == pytest.approx(np.full(32, 6.2))
-    assert at["v(vhi)"] == pytest.approx(2 + 0.2 * 16 / 31)
+    assert at["v(vhi)"] == pytest.approx(2 + 0.2 * 17 / 31)
     d["v-sweep"] = np.arange(1.0, 33.0)
     with pytest.raises(MeasurementError):
         mb.bias_figures(d, levels)

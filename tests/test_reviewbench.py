@@ -169,25 +169,25 @@ def figures(*args, **kw):
 def test_design_law_sweep_known_answer():
     law = law_gain_db(np.arange(32))
     f = figures(-0.3)
-    # law(14) = +0.2466 dB is the word nearest +0.3 dB (law(13) = +0.3699), so G(14) = -0.053 dB
-    assert f["trim_zero_word"] == 14
-    assert f["trim_span_up_db"] == pytest.approx(law[0] - law[14], abs=1e-9)
-    assert f["trim_span_down_db"] == pytest.approx(law[14] - law[31], abs=1e-9)
-    assert f["trim_span_up_db"] == pytest.approx(1.7310, abs=1e-4)
-    assert f["trim_span_down_db"] == pytest.approx(2.1069, abs=1e-4)
+    # law(15) = +0.2466 dB is the word nearest +0.3 dB (law(14) = +0.3699), so G(15) = -0.053 dB
+    assert f["trim_zero_word"] == 15
+    assert f["trim_span_up_db"] == pytest.approx(law[0] - law[15], abs=1e-9)
+    assert f["trim_span_down_db"] == pytest.approx(law[15] - law[31], abs=1e-9)
+    assert f["trim_span_up_db"] == pytest.approx(1.8555, abs=1e-4)
+    assert f["trim_span_down_db"] == pytest.approx(1.9818, abs=1e-4)
     assert f["trim_step_max_db"] == pytest.approx(law[30] - law[31], abs=1e-9)
-    assert f["trim_step_min_db"] == pytest.approx(law[13] - law[14], abs=1e-9)
+    assert f["trim_step_min_db"] == pytest.approx(law[14] - law[15], abs=1e-9)
     assert f["trim_monotonic"] == 1
     assert f["trim_phase_change_deg"] == pytest.approx(0.0, abs=1e-9)
     assert f["quad_deg"] == pytest.approx(0.0, abs=1e-9)            # 102 - 12 = 90 deg
-    assert f["gain_db"][14] == pytest.approx(law[14] - 0.3, abs=1e-9)
+    assert f["gain_db"][15] == pytest.approx(law[15] - 0.3, abs=1e-9)
 
 
 def test_zero_word_follows_the_imbalance_sign():
-    assert figures(0.0)["trim_zero_word"] == 16
-    assert figures(+0.4)["trim_zero_word"] == 19        # law(19) = -0.3701
+    assert figures(0.0)["trim_zero_word"] == 17
+    assert figures(+0.4)["trim_zero_word"] == 20        # law(20) = -0.3701
     up = figures(+0.4)["trim_span_up_db"]
-    assert up == pytest.approx(law_gain_db(0) - law_gain_db(19), abs=1e-9)
+    assert up == pytest.approx(law_gain_db(0) - law_gain_db(20), abs=1e-9)
 
 
 def test_the_i_path_counts():
@@ -196,7 +196,7 @@ def test_the_i_path_counts():
     f = rb.trim_figures(q, np.full(32, I_REF))
     half = law_gain_db(np.arange(32)) / 2
     assert f["gain_db"] == pytest.approx(half, abs=1e-9)
-    assert f["trim_span_up_db"] == pytest.approx(half[0] - half[16], abs=1e-9)
+    assert f["trim_span_up_db"] == pytest.approx(half[0] - half[17], abs=1e-9)
 
 
 def test_non_monotonic_trim_gives_zero():

@@ -28,8 +28,8 @@ def ideal_words(code):
 class Die:
     """A synthetic die: four complex path gains, the I and Q paths scaled by trim cells of
     share d (by default the design's, d = trimproc.D_DESIGN): I by 31 / (31 + T_I(w)), Q by
-    31 / (31 + T_Q(w)), each against its own value at word 16, so that q_db is the imbalance
-    measured at word 16 whatever d; and a measurement counter."""
+    31 / (31 + T_Q(w)), each against its own value at word 17, so that q_db is the imbalance
+    measured at word 17 whatever d; and a measurement counter."""
 
     def __init__(self, q_db=0.0, quad_deg=0.0, d=tp.D_DESIGN, words=table_words,
                  q_sign=1, im_db=0.0, flat_trim=False):
@@ -42,10 +42,10 @@ class Die:
         self.calls = []
 
     def i_trim(self, w):
-        return 1.0 if self.flat else (961 + self.d * 17) / (961 + self.d * (33 - w))
+        return 1.0 if self.flat else (961 + self.d * 17) / (961 + self.d * (34 - w))
 
     def q_trim(self, w):
-        return 1.0 if self.flat else (961 + self.d * 22) / (961 + self.d * (6 + w))
+        return 1.0 if self.flat else (961 + self.d * 22) / (961 + self.d * (5 + w))
 
     def __call__(self, codes, word):
         self.calls.append(word)
@@ -64,31 +64,31 @@ class Die:
 
 # --------------------------------------------------------------------------------- the law
 
-def law_db(w, d=tp.D_DESIGN, w0=16):
+def law_db(w, d=tp.D_DESIGN, w0=17):
     """The design law by another route than trimproc's: the ratio of the I and Q cells' gains
-    961 / (961 + d (33 - w)) and 961 / (961 + d (6 + w)), against the same at w0, in dB."""
-    return 20 * math.log10((961 + d * (33 - w)) * (961 + d * (6 + w0))
-                           / ((961 + d * (6 + w)) * (961 + d * (33 - w0))))
+    961 / (961 + d (34 - w)) and 961 / (961 + d (5 + w)), against the same at w0, in dB."""
+    return 20 * math.log10((961 + d * (34 - w)) * (961 + d * (5 + w0))
+                           / ((961 + d * (5 + w)) * (961 + d * (34 - w0))))
 
 
 def test_design_law_values():
     # typed from the law by hand calculation with d = 372 / 47 (times 47: 961 -> 45167, d -> 372):
-    # at word 16 the I cell carries 45167 + 6324 = 51491 and the Q cell 45167 + 8184 = 53351;
-    # G(0) = 20 log10(57443 / 47399 x 53351 / 51491), G(31) = 20 log10(45911 / 58931 x 53351 / 51491)
+    # at word 17 the I cell carries 45167 + 6324 = 51491 and the Q cell 45167 + 8184 = 53351;
+    # G(0) = 20 log10(57815 / 47027 x 53351 / 51491), G(31) = 20 log10(46283 / 58559 x 53351 / 51491)
     assert tp.D_DESIGN == pytest.approx(372 / 47, abs=1e-12)   # the answers below are its own
-    assert tp.WORD0 == 16
-    assert float(tp.law_gain_db(16)) == 0.0
+    assert tp.WORD0 == 17
+    assert float(tp.law_gain_db(17)) == 0.0
     assert float(tp.law_gain_db(0)) == pytest.approx(
-        20 * math.log10(57443 / 47399 * 53351 / 51491), abs=1e-12)
+        20 * math.log10(57815 / 47027 * 53351 / 51491), abs=1e-12)
     assert float(tp.law_gain_db(31)) == pytest.approx(
-        20 * math.log10(45911 / 58931 * 53351 / 51491), abs=1e-12)
-    assert float(tp.law_gain_db(0)) == pytest.approx(1.9776, abs=1e-4)
-    assert float(tp.law_gain_db(31)) == pytest.approx(-1.8603, abs=1e-4)
-    assert tp.law_step_db(0, +1) == pytest.approx(0.1243, abs=1e-4)
-    assert tp.law_step_db(16, +1) == pytest.approx(0.1233, abs=1e-4)
-    assert tp.law_step_db(30, +1) == pytest.approx(0.1251, abs=1e-4)
-    assert tp.law_step_db(31, +1) == pytest.approx(0.1251, abs=1e-4)     # inward at the end
-    for w in (0, 5, 16, 23, 31):
+        20 * math.log10(46283 / 58559 * 53351 / 51491), abs=1e-12)
+    assert float(tp.law_gain_db(0)) == pytest.approx(2.1021, abs=1e-4)
+    assert float(tp.law_gain_db(31)) == pytest.approx(-1.7352, abs=1e-4)
+    assert tp.law_step_db(0, +1) == pytest.approx(0.1245, abs=1e-4)
+    assert tp.law_step_db(17, +1) == pytest.approx(0.1233, abs=1e-4)
+    assert tp.law_step_db(30, +1) == pytest.approx(0.1249, abs=1e-4)
+    assert tp.law_step_db(31, +1) == pytest.approx(0.1249, abs=1e-4)     # inward at the end
+    for w in (0, 5, 17, 23, 31):
         assert float(tp.law_gain_db(w)) == pytest.approx(law_db(w), abs=1e-12)
 
 
@@ -102,9 +102,9 @@ def test_ideal_words_agree_with_the_table_at_the_trim_codes():
 @pytest.mark.parametrize("words", [table_words, ideal_words])
 def test_fit_recovers_path_gains_imbalance_and_quadrature(words):
     die = Die(q_db=1.0, quad_deg=4.0, words=words)
-    f = tp.fit_gains(tp.TRIM_CODES, die(tp.TRIM_CODES, 16), words)
-    for p in tp.PATHS:              # the path gains carry the trim cells' loss at word 16
-        cell = die.i_trim(16) if p.startswith("I") else die.q_trim(16)
+    f = tp.fit_gains(tp.TRIM_CODES, die(tp.TRIM_CODES, 17), words)
+    for p in tp.PATHS:              # the path gains carry the trim cells' loss at word 17
+        cell = die.i_trim(17) if p.startswith("I") else die.q_trim(17)
         assert abs(f.gains[p] - die.g[p] * cell) < 1e-12
     assert f.imbalance_db == pytest.approx(1.0, abs=1e-9)
     # quadrature: arg of ((Qp - Qm) / 2) / ((Ip - Im) / 2) - 90, computed from the die
@@ -117,14 +117,14 @@ def test_fit_recovers_path_gains_imbalance_and_quadrature(words):
 
 def test_fit_imbalance_uses_the_mean_of_each_pair():
     die = Die(q_db=0.0, im_db=1.0)           # I- 1 dB high: mean |gI| = (1 + 1.122) / 2
-    f = tp.fit_gains(tp.TRIM_CODES, die(tp.TRIM_CODES, 16), table_words)
+    f = tp.fit_gains(tp.TRIM_CODES, die(tp.TRIM_CODES, 17), table_words)
     assert f.imbalance_db == pytest.approx(-20 * math.log10((1 + 10 ** (1 / 20)) / 2), abs=1e-9)
 
 
 @pytest.mark.parametrize("q_sign", [-1])
 def test_swapped_q_sign_is_reported_and_refused(q_sign):
     die = Die(q_db=0.3, q_sign=q_sign)       # Q paths reversed: the phase falls with the code
-    f = tp.fit_gains(tp.TRIM_CODES, die(tp.TRIM_CODES, 16), table_words)
+    f = tp.fit_gains(tp.TRIM_CODES, die(tp.TRIM_CODES, 17), table_words)
     assert abs(f.quad_error_deg) > 179
     with pytest.raises(tp.TrimFitError, match="quadrature error"):
         tp.run_trim(Die(q_db=0.3, q_sign=q_sign), words=table_words)
@@ -140,7 +140,7 @@ def test_swapped_i_sign_is_refused():
 def test_fit_refuses_garbled_measurements():
     with pytest.raises(tp.TrimFitError, match="7 S21 values for 8 codes"):
         tp.fit_gains(tp.TRIM_CODES, np.ones(7, complex), table_words)
-    s = Die()(tp.TRIM_CODES, 16)
+    s = Die()(tp.TRIM_CODES, 17)
     with pytest.raises(tp.TrimFitError, match="not a word"):
         tp.fit_gains(tp.TRIM_CODES, s, lambda c: (40, 0, 0, 0))
     with pytest.raises(tp.TrimFitError, match="not 0 or 1"):
@@ -159,9 +159,9 @@ def best_word(die):
     return min(range(32), key=lambda w: abs(die.imbalance_db(w)))
 
 
-# the design die near both ends of its range (+1.98 dB at word 0, -1.86 dB at word 31), then the
+# the design die near both ends of its range (+2.10 dB at word 0, -1.74 dB at word 31), then the
 # design die and dies of a weaker (13 / 16) and a stronger (19 / 16) trim share than the design's
-@pytest.mark.parametrize("q_db, d_die", [(q, tp.D_DESIGN) for q in (-1.9, 1.8)] + [
+@pytest.mark.parametrize("q_db, d_die", [(q, tp.D_DESIGN) for q in (-2.0, 1.65)] + [
     (q, d) for d in (tp.D_DESIGN, tp.D_DESIGN * 13 / 16, tp.D_DESIGN * 19 / 16)
     for q in (-1.35, -1.1, -0.8, -0.3, 0.0, 0.04, 0.5, 1.0, 1.1, 1.35)])
 def test_trim_recovers_the_word(q_db, d_die):
@@ -183,7 +183,7 @@ def test_trim_recovers_the_word(q_db, d_die):
     assert r.quad_error_deg == pytest.approx(math.degrees(np.angle(gq / gi)) - 90, abs=1e-9)
     assert r.quad_before_deg == pytest.approx(r.quad_error_deg, abs=1e-9)  # trim keeps phase
     assert r.n_measurements == len(die.calls) <= 2 + tp.MAX_MOVES + 1
-    assert die.calls[0] == 16 and die.calls[-1] == r.word      # untrimmed measured; last applied
+    assert die.calls[0] == 17 and die.calls[-1] == r.word      # untrimmed measured; last applied
     if d_die == tp.D_DESIGN:
         assert r.word == best_word(die)
         assert r.n_measurements == 2
@@ -205,14 +205,14 @@ def test_out_of_range_imbalance_is_a_failed_die(q_db):
     die = Die(q_db=q_db)
     with pytest.raises(tp.TrimRangeError, match="failed die"):
         tp.run_trim(die, words=table_words)
-    assert die.calls == [16]                 # stopped before applying any word
+    assert die.calls == [17]                 # stopped before applying any word
 
 
 def test_range_ends_used_by_the_range_tests():
-    # from the design law: trimmed at +1.8916 dB (word 31) and -2.0087 dB (word 0), failed at
-    # +1.9543 and -2.0710 dB; the ends themselves are -1.8603 dB (word 31), +1.9776 dB (word 0)
-    assert past_end(0.25) == pytest.approx((1.8916, -2.0087), abs=1e-4)
-    assert past_end(0.75) == pytest.approx((1.9543, -2.0710), abs=1e-4)
+    # from the design law: trimmed at +1.7665 dB (word 31) and -2.1333 dB (word 0), failed at
+    # +1.8290 and -2.1956 dB; the ends themselves are -1.7352 dB (word 31), +2.1021 dB (word 0)
+    assert past_end(0.25) == pytest.approx((1.7665, -2.1333), abs=1e-4)
+    assert past_end(0.75) == pytest.approx((1.8290, -2.1956), abs=1e-4)
 
 
 @pytest.mark.parametrize("q_db, word", [(past_end(0.25)[0], 31), (past_end(0.25)[1], 0)])
@@ -222,7 +222,7 @@ def test_imbalance_at_the_edge_of_the_range_is_trimmed(q_db, word):
 
 
 def test_weak_trim_on_the_die_runs_out_of_range_after_moves():
-    # the die's trim share is a quarter of the design's (its word 31 reaches only -0.52 dB):
+    # the die's trim share is a quarter of the design's (its word 31 reaches only -0.48 dB):
     # the predicted word falls short, the moves reach word 31 and the die is refused, never
     # clipped
     die = Die(q_db=1.2, d=tp.D_DESIGN / 4)
@@ -253,29 +253,29 @@ def test_default_words_come_from_the_table():
 
 def test_sweep_summary_of_the_design_law():
     g = tp.law_gain_db(np.arange(32)) - 1.4          # absolute level does not matter
-    s = tp.sweep_summary(g, 16)
+    s = tp.sweep_summary(g, 17)
     assert s["monotonic"] and s["falling"]
-    assert s["span_above_db"] == pytest.approx(1.9776, abs=1e-4)
-    assert s["span_below_db"] == pytest.approx(1.8603, abs=1e-4)
-    assert s["largest_step_db"] == pytest.approx(0.1251, abs=1e-4)     # word 30 to 31
-    assert s["smallest_step_db"] == pytest.approx(0.1233, abs=1e-4)    # word 13 to 14
+    assert s["span_above_db"] == pytest.approx(2.1021, abs=1e-4)
+    assert s["span_below_db"] == pytest.approx(1.7352, abs=1e-4)
+    assert s["largest_step_db"] == pytest.approx(0.1249, abs=1e-4)     # word 30 to 31
+    assert s["smallest_step_db"] == pytest.approx(0.1233, abs=1e-4)    # word 14 to 15
 
 
 def test_sweep_summary_reversed_order():
-    g = tp.law_gain_db(np.arange(32))[::-1]          # rising law, 0 dB word at 15
-    s = tp.sweep_summary(g, 15)
+    g = tp.law_gain_db(np.arange(32))[::-1]          # rising law, 0 dB word at 14
+    s = tp.sweep_summary(g, 14)
     assert s["monotonic"] and not s["falling"]
-    assert s["span_above_db"] == pytest.approx(1.9776, abs=1e-4)
-    assert s["span_below_db"] == pytest.approx(1.8603, abs=1e-4)
-    assert s["largest_step_db"] == pytest.approx(0.1251, abs=1e-4)     # word 0 to 1
-    assert s["smallest_step_db"] == pytest.approx(0.1233, abs=1e-4)    # word 17 to 18
+    assert s["span_above_db"] == pytest.approx(2.1021, abs=1e-4)
+    assert s["span_below_db"] == pytest.approx(1.7352, abs=1e-4)
+    assert s["largest_step_db"] == pytest.approx(0.1249, abs=1e-4)     # word 0 to 1
+    assert s["smallest_step_db"] == pytest.approx(0.1233, abs=1e-4)    # word 16 to 17
 
 
 def test_sweep_summary_non_monotonic_and_phase():
     g = np.array(tp.law_gain_db(np.arange(32)))
     g[10], g[11] = g[11], g[10]
     ph = np.linspace(350, 372, 32)                   # crosses the wrap: 22 deg of change
-    s = tp.sweep_summary(g, 16, phases_deg=ph % 360)
+    s = tp.sweep_summary(g, 17, phases_deg=ph % 360)
     assert not s["monotonic"]
     assert s["phase_change_deg"] == pytest.approx(22.0)
 
@@ -283,4 +283,4 @@ def test_sweep_summary_non_monotonic_and_phase():
 @pytest.mark.parametrize("g", [np.zeros(31), np.r_[np.zeros(31), np.nan]])
 def test_sweep_summary_refuses_garbled_sweeps(g):
     with pytest.raises(ValueError):
-        tp.sweep_summary(g, 16)
+        tp.sweep_summary(g, 17)

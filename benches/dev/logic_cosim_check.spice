@@ -52,13 +52,14 @@ Rc2 c2_src code2 50
 Rc1 code1 0 50
 Rc0 code0 0 50
 
-* Trim word 16 (10000), held: the 0 dB code, equal to the reset value.
+* Trim word 17 (10001), held: the 0 dB code, equal to the reset value.
 Vt4 t4_src 0 {vdd_logic}
 Rt4 t4_src trim4 50
 Rt3 trim3 0 50
 Rt2 trim2 0 50
 Rt1 trim1 0 50
-Rt0 trim0 0 50
+Vt0 t0_src 0 {vdd_logic}
+Rt0 t0_src trim0 50
 
 Xlogic clk rst_n code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0
 + vdd_logic 0 wi4 wi3 wi2 wi1 wi0 wq4 wq3 wq2 wq1 wq0 sel_i sel_q tq4 tq3 tq2 tq1 tq0
