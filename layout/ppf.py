@@ -374,22 +374,6 @@ def ppf(d):
             "right edge": edge}
 
 
-def picture(gds, png, height=640):
-    """A picture of the layout with the kit's layer colours, for the datasheet, as the core's
-    (layout/vga_core.py) but of the PPF's own upright shape."""
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(os.path.dirname(core.PDK_PY), "tech/sg13g2.lyp"))
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.zoom_fit()
-    bb = view.active_cellview().cell.dbbox()
-    view.save_image(png, int(height * bb.width() / bb.height()) + 20, height)
-
-
 def main(argv):
     ap = argparse.ArgumentParser(description="Draw the polyphase filter.")
     ap.add_argument("gds", nargs="?", default="build/layout/ppf.gds")
@@ -406,7 +390,7 @@ def main(argv):
     print("  output runs " + ", ".join(f"{n} {v:.2f}" for n, v in figures["output run"].items())
           + " um")
     if args.png:
-        picture(args.gds, args.png)
+        core.picture(args.gds, args.png, width=None, height=640)
         print(f"wrote {args.png}")
     return 0
 

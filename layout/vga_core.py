@@ -632,8 +632,9 @@ def geometry(column, stack, riser):
     }
 
 
-def picture(gds, png):
-    """A picture of the layout with the kit's layer colours, for the datasheet."""
+def picture(gds, png, width=900, height=680):
+    """A picture of the layout with the kit's layer colours, for the datasheet. With no width,
+    the picture takes the layout's own aspect."""
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(gds, True)
@@ -643,7 +644,10 @@ def picture(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(png, 900, 680)
+    if width is None:
+        bb = view.active_cellview().cell.dbbox()
+        width = int(height * bb.width() / bb.height()) + 20
+    view.save_image(png, width, height)
 
 
 def main(argv):
