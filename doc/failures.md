@@ -313,3 +313,91 @@ item 20 on the VGA core is drawn, and each item says whether its run used the ex
     cause inside ngspice was not found, and which of the two answers is right was not settled.
     The model's block benches do not carry the effect, and its states' phases agree with the
     transistors' within 0.13 deg, so the effect on phase is at most about that.
+    Closed by item 35.
+
+## 9. The drawn core made true, the trim span, the PPF drawn
+
+Runs named here are `signoff sim signoff/arivec.toml BENCH --corner CORNER` on the extracted
+core unless the item says otherwise; doc/design_review.rst, section 3, lists them.
+
+35. **The cause of the ordering effect (design review W2).** ngspice's VBIC load keeps the
+    thermal voltage of the last self-heating instance it loaded and hands it to the selft=0
+    instances loaded after it. A two-device deck (tests/test_selft.py) gives 3.17 mA in one
+    order and 6.63 mA in the other with one device at selft=1. Fix: selft=0 on every HBT of every
+    deck, with the static rise at tt as dtemp where it matters: the followers 11.5 K, the vcm
+    diode 9.6 K and the core's input devices (first 11.9 K for the Nx = 5 devices, then 10.2 K
+    for the Nx = 1 devices of item 43), read from the thermal nodes of a transient with the
+    thermal networks on. The translinear diodes rise under 0.3 K and run at ambient. The test
+    requires one current in both orders and that every HBT of circuits/, the bench parts and the
+    extracted core runs at selft=0. Runs w2 (old layout, tt): rms phase 0.743 deg against 0.75,
+    mean S21 -2.92 against -2.98 dB, word weight error 0.66 % against 0.92 %, headroom at
+    slow_cold 0.618 V against 0.628 V; the model's mean S21 sits 0.125 dB above the
+    transistors', against 0.2 to 0.33 dB.
+36. **The steering strips skewed the words (design review W1).** Run strips-old: the old layout
+    with a ladder of its strips gave word_weight 15.05 % at tt (the review's 15.1 %) and 26.9 mV
+    from feed to far end. Fix (layout/vga_core.py): the strip is fed at the centre of QO3 through
+    a TopMetal2 lane and strapped on TopMetal1 and TopMetal2 over the whole row, with one via
+    column on every emitter. The outs sit about the feed (16 against 15 units), the dumps outside
+    them (15 against 16) and two trim instances at each end. layout/strips.py adds the straps to
+    the simulated netlist as a ladder from the drawn geometry. Conducting emitters then sit
+    within 0.047 mV at the full word, and word_weight reads 1.17 % at tt and 1.37 % at
+    slow_hot (run strips-new, before items 37 and 43).
+37. **The base lines' resistance broke the words at 10 GHz.** Run bl-0: with the base lines
+    (0.3 um Metal2, one Via1 a device, fed from the row's end) in the ladder as well, word_weight
+    read 6.21 % at tt, the words lost monotonicity, the phase of the 31 words spread by 10.9 deg
+    and word 0 leaked at -48.9 dB. Spreading the lines' extracted capacitance along the ladder
+    changed nothing (6.34 %); dividing their resistance by 8 gave 1.11 % and 1.8 deg. Cause:
+    about 10 ohm of strap and via and up to 45 ohm of line sit between a device's base and the
+    drivers' decoupling, so the bases are not grounded at 10 GHz and the shared lines carry RF
+    between the rows. Fix: lines 0.8 um wide on Metal2 to Metal4, tied every 8 um; straps 1.3 um
+    with six Via1; risers 1.2 um on Metal3 and Metal4. Run bl-2: 1.19 %, monotonic, phase spread
+    2.26 deg. The lines stay in the simulated netlist. What is left costs phase: the RMS phase
+    error at tt rose from 0.78 to 1.33 deg (runs strips-new and f-trim-tt).
+38. **Layout slips while strapping (run strips-new).** 32 TV1.d errors, the stub's TopVia1 0.1 um
+    inside TopMetal1 (cuts inset to 0.42 um); a stub coupled 1.7 fF into the strap of the row
+    above (a shield on the row's own steering node takes it as part of the stub's coupling); the
+    last row's strap had no spine over it (spines over every row); a Metal2 strip between
+    devices carried current into the idle dumps' columns, 0.2 mV (emitter islands, 0.044 mV);
+    TopMetal1 over the spines coupled each steering node to both summing nodes (holes, 158 to
+    150 fF on the summing node).
+39. **signoff's rc extraction gives no strip resistance.** Run strips-rc (a scratch
+    configuration with parasitics = "rc"): four resistors of 0.03 to 1.1 ohm hang off each
+    steering net's label into dead ends, with all 17 HBTs on one node. The 'tool:' row in
+    signoff/pending says so, and the ladder of item 36 stands in.
+40. **The trim bench spent three words below the zero word (design review W3).** The typical die
+    took word 17 while the reset word and the documents took 14. A first fix moved the law's
+    equal cells to word 13.5 (pedestals 6 and 2), which put the typical die at 16 (run w3-trim).
+    With the PPF drawn (item 45) the slow corners sit 0.37 dB below tt: slow_hot took word 12
+    (-0.42 dB at word 16, run f-trim-sh), which leaves its span above under 1.5 dB. Fix: the
+    pedestals back at 5 and 3 (equal cells at word 14.5), so the corners' zero words run from 13
+    to 17 about the DAC's middle, and the reset word, the benches, the testbenches and the
+    documents take the typical die's 17.
+41. **The input devices set most of the die's I/Q imbalance (design review W4).** Run budget-1
+    (doc/budget.md, on the core before items 36 to 40): the input group carries 60 % of the
+    imbalance variance (0.129 dB of 0.168 dB), the out and dump devices 31 % and the trim group
+    30 %. Fix: each side's Nx = 5 input device as five separate Nx = 1 devices, which also match
+    vcm's replica diode. The diagnostic run budget-split estimated the whole die's sigma at 0.132
+    dB. Run w4-trimsweep-mc: zero words 14 to 17 on the eight samples, span below at least 1.72 dB.
+    The split costs 0.35 dB of mean S21 at tt.
+42. **A mismatch sample's largest trim step over 0.15 dB.** Run w4-trimsweep-mc: 0.159 dB on
+    sample 2, with steps alternating by 0.025 dB (the DAC's LSB) and a larger step at bit 3.
+    Attempt 1: DAC units of 2 x 4 um in place of 1 x 2 um (a quarter of the variance): 0.153 dB
+    (run dnl-trimsweep-mc); the sample's whole law was 12 % steeper than the typical die's.
+    Attempt 2: I_fix 47 units in place of 45, steps 4 % smaller: 0.147 dB at most, spans at
+    least +1.60 / -1.67 dB on the eight samples (run ifix-trimsweep-mc).
+43. **The mismatch budget's first run had no nominal die.** Without rows, `signoff sim
+    --samples N` runs the samples alone, so `make budget` runs `--samples 0` first into its own
+    folder. Still open: the input group alone spreads the quadrature error by 0.73 deg against
+    0.48 deg with every group mismatched, a ratio with a chance of about 1.3 %; no cause was
+    found, and it did not recur in budget-split.
+44. **The PPF drawn costs gain.** A first layout with 188 um buses on the core's pitch lost
+    1.7 dB; the compact filter with a fan-out to the core's trunks loses 0.8 to 1.0 dB against
+    the schematic with its estimated loads, most of it the 40 fF that each stage-1 node sees.
+    The model bench's fit of the two cm resistors went negative with a few fF between inp, inn
+    and cm; Metal5 vss strips over the input taps brought it back to about 3 kohm. The kit's
+    PCell library writes fixed-name files in /tmp, so two drawings at once break each other:
+    layout/ppf.py draws in its own temporary folder (layout/vga_core.py does not yet).
+45. **The planted PPF fault stopped reaching the model.** Once the macro simulates the PPF's
+    extraction, the schematic patch left the model bench's figures exactly as they were
+    (model_rms_phase 0.5608 deg on a patched copy). Fix: the same slip drawn, a patch of
+    layout/ppf.py that the fault's build redraws (4.65 deg on a patched copy, caught).
