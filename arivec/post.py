@@ -147,15 +147,15 @@ def cmd_ripple():
     carrier sideband; design review R7), by measure.sideband_dbc.
 
     The deck holds code 0 on the VGAs from reset and launches codes 16, 32 and 48 at the clock
-    edges of 32.5, 62.5 and 92.5 ns (each held 30 ns). Each code's window is the one whole ripple
-    period (20 ns) that ends at the edge launching the next code (the last at 122.5 ns), so no
+    edges of 32.5, 67.5 and 102.5 ns (each held 35 ns). Each code's window is the one whole ripple
+    period (20 ns) that ends at the edge launching the next code (the last at 137.5 ns), so no
     code change falls inside it; sideband_dbc refuses a window whose carrier envelope steps.
     The record's logic supply must carry the ripple, or the figure would judge nothing: over
     each window its mean must be $SIGNOFF_VDD_LOGIC within 1 mV and its 50 MHz tone 10 mV
     peak within 2 %.
     """
     codes = [0, 16, 32, 48]
-    ends = [32.5e-9, 62.5e-9, 92.5e-9, 122.5e-9]
+    ends = [32.5e-9, 67.5e-9, 102.5e-9, 137.5e-9]
     f0, fm, ripple_peak = 10e9, 50e6, 10e-3
     d = measure.read_wrdata(_folder() / "ripple.data", ["vd", "vlogic"])
     t = d["time"]

@@ -39,8 +39,9 @@ if [ "$status" -ne 0 ]; then
 fi
 
 #---- results -----------------------------------------------------------------
-# unknown_outputs is the row's figure; a wrong reset state or a trim word that does not come
-# through fails the bench itself.
+# unknown_outputs is the row's figure. A wrong reset state or a trim word that does not come
+# through fails the bench itself, unless unknown outputs already fail the row: a bench that
+# exits early leaves the row no figure, and signoff then reads the fault as an error.
 for name in unknown_outputs reset_errors trim_errors; do
     count=$(grep -c -E "^$name = [0-9]+\$" reset.log || true)
     if [ "$count" -ne 1 ]; then
@@ -48,6 +49,8 @@ for name in unknown_outputs reset_errors trim_errors; do
         exit 1
     fi
 done
+unknown=$(sed -n -E "s/^unknown_outputs = ([0-9]+)\$/\1/p" reset.log)
+[ "$unknown" -eq 0 ] || exit 0
 for name in reset_errors trim_errors; do
     value=$(sed -n -E "s/^$name = ([0-9]+)\$/\1/p" reset.log)
     if [ "$value" -ne 0 ]; then

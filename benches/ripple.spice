@@ -2,9 +2,9 @@
 *******************************************************************************
 * ripple.spice  Logic-supply ripple with the four quadrant codes held
 *******************************************************************************
-* Each code is held for six clocks, 10 ns to settle and then one whole 20 ns ripple period,
+* Each code is held for seven clocks, 15 ns to settle and then one whole 20 ns ripple period,
 * because stepping codes every clock would itself move the carrier. Codes 16, 32 and 48 reach
-* the outputs at 32.5, 62.5 and 92.5 ns, and each window ends at the edge that launches the
+* the outputs at 32.5, 67.5 and 102.5 ns, and each window ends at the edge that launches the
 * next code. A window holds exactly four clocks, so the clock's feedthrough lands at
 * 10 GHz +- 200 MHz, orthogonal to the +-50 MHz sidebands.
 
@@ -38,9 +38,11 @@ VCLK clk0 0     PULSE(0 {vdd_logic} 2.5n 50p 50p 2.45n 5n)
 RCLK clk0 clk   50
 VRST rst0 0     PWL(0 0 4n 0 4.05n {vdd_logic})
 RRST rst0 rst_n 50
-* codes 16, 32 and 48 at 25, 55 and 85 ns, 2.5 ns before their capture edges
-VC5 c5 0     PWL(0 0 55n 0 55.05n {vdd_logic})
-VC4 c4 0     PWL(0 0 25n 0 25.05n {vdd_logic} 55n {vdd_logic} 55.05n 0 85n 0 85.05n {vdd_logic})
+* codes 16, 32 and 48 at 25, 60 and 95 ns, 2.5 ns before their capture edges. With the
+* stacked base lines an LSB dump line falls to vlo with a time constant near 3 ns at slow_hot,
+* so 10 ns of settling left 0.35 % of the carrier's envelope still moving in the window.
+VC5 c5 0     PWL(0 0 60n 0 60.05n {vdd_logic})
+VC4 c4 0     PWL(0 0 25n 0 25.05n {vdd_logic} 60n {vdd_logic} 60.05n 0 95n 0 95.05n {vdd_logic})
 VC3 c3 0     0
 VC2 c2 0     0
 VC1 c1 0     0
@@ -74,7 +76,7 @@ save v(rfop) v(rfon) v(vddl)
 * reltol 1e-3 lets the 3 ps maximum step set the time points. abstol 1 nA in place of 1 pA,
 * since the current checks of nearly off devices took a third Newton iteration a point.
 option reltol=1e-3 abstol=1e-9
-tran 3p 122.6n 0 3p
+tran 3p 137.6n 0 3p
 let vd = v(rfop) - v(rfon)
 let vlogic = v(vddl)
 set wr_singlescale

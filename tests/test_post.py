@@ -11,7 +11,7 @@ from arivec import post
 
 F0 = 10e9
 FM = 50e6
-RIPPLE_ENDS = [32.5e-9, 62.5e-9, 92.5e-9, 122.5e-9]     # benches/ripple.spice
+RIPPLE_ENDS = [32.5e-9, 67.5e-9, 102.5e-9, 137.5e-9]    # benches/ripple.spice
 RIPPLE_CODES = [0, 16, 32, 48]
 IP_STEPS = np.concatenate([[-30.0, -28.0, -20.0, -14.0, -10.0], np.arange(-9.0, 4.0, 1.0)])
 IP_HOLD = 2e-9                                            # benches/ip1db.spice
@@ -50,7 +50,7 @@ def run(monkeypatch, capsys, folder, cmd, vdd_logic="1.2"):
 
 #---- ripple ------------------------------------------------------------------
 
-def ripple_record(sidebands, t_end=122.6e-9, change_at=None, step_in=None, ripple=10e-3,
+def ripple_record(sidebands, t_end=137.6e-9, change_at=None, step_in=None, ripple=10e-3,
                   vdd_logic=1.2, seed=5):
     """Carrier 0.1 V at F0 whose phase follows the code (5.625 deg a code) from each code's
     launch (0.8 ns after the clock edge, the logic's and shifters' delay), with upper and lower
@@ -99,7 +99,7 @@ def test_ripple_at_the_limit_reads_minus_40(tmp_path, monkeypatch, capsys):
 
 def test_ripple_refuses_a_code_step_inside_a_window(tmp_path, monkeypatch, capsys):
     # the smallest code step (5.625 deg) in the middle of code 32's window
-    write(tmp_path, "ripple.data", ripple_record([(-60.0, -60.0)] * 4, step_in=(80e-9, 5.625)))
+    write(tmp_path, "ripple.data", ripple_record([(-60.0, -60.0)] * 4, step_in=(92.5e-9, 5.625)))
     rc, fig, _, err = run(monkeypatch, capsys, tmp_path, "ripple")
     assert rc == 1 and not fig
     assert "carrier step" in err
