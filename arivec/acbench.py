@@ -92,13 +92,13 @@ def deck_text(states, ac_line, out_file, probes=(), netlists=None):
     for name in LOGIC_BITS:
         lines.append(f"VB_{name} {name} 0 DC {{{first[name]}*vdd_logic}}")
     # The direct Newton solve of the operating point fails at every state, and gmin stepping
-    # finishes it, so noopiter goes straight to gmin stepping. Gmin falls by at most 4x a step
-    # in place of 10x: each step then converges in fewer iterations. At fast_cold 4x took
-    # twice the iterations of 5x, so that corner keeps 5x. Device bypass and the KLU solver were
-    # faster but made gmin stepping fail on mismatch samples, so both stay off.
+    # finishes it, so noopiter goes straight to gmin stepping. Gmin falls by at most 5x a step
+    # in place of 10x: each step then converges in fewer iterations, and the state in about a
+    # fifth less CPU time. Device bypass and the KLU solver were faster but made gmin stepping
+    # fail on mismatch samples, so both stay off. 4x took fewer iterations on the trim's eight
+    # states but 23 % more on a 64-state sweep of the same sample.
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite",
-              f"option noinit noopiter gminfactor={gmin_factor()}",
-              "save v(rfop) v(rfon) v(src) vs#branch"
+              "option noinit noopiter gminfactor=5", "save v(rfop) v(rfon) v(src) vs#branch"
               + "".join(f" {v}" for v in _probe_vectors(probes))]
     vdd_logic = _param_from_header(hdr, "vdd_logic")
     for state in states:
@@ -114,13 +114,6 @@ def deck_text(states, ac_line, out_file, probes=(), netlists=None):
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def gmin_factor():
-    """Gmin stepping's largest factor a step, by corner (eight trim states: 29 % fewer
-    iterations at 4 than at 5 on the tt samples, 15 % at slow_hot, 43 % at slow_cold, twice as
-    many at fast_cold; S21 the same within 2e-11)."""
-    return 5 if os.environ.get("SIGNOFF_CORNER") == "fast_cold" else 4
 
 
 def _probe_vectors(probes):

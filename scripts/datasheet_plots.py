@@ -102,7 +102,7 @@ def plot_band(f, s21, word, corner, dest):
     ax2.legend(loc="lower left")
     ax2.text(0.98, 0.04, f"RMS amplitude error <= {rms_amp.max():.2f} dB",
              transform=ax2.transAxes, ha="right", fontsize=8)
-    finish(fig, dest, f"{corner}, extracted core; transistors")
+    finish(fig, dest, f"{corner}, extracted core and PPF; transistors")
 
 
 def plot_constellation(f, s21, corner, dest):
@@ -119,7 +119,7 @@ def plot_constellation(f, s21, corner, dest):
     ax.set_aspect("equal")
     ax.set(xlabel="Re S21 (state 0 on the real axis)", ylabel="Im S21",
            title="64 states at 10 GHz after trim")
-    finish(fig, dest, f"{corner}, extracted core; transistors")
+    finish(fig, dest, f"{corner}, extracted core and PPF; transistors")
 
 
 def plot_trim(words, gain, law, corner, dest):
@@ -131,7 +131,7 @@ def plot_trim(words, gain, law, corner, dest):
     ax.axhline(0, color="0.8", lw=0.8)
     ax.set(xlabel="trim word", ylabel="Q gain against I gain (dB)", title="Trim law at 10 GHz")
     ax.legend()
-    finish(fig, dest, f"{corner}, extracted core; transistors")
+    finish(fig, dest, f"{corner}, extracted core and PPF; transistors")
 
 
 def plot_compression(p, s, ip1db, corner, dest):
@@ -142,7 +142,7 @@ def plot_compression(p, s, ip1db, corner, dest):
     ax.text(ip1db, s.min(), f" IP1dB {ip1db:.1f} dBm", color="C3", fontsize=8, va="bottom")
     ax.set(xlabel="available input power (dBm)", ylabel="|S21| of state 0 (dB)",
            title="Compression at 10 GHz")
-    finish(fig, dest, f"{corner}, extracted core; transistor transient")
+    finish(fig, dest, f"{corner}, extracted core and PPF; transistor transient")
 
 
 def finish(fig, dest, source):
