@@ -234,7 +234,10 @@ def build(geo, text):
         rows.append((row, pairs))
     base_ladders(lad, geo, rows)
 
-    new_nodes = {n for a, b, _, _ in lad.resistors for n in (a, b)} - nets
+    # the ladder joins the netlist at each steering net and base port; every other node is new
+    ends = {f"{row['vga']}_s{row['side']}" for row, _ in rows}
+    ends |= {port_name(g["base"], row["group"]) for row, pairs in rows for g, _ in pairs}
+    new_nodes = {n for a, b, _, _ in lad.resistors for n in (a, b)} - ends
     clash = new_nodes & nets
     if clash:
         raise LadderError(f"ladder nodes already in the netlist: {', '.join(sorted(clash))}")
@@ -252,8 +255,8 @@ def build(geo, text):
 MODELS = ["cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ",
           "cornerCAP.lib cap_typ", "cornerHBT.lib hbt_typ", "cornerDIO.lib dio_tt"]
 
-# I+ on at word 31, Q at word 0, trim word 14 (btrim 21 mV under vhi); rails as the bias tree
-# sets them at 2.5 V.
+# I+ on at word 31, Q at word 0, the trim cells 21 mV under vhi (about the typical die's word 17,
+# 20 mV); rails as the bias tree sets them at 2.5 V.
 VHI = 2.2
 DROP_DECK = """\
 * strap drop of the extracted core at the full word, typical corner

@@ -148,3 +148,9 @@ def test_unknown_layer_fails():
 def test_missing_file_fails(tmp_path, capsys):
     assert strips.main(["ladder", str(tmp_path / "none.json"), "x", "y"]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_ladder_node_already_in_the_netlist_fails():
+    clashing = NETLIST.replace("C1 xvip_sp vss 1f", "C1 xvip_sp vss 1f\nC2 xvip_sp_u0 vss 1f")
+    with pytest.raises(strips.LadderError, match="already in the netlist: xvip_sp_u0"):
+        strips.build(GEOMETRY, clashing)
