@@ -8,8 +8,9 @@ arivec design review
 This table holds every fault that a review of arivec found, with the fix or the reason for none
 and the test or run that covers it. R1 to R10 come from the review of the architecture plan,
 case 1 from the second review, V1 to V7 from the review of the first cut on transistors, L1
-from the drawn core, X1 from the corner crossings, and M1 and M2 from the model and the logic's
-flow.
+from the drawn core, X1 from the corner crossings, M1 and M2 from the model and the logic's
+flow, W1 to W4 from the review of the built macro, and B1 and P1 from the work that followed it
+(the base lines and the drawn PPF).
 Each figure names the run that made it and whether it comes from the schematic or the extracted
 layout. The runs are listed in section 3.
 
@@ -158,7 +159,9 @@ The findings are listed in the order in which they were raised.
      - 111 CPU-minutes and 19.8 minutes on 8 cores for the whole ``.ci/run`` (ci-7), 130 and 22.1
        in ci-8, 144 and 25.5 in ci-9, against 150; 217 in ci-5 and 199 in ci-6; with the model
        and the flow added and the transient tolerances of doc/cpu.md, section 10, 146.9 and
-       26.2 in ci-10, 141.4 and 24.1 in ci-11
+       26.2 in ci-10, 141.4 and 24.1 in ci-11; with the strapped and laddered core, the split
+       input devices and the drawn PPF, 164.6 in ci-12, 171.9 in ci-13 and 164.6 in ci-14,
+       over 150 (doc/failures.md, item 47)
    * - V7
      - The output amplitude is still moving at the end of a code slot.
      - medium
@@ -198,11 +201,81 @@ The findings are listed in the order in which they were raised.
        self-heating on stands after the core in the deck, and not when it stands before. The
        whole macro has such devices after the core, so every transistor bench carries it.
      - medium
-     - None yet: the cause inside ngspice is not known, nor which answer is right. The model's
-       block benches do not carry it, and the model's states agree with the transistors' in
-       phase within 0.13 deg.
+     - See W2, which found the cause.
      - run order-1; ``model`` bench, state_phase_diff_max_deg and the mean S21 of both
-     - open (doc/failures.md, item 34)
+     - closed by W2 (doc/failures.md, items 34 and 35)
+   * - W1
+     - Each steering node is one Metal2 strip of about 14 ohm fed at one end, and no simulated
+       netlist holds its resistance: a ladder of it puts word_weight at 15 % at tt.
+     - high
+     - Each strip fed at the centre of its out devices through a TopMetal2 lane and strapped on
+       TopMetal1 and TopMetal2, one via column an emitter, the dumps and trim cells balanced
+       about the feed. layout/strips.py adds the straps (and the base lines, B1) to the
+       extracted netlist as a ladder from the drawn geometry, since signoff's extraction gives
+       no resistance there (a 'tool:' row in signoff/pending).
+     - ``words`` and ``trimsweep`` on the netlist with the ladder; ``make layout`` prints the
+       simulated drop
+     - old layout with the ladder 15.05 % (strips-old); conducting emitters within 0.047 mV at
+       the full word, 0.066 mV along the strap (``make layout``); word_weight 0.86 % at tt and
+       1.09 % at slow_hot (ci-13, extracted core and PPF)
+   * - W2
+     - ngspice's VBIC load lends a self-heating device's rise to the selft=0 devices loaded
+       after it, so every whole-macro figure depended on device order.
+     - high
+     - selft=0 on every HBT of every deck, the static rise at tt as dtemp on the followers
+       (11.5 K), the vcm diode (9.6 K) and the input devices (10.2 K).
+     - tests/test_selft.py (a two-device deck in both orders, one current; every HBT of the
+       macro at selft=0); every row rerun
+     - one current in both orders (3.17 against 6.63 mA with one device self-heating); at tt on
+       the old layout rms phase 0.743 deg, mean S21 -2.92 dB, headroom at slow_cold 0.618 V (run
+       w2); the model's mean S21 0.125 dB above the transistors', against 0.2 to 0.33 dB
+   * - W3
+     - The typical die's zero word was 17, while the reset word, the documents and the
+       untrimmed rows took 14, so three words of the span below were spent before any mismatch.
+     - medium
+     - The reset word, the benches and the documents take the typical die's 17. The pedestals
+       stay at 5 and 3 units, which puts the corners' zero words (13 to 17 with the PPF drawn)
+       about the DAC's middle; pedestals of 6 and 2 centred the typical die but left slow_hot at
+       word 12 (doc/failures.md, item 40).
+     - ``trim`` bench's word at the four corners; ``trimsweep``'s zero word
+     - trim words 17, 13, 14 and 17 at tt, slow_hot, slow_cold and fast_cold; trimsweep's
+       zero words 16, 13, 14 and 17 (ci-13, extracted core and PPF)
+   * - W4
+     - By estimate the input devices' own emitter resistance sets most of the die's I/Q
+       imbalance.
+     - medium
+     - A mismatch budget (``make budget``, doc/budget.md): the input group carries 60 % of the
+       imbalance variance, so each side's Nx = 5 input device became five separate Nx = 1
+       devices. The trim DAC's units grew to 2 x 4 um and I_fix to 47 units, so a sample's
+       largest step stays under 0.15 dB.
+     - ``make budget`` (budget-1, 32 seeds at tt); ``trimsweep`` on the eight samples
+     - input group 0.129 of 0.168 dB (budget-1), the whole die 0.132 dB with the split
+       (budget-split); on the eight samples span above 1.66 to 2.18 dB, below 1.43 to 2.22 dB
+       (sample 4 misses, six attempts), steps at most 0.139 dB (ci-13, extracted core and PPF)
+   * - B1
+     - The steering base lines (0.3 um Metal2, one via a device, fed from the row's end) put
+       about 10 ohm of strap and up to 45 ohm of line between each base and the drivers'
+       decoupling: with them in the ladder word_weight reads 6.2 % at tt, the words lose
+       monotonicity and their phase spreads by 10.9 deg.
+     - high
+     - Lines 0.8 um on Metal2 to Metal4, straps 1.3 um with six Via1, risers 1.2 um on Metal3
+       and Metal4. The ladder holds the lines.
+     - ``words`` with the base-line ladder
+     - 1.19 %, monotonic, phase spread 2.26 deg (run bl-2); the RMS phase error at tt rose
+       from 0.78 to 1.33 deg (ci-13, extracted core and PPF); the crossing codes' error rose to
+       3.06 deg at slow_cold and the ripple bench needed 15 ns of settling (doc/failures.md,
+       item 46)
+   * - P1
+     - The PPF was a schematic with estimated wire loads.
+     - medium
+     - Drawn by layout/ppf.py: identical branches in one orientation, buses between vss
+       shields so that each branch's R and cross C are wired alike, four outputs of equal run
+       (95.4 um) to the core's trunks; its own configuration signoff/ppf.toml; the macro
+       simulates its extraction.
+     - ``signoff run signoff/ppf.toml``; ``make layout`` prints the four output capacitances
+     - SIGNOFF PASS for ppf (ci-13): DRC clean, LVS match, ppf_rms_phase 0.55, 1.02, 0.98
+       and 0.92 deg at the four corners, outputs 10.28 fF each, both planted faults caught
+       there; the macro's mean S21 about 0.8 dB lower than with the schematic
 
 3. Runs
 =======
@@ -275,3 +348,45 @@ from this step on, the whole-circuit benches run on the extracted VGA core.
    * - ci-11
      - ``time .ci/run`` likewise on the commit with the datasheet, the house style and the model
        bench's decks run through the AC benches' run_deck (the same figures as ci-10).
+   * - order-2
+     - pytest tests/test_selft.py: the two-device deck in both orders.
+   * - w2
+     - ``signoff sim signoff/arivec.toml BENCH --corner CORNER -j 1`` for trim, words and model
+       at tt and bias at slow_cold with every HBT at selft=0, on the layout before W1 (extracted
+       core).
+   * - strips-old, strips-new, strips-rc
+     - words, trimsweep and trim at tt and slow_hot on the old layout with a strip ladder, on
+       the strapped layout with its ladder, and signoff's extraction with parasitics = "rc" in a
+       scratch configuration (extracted core).
+   * - bl-0, bl-2
+     - words at tt with the base lines in the ladder: the 0.3 um lines (with their
+       capacitance lumped, spread along the ladder, and their resistance divided by 8 and 30),
+       then the stacked lines (extracted core).
+   * - w3-trim, f-trim-sh
+     - trim at tt with pedestals of 6 and 2, and at slow_hot once the PPF was drawn (extracted
+       core and PPF).
+   * - budget-1, budget-split
+     - ``make budget`` in a clean clone of the core before W1: the nominal die and 32 seeds at
+       tt, each group mismatched alone; and a diagnostic copy with five Nx = 1 input devices
+       a side (extracted core).
+   * - w4-trimsweep-mc, dnl-trimsweep-mc, ifix-trimsweep-mc, noppf-tsmc
+     - trimsweep on the eight samples at tt with the input devices split, with the DAC's units
+       at 2 x 4 um, with I_fix at 47 units, and with the drawn PPF's schematic and no wire loads
+       (extracted core).
+   * - ci-12
+     - ``time .ci/run`` with an empty HOME on a clean clone of commit 4d46710: the strapped and
+       laddered core, selft=0 everywhere, the split input devices, the trim at word 17 and the
+       drawn PPF (extracted core and PPF). It failed: the ripple bench refused a window at
+       slow_hot whose envelope was still settling, the planted PPF fault no longer failed the
+       model row, and the reset bench's exit left the logic fault an error in place of a fail;
+       164.6 CPU-minutes of user time.
+   * - ci-13
+     - ``time .ci/run`` likewise on commit f5d3335: ci-12's circuits with 15 ns of settling in
+       the ripple bench, gmin stepping at 4x a step except at fast_cold, the reset bench's
+       figure kept under a fault, and the PPF fault listed as a miss (extracted core and PPF).
+   * - ds-tt2
+     - ``make plots`` on commit f5d3335: trim, trimsweep and ip1db at tt, the datasheet's curves
+       (extracted core and PPF).
+   * - ci-14
+     - ``time .ci/run`` likewise on commit 3fc9104: ci-13 with gmin stepping back at 5x a step
+       (extracted core and PPF).

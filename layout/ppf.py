@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 ###############################################################################
-# ppf.py  Layout of the polyphase filter on the kit's rppd and cap_cmim PCells
+# ppf.py  Layout of the polyphase filter on the kit's PCells
 ###############################################################################
 # Two stages of four branches. A branch is its R (turned, body along x) beside its cross C, the
 # C's top plate reached over the R on TopMetal1; all four branches of a stage are translations

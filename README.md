@@ -30,53 +30,65 @@ The datasheet is doc/datasheet.md.
 ## 1. Results
 
 The table below follows the datasheet (doc/datasheet.md, section 4). Every figure is from run
-ci-10, `.ci/run` with an empty HOME on a clean clone (doc/design_review.rst, section 3), which
-was green: SIGNOFF OPEN for arivec with only the items of signoff/pending open, SIGNOFF PASS for
-vga_core, and all four planted faults caught. The transistor figures simulate the whole macro
-with the VGA core extracted from its layout and the other blocks as schematics. Corners: tt
-(27 C, 2.5 V and 1.2 V); slow_hot and slow_cold (slow MOS, worst-case R, C and HBT, 85 C and
--40 C, 2.375 V and 1.08 V); fast_cold (fast MOS, best case, -40 C, 2.625 V and 1.32 V).
-Mismatch: eight fixed seeds at tt.
+ci-14, `.ci/run` with an empty HOME on a clean clone (doc/design_review.rst, section 3): SIGNOFF
+OPEN for arivec with only the items of signoff/pending open, and SIGNOFF PASS for vga_core and
+ppf. The transistor figures simulate the whole macro with the VGA core and the PPF extracted from
+their layouts, the core's steering straps and base lines added as resistor ladders, and the
+other blocks (bias, combiner, level shifters, base drivers) as schematics. Corners: tt (27 C,
+2.5 V and 1.2 V); slow_hot and slow_cold (slow MOS, worst-case R, C and HBT, 85 C and -40 C,
+2.375 V and 1.08 V); fast_cold (fast MOS, best case, -40 C, 2.625 V and 1.32 V). Mismatch:
+eight fixed seeds at tt.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | mismatch, tt | source |
 |---|---|---|---|---|---|---|---|
-| RMS phase error after trim, 8 to 11 GHz | at most 4.0 deg | 0.75 | 1.02 | 1.05 | 1.00 | 1.04 to 1.38 | extracted core |
-| RMS amplitude error after trim | at most 1.0 dB | 0.088 | 0.135 | 0.142 | 0.142 | 0.13 to 0.28 | extracted core |
-| mean S21 at 10 GHz, balun included | at least -8 dB | -2.98 | -6.12 | -4.02 | +0.56 | | extracted core |
-| IP1dB at 10 GHz, state 0 | at least -10 dBm | -2.29 | -0.43 | | | | extracted core |
-| sideband from 20 mVpp, 50 MHz on vdd_logic | at most -40 dBc | -77.1 | -74.4 | | | | extracted core |
-| power | at most 110 mW | 102.0 | | | | | extracted core |
-| phase error of 16 clocked codes | at most 5.6 deg | 1.71 | | | | | extracted core |
-| phase error of the crossing codes | at most 5.6 deg | 1.63 | 0.94 | 0.77 | 1.80 | | extracted core |
-| headroom, least V_CE of a conducting stack | at least 0.5 V | 0.887 | 0.762 | 0.628 | 0.938 | | extracted core |
-| model against transistors, 10 GHz | within 1.0 deg | 0.012 | 0.044 | 0.027 | 0.000 | | model and extracted core |
-| trim span below the zero word | at least 1.5 dB | 1.70 | 2.01 | 2.07 | 1.72 | 1.36 to 2.13, two miss | extracted core |
+| RMS phase error after trim, 8 to 11 GHz | at most 4.0 deg | 1.33 | 1.53 | 1.49 | 1.50 | 1.23 to 1.48 | extracted core and PPF |
+| RMS amplitude error after trim | at most 1.0 dB | 0.119 | 0.170 | 0.155 | 0.139 | 0.10 to 0.16 | extracted core and PPF |
+| mean S21 at 10 GHz, balun included | at least -8 dB | -4.78 | -7.89 | -5.80 | -1.24 | | extracted core and PPF |
+| IP1dB at 10 GHz, state 0 | at least -10 dBm | -1.13 | +0.60 | | | | extracted core and PPF |
+| sideband from 20 mVpp, 50 MHz on vdd_logic | at most -40 dBc | -69.8 | -65.8 | | | | extracted core and PPF |
+| power | at most 110 mW | 102.0 | | | | | extracted core and PPF |
+| phase error of 16 clocked codes | at most 5.6 deg | 1.82 | | | | | extracted core and PPF |
+| phase error of the crossing codes | at most 5.6 deg | 1.96 | 2.95 | 3.06 | 2.02 | | extracted core and PPF |
+| headroom, least V_CE of a conducting stack | at least 0.5 V | 0.866 | 0.742 | 0.608 | 0.957 | | extracted core and PPF |
+| model against transistors, 10 GHz | within 1.0 deg | 0.107 | 0.019 | 0.011 | 0.148 | | model and extracted core and PPF |
+| word weight error (project row) | at most 2 % | 0.86 | 1.09 | | | | extracted core and PPF |
+| trim span above the zero word | at least 1.5 dB | 1.92 | 1.55 | 1.72 | 2.06 | 1.66 to 2.18 | extracted core and PPF |
+| trim span below the zero word | at least 1.5 dB | 1.83 | 2.15 | 2.11 | 1.72 | 1.43 to 2.22, one misses | extracted core and PPF |
+| largest trim step | at most 0.15 dB | 0.129 | 0.129 | 0.139 | 0.130 | 0.126 to 0.139 | extracted core and PPF |
 | decoder testbench failures | 0 | 0 | | | | | RTL |
 | outputs unknown after reset | 0 | 0 | | | | | RTL |
 | routing and antenna violations | 0 | 0 | | | | | routed logic |
-| worst setup and hold slack, slow and fast cells | at least 0 ns | 1.94, 0.12 | | | | | routed logic |
-| stretch: untrimmed RMS phase error | at most 5.6 deg | 1.09 | 1.02 | 1.05 | 1.10 | not run | extracted core |
-| stretch: S11, 8 to 11 GHz | at most -10 dB | -12.9 | -12.6 | -12.7 | -13.1 | | extracted core |
-| VGA core area, as signoff reports it | | 64,226 um^2 | | | | | layout |
+| worst setup and hold slack, slow and fast cells | at least 0 ns | 1.54, 0.12 | | | | | routed logic |
+| stretch: untrimmed RMS phase error | at most 5.6 deg | 1.33 | 1.99 | 1.97 | 1.50 | not run | extracted core and PPF |
+| stretch: S11, 8 to 11 GHz | at most -10 dB | -15.1 | -14.8 | -15.0 | -14.7 | | extracted core and PPF |
+| core alone, RMS phase error at 10 GHz (vga_core.toml) | at most 4.0 deg | 1.27 | 1.47 | 1.52 | 1.44 | | extracted core |
+| PPF alone, RMS phase error over 8 to 11 GHz (ppf.toml) | at most 4.0 deg | 0.55 | 1.02 | 0.98 | 0.92 | | extracted PPF |
+| VGA core area, as signoff reports it | | 67,158 um^2 | | | | | layout |
+| PPF area, as signoff reports it | | 23,785 um^2 | | | | | layout |
 
-ci-10 took 26.2 minutes of wall time and 146.9 CPU-minutes of user time on 8 cores, within the
-150 CPU-minutes that a two-core landing allows, with a margin of 3 (doc/cpu.md, section 11).
-Run ci-11, the same on the commit that adds the datasheet and the last style changes, gave the
-same figures and verdicts in 24.1 minutes and 141.4 CPU-minutes. The
-one row still missed is the trim span below the zero word on two mismatch samples, after four
-recorded attempts (doc/failures.md, item 19). It stands in signoff/pending, which `make check`
-prints. The design review's findings and the tests that show each fix are in
-doc/design_review.rst, and the failures met, with their attempts, in doc/failures.md.
+The untrimmed figure at tt equals the trimmed one because the typical die's trim word is the
+reset word, 17. The mean S21 at slow_hot keeps 0.11 dB to its limit: the drawn PPF, the straps,
+the stacked base lines and the split input devices cost about 1.8 dB of gain at tt against
+run ci-10. ci-14 took 28.9 minutes of wall time and 164.6 CPU-minutes of user time on
+8 cores, over the 150 CPU-minutes that a two-core landing allows (doc/cpu.md, section 12, and
+doc/failures.md, item 47). Three items stand in signoff/pending, which `make check` prints:
+the trim span below the zero word on one mismatch sample (six recorded attempts,
+doc/failures.md), the planted PPF fault that the model row no longer catches, and the 'tool:'
+row for the strip resistance that signoff's extraction does not give. The design review's
+findings and the tests that show each fix are in doc/design_review.rst, and the failures met,
+with their attempts, in doc/failures.md.
 
 ## 2. Commands
 
     make sim CORNER=tt     AC over all 64 states at one corner: prints the RMS phase and amplitude
                            error from 8 to 11 GHz (and mean S21, S11), at the trim word's 0 dB code
     make trim DIE=mc3      the production trim on fixed-seed mismatch die 3 at the typical corner
-    make layout            draws the VGA core (layout/vga_core.py), extracts it, runs
-                           `signoff run signoff/vga_core.toml` (DRC, LVS, extraction, the core
-                           bench) and prints the extracted capacitance of the PPF outputs and the
-                           summing nodes
+    make layout            draws the VGA core and the PPF (layout/vga_core.py, layout/ppf.py),
+                           runs `signoff run` on signoff/vga_core.toml and signoff/ppf.toml (DRC,
+                           LVS, extraction, each block's bench), prints the core's extracted
+                           capacitances and the simulated drop along its steering straps at the
+                           full word, and prints the PPF's four output capacitances, which must
+                           agree within 2 fF
     make model CORNER=tt   the Verilog-A model against the transistors at one corner: prints the
                            64 states of both side by side, then writes the model's Touchstone
                            record over 8 to 11 GHz at every trim word
@@ -84,23 +96,33 @@ doc/design_review.rst, and the failures met, with their attempts, in doc/failure
     make check             builds everything from source, runs pytest, runs `signoff run` on each
                            configuration in signoff/, then prints signoff/pending
 
-Also: `make test` (pytest), `make plots` (the datasheet's curves at tt) and `make crossings`
-(each block's shortest bench at the corner crossings, outside CI, doc/crossings.md). `make
-build` draws the core's GDS, writes its extracted netlist, compiles the Verilog-A model and
-builds the logic's Icarus image. The layout script runs under KLayout's Python, `PYTHON_EXE`.
+Also: `make test` (pytest), `make plots` (the datasheet's curves at tt), `make crossings`
+(each block's shortest bench at the corner crossings, outside CI, doc/crossings.md) and `make
+budget` (the mismatch budget of the die's I/Q imbalance, 32 seeds at tt, outside CI,
+doc/budget.md). `make build` draws the core's and the PPF's GDS, writes the core's extracted
+netlist, compiles the Verilog-A model and builds the logic's Icarus image. The layout script runs under KLayout's Python, `PYTHON_EXE`.
 `.ci/run` installs the Python packages of requirements.txt and runs `make check`.
 
-The whole-circuit benches simulate the extracted core: signoff's extraction of the layout, with
-selft=0 added to its HBTs as the schematic has it (layout/selft0.py). With the kit's thermal
-network on, the operating point of every AC state stalls on the idle VGAs. Runs with selft=1 on
-the conducting devices moved the headroom by 7 to 8 mV and the word weight error by 0.5 points
-(doc/design_review.rst, V4).
+The whole-circuit benches simulate the extracted core and the extracted PPF. The core's netlist
+is signoff's extraction of its layout with three steps added by `make build`:
+
+1. selft=0 on every HBT, with the input devices' static rise at tt as dtemp (layout/selft0.py).
+   Every HBT of every deck runs at selft=0, because ngspice's VBIC model lends a self-heating
+   device's temperature rise to the selft=0 devices loaded after it (tests/test_selft.py).
+2. The tail switches' parallel fingers merged into one device each (layout/fingers.py).
+3. The steering straps and the base lines as resistor ladders from the drawn geometry
+   (layout/strips.py). signoff's extraction gives no resistance on those nets, which a 'tool:'
+   row in signoff/pending records.
+
+The PPF is simulated from signoff's own extraction of its layout.
 
 ## 3. Sign-off
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). It is
 not part of this repository. `signoff/arivec.toml` names the blocks and benches and includes the
-specification's locked limits (`signoff/arivec.limits.toml`, an unchanged copy). The last line of
+specification's locked limits (`signoff/arivec.limits.toml`, an unchanged copy).
+`signoff/vga_core.toml` and `signoff/ppf.toml` judge the two drawn blocks alone (DRC, LVS,
+extraction and one row each, against their own locked limits). The last line of
 `signoff run` is the verdict: **only SIGNOFF PASS is signed off.** SIGNOFF OPEN means that all
 that failed is listed in `signoff/pending`, and it is not a sign-off.
 
@@ -118,8 +140,8 @@ The folders hold the following.
 
 | folder | what |
 |---|---|
-| circuits/ | one block a file: vga_core (drawn), ppf, bias, combiner, level_shifter, base_driver, and the top arivec |
-| layout/ | the VGA core's layout script (klayout.db on the kit's PCells), the net capacitance report, the selft=0 copy of the extraction |
+| circuits/ | one block a file: vga_core (drawn), ppf (drawn), bias, combiner, level_shifter, base_driver, and the top arivec |
+| layout/ | the layout scripts of the VGA core and the PPF (klayout.db on the kit's PCells), the net capacitance report, the extraction's post steps (selft=0, finger merge, strap and base-line ladders) |
 | rtl/ | the logic (arivec_ctrl.sv), its generated table, the d_cosim wrapper |
 | tb/ | the decoder and reset testbenches, the reference model |
 | flow/ | the OpenROAD flow of the logic: settings, constraints, the run script and its timing script |
@@ -128,8 +150,8 @@ The folders hold the following.
 | arivec/ | Python: measurement definitions, the trim procedure, the AC, core, review and model benches, post scripts, the steering table |
 | scripts/ | generators (steering table, code sequences), the logic build, the datasheet's plots |
 | tests/ | pytest; tests/cases/ holds inputs the project writes itself (with their generator), tests/faults/ the planted faults |
-| signoff/ | sign-off configurations (arivec, vga_core), the locked limits copies, the pending list |
-| doc/ | the datasheet and its plots, the design review table, failures, CPU time, corner crossings |
+| signoff/ | sign-off configurations (arivec, vga_core, ppf), the locked limits copies, the pending list |
+| doc/ | the datasheet and its plots, the design review table, failures, CPU time, corner crossings, the mismatch budget |
 
 Documents cited: the specification and the architecture plan of this project; "A 5-13 GHz 6-Bit
 Vector-Sum Phase Shifter with +3.5 dBm IP1dB in 0.25-um SiGe BiCMOS" (Cetindogan et al.) for the

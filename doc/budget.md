@@ -139,3 +139,22 @@ Run budget-1 took 70.9 minutes of wall time on two cores of a machine shared wit
 and 129.2 CPU-minutes of user time, of which ngspice took 128.6. A trim took 2.4 measurements of
 eight states on average, about 2.1 s a state. The nominal die is one trim and a sample six, so
 the CPU time grows by about 4 minutes a sample.
+
+## 6. The core as built
+
+The budget above was measured on the core before its steering strips were strapped, before
+every HBT ran at selft=0 and before the PPF was drawn (design review, W1, W2 and P1). The cut it
+supports was made: each side's input device is now five separate Nx 1 devices. `make budget` was
+not run again on the core as built, because one run takes about 130 CPU-minutes. What the
+finished core shows on the eight CI samples is the trimsweep bench's zero word and span, given in
+the datasheet (section 4) and in doc/failures.md (items 40 to 42). Two points follow from those
+runs and from the budget together.
+
+- The samples' zero words spread by 0.9 to 2.0 words (sigma over eight samples, runs
+  ifix-trimsweep-mc and noppf-tsmc) about the typical die's. The netlists of the two runs differ
+  by four devices, so each seed draws another die, and an eight-sample sigma carries about
+  25 % of its own.
+- With the PPF drawn, the slow corners' zero word lies four words below the typical die's
+  (13 against 17), a shift of the PPF's balance at 10 GHz with the RC corner that the trim
+  must also cover. The centring of design review W3 therefore keeps the law's equal cells at
+  word 14.5 and the reset word at the typical die's 17 (doc/failures.md, item 40).

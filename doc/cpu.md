@@ -444,3 +444,51 @@ build, pytest and the sign-off tool itself.
 The model bench took 2.45, 4.45, 1.85 and 2.27 CPU-minutes at tt, slow_hot, slow_cold and
 fast_cold (model-1), so slow_hot exceeds the plan's 3 minutes a corner. Its 64 transistor
 states took 237 s there, 4 s a state, where the other corners take 1.4 to 1.8 s.
+
+## 12. CPU time in CI with the drawn core made true and the PPF drawn
+
+Run ci-14 is `time .ci/run` with an empty HOME on a clean clone of commit 3fc9104: the core with
+its steering straps and base lines as resistor ladders, every HBT at selft=0, five input devices
+a side, the trim at word 17 and the drawn PPF, with the three sign-off configurations. It took
+28.9 minutes of wall time and 164.6 CPU-minutes of user time on the 8-core machine, over
+the 150 CPU-minutes that a two-core landing allows. Runs ci-12 and ci-13 on the same circuits
+took 164.6 and 171.9 CPU-minutes (doc/failures.md, item 47); in both, other simulations of this
+session ran beside CI for part of the time.
+
+The growth comes from the AC states' operating points. At slow_hot a state's gmin stepping took
+770 iterations over 5,056 circuit equations, against about 575 on the earlier core; the ladders
+add about 600 nodes, the split input devices 32 HBTs and the drawn PPF its extracted nets. Two
+changes cut it: the tail switches' 80 extracted fingers merged into 4 devices (layout/fingers.py,
+eight trim states at tt in 9.7 s against 15.0 s, S21 within 4e-9), and the typical die's trim
+word equal to the reset word, so the trim bench at tt and on samples whose word is 17 runs one
+band sweep in place of two. The ripple bench's 15 ns of settling (doc/failures.md, item 46) adds
+about an eighth to that bench.
+
+signoff prints no time per bench. The table below gives each bench's share as the sum of its
+ngspice runs' spans in run ci-14, read by scripts/cpu_shares.py from the run folders (the time
+from a run's deck to its log). Each run is one single-threaded process, so a span is close to
+its CPU time on a machine that is not oversubscribed; faults and the build are not in it.
+
+| configuration | bench | runs in CI | minutes of runs |
+|---|---|---|---|
+| arivec | trim | 4 corners, 8 samples | 45.2 |
+| arivec | ripple | tt, slow_hot | 28.2 |
+| arivec | trimsweep | 4 corners, 8 samples | 26.3 |
+| arivec | model | 4 corners | 15.5 |
+| arivec | crossings | 4 corners | 13.1 |
+| arivec | ip1db | tt, slow_hot | 10.2 |
+| arivec | step | tt | 9.5 |
+| arivec | words | tt, slow_hot | 4.6 |
+| arivec | bias, gain, ppf_load | | 2.9 |
+| vga_core | core | 4 corners | 8.4 |
+| ppf | ppf | 4 corners | under 0.1 |
+| arivec | the planted faults' reruns (words twice, model at tt) | | 4.9 |
+| all runs | | | 168.9 |
+| whole `.ci/run`, user time measured | | | 164.6 (ci-14) |
+
+The spans add up to a little more than the user time that `time` measured, because a run's span
+also holds the time it waited for a core. The AC benches (trim, trimsweep, model, words, core)
+take about 100 of the 165 CPU-minutes and the transients (ripple, crossings, ip1db, step) about
+61. To come back under 150 the operating point of an AC state must get cheaper: gmin stepping at
+4x a step took fewer iterations on eight trim states but 23 % more on a 64-state sweep (run
+ci-13, 171.9 CPU-minutes), and was taken back.

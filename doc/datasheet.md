@@ -21,6 +21,12 @@ alone (w/31). Neither the PPF's load nor the VGA's phase moves with the word. Th
 a third dump on each steering node whose share follows a 5-bit DAC through a translinear offset,
 so the Q gain against the I gain moves as a pure current ratio in near-equal steps.
 
+Each side of a VGA takes its input through five separate Nx = 1 HBTs, so the kit's per-device
+area error averages over five draws; they set most of the die's I/Q imbalance as one Nx = 5
+device (doc/budget.md). Each steering node is fed at the centre of its out devices and strapped
+on the two top metals, and the steering base lines are stacked on Metal2 to Metal4, so every
+conducting device sees the same emitter and base potential at DC and at 10 GHz.
+
 ```
  50 ohm   balun 1:1.4     2-stage RC PPF       four VGAs (degenerated pair + 5-bit steering)     combiner     EF
  source --[ Q = 10 ]--+--[ rppd/cap_cmim ]--I--[VGA I+]--+  I+/I- share one 10 mA tail,            RL + L to vdd
@@ -47,7 +53,7 @@ in the 2.5 V domain.
 | clk | input | 200 MHz clock |
 | rst_n | input | asynchronous reset, active low |
 | code[5:0] | input | phase code, 5.625 deg a step |
-| trim[4:0] | input | trim word, 0 dB at word 14 |
+| trim[4:0] | input | trim word, 17 for the typical die |
 
 In the SPICE top, circuits/arivec.spice, the logic's 17 outputs (wi, wq, sel_i, sel_q, tq) stand
 in for clk, rst_n, code and trim, because the logic runs beside it in ngspice's d_cosim.
@@ -80,43 +86,52 @@ mismatch models at tt.
 ## 4. Electrical characteristics
 
 The table below gives the main figures at each corner. Every figure is a transistor simulation
-of the whole macro with the VGA core as extracted from its layout and the other blocks as
-schematics with estimated wire loads (label "extracted core"), from run ci-10, the whole
+of the whole macro with the VGA core and the PPF as extracted from their layouts, the core's
+steering straps and base lines added as resistor ladders from the drawn geometry, and the other
+blocks as schematics with estimated wire loads (label "extracted"), from run ci-14, the whole
 `.ci/run` on a clean clone (doc/design_review.rst, section 3). The RMS errors are the worst over
 8 to 11 GHz on a 0.1 GHz grid, after trim.
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | source |
 |---|---|---|---|---|---|---|
-| RMS phase error after trim | at most 4.0 deg | 0.75 | 1.02 | 1.05 | 1.00 | extracted core |
-| RMS amplitude error after trim | at most 1.0 dB | 0.088 | 0.135 | 0.142 | 0.142 | extracted core |
-| mean S21 at 10 GHz, balun included | at least -8 dB | -2.98 | -6.12 | -4.02 | +0.56 | extracted core |
-| IP1dB at 10 GHz, state 0 | at least -10 dBm | -2.29 | -0.43 | | | extracted core |
-| sideband from 20 mVpp, 50 MHz on vdd_logic | at most -40 dBc | -77.1 | -74.4 | | | extracted core |
-| power from both supplies | at most 110 mW | 102.0 | | | | extracted core |
-| phase error of 16 clocked codes | at most 5.6 deg | 1.71 | | | | extracted core |
-| phase error of the crossing codes | at most 5.6 deg | 1.63 | 0.94 | 0.77 | 1.80 | extracted core |
-| headroom, least V_CE of a conducting stack | at least 0.5 V | 0.887 | 0.762 | 0.628 | 0.938 | extracted core |
-| model against transistors, RMS phase error at 10 GHz | within 1.0 deg | 0.012 | 0.044 | 0.027 | 0.000 | model and extracted core |
-| untrimmed RMS phase error (stretch) | at most 5.6 deg | 1.09 | 1.02 | 1.05 | 1.10 | extracted core |
-| S11 over 8 to 11 GHz (stretch) | at most -10 dB | -12.9 | -12.6 | -12.7 | -13.1 | extracted core |
-| RMS phase error at 10 GHz, core bench (vga_core.toml) | at most 4.0 deg | 0.98 | 0.68 | 0.65 | 1.03 | extracted core |
+| RMS phase error after trim | at most 4.0 deg | 1.33 | 1.53 | 1.49 | 1.50 | extracted |
+| RMS amplitude error after trim | at most 1.0 dB | 0.119 | 0.170 | 0.155 | 0.139 | extracted |
+| mean S21 at 10 GHz, balun included | at least -8 dB | -4.78 | -7.89 | -5.80 | -1.24 | extracted |
+| IP1dB at 10 GHz, state 0 | at least -10 dBm | -1.13 | +0.60 | | | extracted |
+| sideband from 20 mVpp, 50 MHz on vdd_logic | at most -40 dBc | -69.8 | -65.8 | | | extracted |
+| power from both supplies | at most 110 mW | 102.0 | | | | extracted |
+| phase error of 16 clocked codes | at most 5.6 deg | 1.82 | | | | extracted |
+| phase error of the crossing codes | at most 5.6 deg | 1.96 | 2.95 | 3.06 | 2.02 | extracted |
+| headroom, least V_CE of a conducting stack | at least 0.5 V | 0.866 | 0.742 | 0.608 | 0.957 | extracted |
+| model against transistors, RMS phase error at 10 GHz | within 1.0 deg | 0.107 | 0.019 | 0.011 | 0.148 | model and extracted |
+| untrimmed RMS phase error (stretch) | at most 5.6 deg | 1.33 | 1.99 | 1.97 | 1.50 | extracted |
+| S11 over 8 to 11 GHz (stretch) | at most -10 dB | -15.1 | -14.8 | -15.0 | -14.7 | extracted |
+| RMS phase error at 10 GHz, core bench (vga_core.toml) | at most 4.0 deg | 1.27 | 1.47 | 1.52 | 1.44 | extracted core |
+| RMS phase error over 8 to 11 GHz, PPF bench (ppf.toml) | at most 4.0 deg | 0.55 | 1.02 | 0.98 | 0.92 | extracted PPF |
+
+The mean S21 at slow_hot keeps 0.11 dB to its limit. Against run ci-10 the drawn PPF costs
+about 0.8 dB, the strapped steering nodes 0.35 dB, the stacked base lines 0.2 dB and the split
+input devices 0.35 dB at tt. The crossing codes' phase error grew from 0.8 to 1.8 deg to 2.0 to
+3.1 deg: the stacked base lines carry 250 to 600 fF each, so the low bits' lines, whose drivers
+are sized by weight, settle more slowly (doc/failures.md, item 46).
 
 The figures on the eight mismatch samples at tt are given below as the range over the samples.
 
 | parameter | limit | eight samples | source |
 |---|---|---|---|
-| RMS phase error after trim | at most 4.0 deg | 1.04 to 1.38 | extracted core |
-| RMS amplitude error after trim | at most 1.0 dB | 0.13 to 0.28 | extracted core |
-| trim word chosen | | 14 to 18 | extracted core |
-| residual quadrature error | | -0.36 to +0.68 deg | extracted core |
-| word at which Q equals I | | 13 to 20 | extracted core |
-| trim span above that word | at least 1.5 dB | 1.51 to 2.34 | extracted core |
-| trim span below that word | at least 1.5 dB | 1.36 to 2.13 (samples 5 and 1 miss) | extracted core |
-| largest trim step | at most 0.15 dB | 0.131 to 0.142 | extracted core |
-| trim monotonic | every word | every sample | extracted core |
+| RMS phase error after trim | at most 4.0 deg | 1.23 to 1.48 | extracted |
+| RMS amplitude error after trim | at most 1.0 dB | 0.10 to 0.16 | extracted |
+| trim word chosen | | 14 to 17 | extracted |
+| imbalance before trim, at word 17 | | -0.31 to +0.05 dB | extracted |
+| residual quadrature error | | -0.28 to +0.50 deg | extracted |
+| word at which Q equals I (trimsweep, I+ against Q+) | | 13 to 19 | extracted |
+| trim span above that word | at least 1.5 dB | 1.66 to 2.18 | extracted |
+| trim span below that word | at least 1.5 dB | 1.43 to 2.22 (sample 4 misses) | extracted |
+| largest trim step | at most 0.15 dB | 0.126 to 0.139 | extracted |
+| trim monotonic | every word | every sample | extracted |
 
-The curves below are from run ds-tt, the trim, trimsweep and ip1db benches at tt as `make
-plots` runs them (extracted core, the same circuits as ci-10). The first shows the
+The curves below are from run ds-tt2, the trim, trimsweep and ip1db benches at tt as `make
+plots` runs them (extracted core and PPF, the same circuits as ci-14). The first shows the
 phase error of the 63 states against state 0 and the amplitude of all 64 after trim.
 
 ![Phase error and amplitude of the 64 states after trim](plot_band.png)
@@ -132,8 +147,8 @@ The compression of state 0 is shown below.
 ## 5. Switching
 
 The phase rises with the code, and code 16 is +90 deg. A code change settles to 0.1 dB of its
-final amplitude in 2.16 ns and to 1 deg of its final phase in 1.74 ns from the launching clock
-edge (step bench at tt, ci-10, extracted core). Code 16 lies at +90.02 deg from code 0 at tt. The tail switches change
+final amplitude in 3.03 ns and to 1 deg of its final phase in 1.85 ns from the launching clock
+edge (step bench at tt, ci-14, extracted). Code 16 lies at +89.87 deg from code 0 at tt. The tail switches change
 make-before-break, and the crossings bench shows no safe-operating-area warning at any corner.
 
 The word rounding alone leaves 0.42 deg of RMS phase error and 0.07 dB of RMS amplitude error
@@ -158,7 +173,7 @@ The ports are listed below.
 | clk | 1 | in | 200 MHz clock, rising edge |
 | rst_n | 1 | in | reset, active low, asserted asynchronously and released on the clock |
 | code | 6 | in | phase code k, for k x 5.625 deg |
-| trim | 5 | in | I/Q trim word, 14 for 0 dB, higher words lowering the Q gain |
+| trim | 5 | in | I/Q trim word, 17 for the typical die, higher words lowering the Q gain |
 | wi, wq | 5 each | out | I and Q steering words |
 | sel_i, sel_q | 1 each | out | 1 enables the I- or Q- path (negative sign) |
 | tq | 5 | out | the registered trim word |
@@ -168,7 +183,7 @@ The latency and the reset state, which the benches are built on, are given in th
 | item | value |
 |---|---|
 | latency | a code and trim word taken at rising edge n reach the outputs at edge n+1 |
-| reset state | wi 31, wq 0, sel_i 0, sel_q 0, tq 14 (code 0 at the 0 dB trim word) |
+| reset state | wi 31, wq 0, sel_i 0, sel_q 0, tq 17 (code 0 at the typical die's trim word) |
 | after the release | the reset state holds until the second rising edge |
 
 The outputs take the reset state as soon as rst_n falls, with the clock running or stopped and
@@ -213,7 +228,9 @@ in clusters of 8, leave out the IR-drop analysis, and give both routers one acce
 (flow/pin_access.tcl). In trial runs the last made routing about four times cheaper in CPU time,
 with the same clean result.
 
-The figures of the decoder, reset and flow benches in run ci-10 are given below.
+The figures of the decoder, reset and flow benches in run ci-10 are given below. Run ci-14 gave
+0 failures, 0 unknown outputs and 0 violations, with the reset word now 17, a setup slack of
+1.538 ns (slow) and 2.098 ns (fast) and a hold slack of 0.118 ns (slow) and 0.125 ns (fast).
 
 | figure | value |
 |---|---|
@@ -240,7 +257,7 @@ each side.
 The production trim is run once for each die at 10 GHz (`make trim DIE=mcN`, and the trim bench
 at every corner and sample). It proceeds as follows:
 
-1. Measure eight states (codes 0, 8, 16, ..., 56) at the 0 dB trim word 14.
+1. Measure eight states (codes 0, 8, 16, ..., 56) at the reset word 17, the typical die's zero.
 2. Fit the four complex path gains (I+, I-, Q+, Q-) by least squares.
 3. Take the I/Q gain imbalance as the ratio of the mean Q to the mean I path magnitude, and the
    residual quadrature error as arg(gQ / gI) - 90 deg.
@@ -253,21 +270,26 @@ The trim law at tt is shown below. Higher words lower the Q gain against the I g
 ![Trim law at 10 GHz](plot_trim_law.png)
 
 The trim's results and its range and steps at each corner are listed below (trim and
-trimsweep benches, ci-10, extracted core). The span is counted from the word at which Q equals I
-in the trimsweep bench, which measures code 16 against code 0 at every trim word.
+trimsweep benches, ci-14, extracted). The span is counted from the word at which Q equals I
+in the trimsweep bench, which measures code 16 against code 0 at every trim word. The trim DAC
+sets the Q cells from the word with a pedestal of 5 units and the I cells from its complement
+with 3, against 47 units through the translinear pairs, so equal cells sit at word 14.5 and a
+step is 0.123 to 0.125 dB by design. The drawn PPF leaves the slow corners about 0.37 dB below
+the typical die, so the corners' zero words run from 13 to 17 about the DAC's middle, and the
+reset word is the typical die's 17.
 
 | parameter | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| imbalance before trim | +0.31 dB | -0.04 dB | 0.00 dB | +0.35 dB |
-| trim word chosen | 17 | 14 | 14 | 17 |
-| residual quadrature error | +0.02 deg | -0.03 deg | -0.01 deg | +0.02 deg |
-| word at which Q equals I | 17 | 14 | 14 | 17 |
-| span up | 2.01 dB | 1.65 dB | 1.69 dB | 2.04 dB |
-| span down | 1.70 dB | 2.01 dB | 2.07 dB | 1.72 dB |
-| steps | 0.104 to 0.131 dB | 0.100 to 0.130 dB | 0.101 to 0.140 dB | 0.106 to 0.132 dB |
-| phase change of Q against I over the 32 words | 0.40 deg | 0.59 deg | 0.56 deg | 0.25 deg |
+| imbalance before trim, at word 17 | -0.05 dB | -0.42 dB | -0.38 dB | 0.00 dB |
+| trim word chosen | 17 | 13 | 14 | 17 |
+| residual quadrature error | -0.02 deg | -0.09 deg | -0.02 deg | -0.06 deg |
+| word at which Q equals I | 16 | 13 | 14 | 17 |
+| span up | 1.92 dB | 1.55 dB | 1.72 dB | 2.06 dB |
+| span down | 1.83 dB | 2.15 dB | 2.11 dB | 1.72 dB |
+| steps | 0.112 to 0.129 dB | 0.109 to 0.129 dB | 0.112 to 0.139 dB | 0.114 to 0.130 dB |
+| phase change of Q against I over the 32 words | 0.29 deg | 0.71 deg | 0.50 deg | 0.17 deg |
 
-The range on the mismatch samples is given in section 4. On two of the eight samples the span
+The range on the mismatch samples is given in section 4. On one of the eight samples the span
 below the word at which Q equals I is short of 1.5 dB (section 10).
 
 ## 8. Behavioural model
@@ -294,39 +316,33 @@ word it chooses, the model and the transistors (the AC bench's states, extracted
 the 64 states at 10 GHz. The bench prints model_err_deg, the difference of the two RMS phase
 errors (row model_agreement, every corner), model_rms_phase_deg (row model_rms_phase, tt),
 transistor_rms_phase_deg, the worst differences state by state, and each part's user time. The
-table below gives the figures of run ci-10. Run model-1, the bench alone at each corner with
--j 1, gave the same figures to the digits shown, and its user times are in the last row.
+table below gives the figures of run ci-14 (the user times are those that the bench printed in
+that run, with the other benches running beside it).
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| model_err_deg (row model_agreement, within 1.0 deg) | 0.012 | 0.044 | 0.027 | 0.000 |
-| RMS phase error, model / transistors, deg | 0.652 / 0.640 | 0.727 / 0.683 | 0.678 / 0.651 | 0.605 / 0.605 |
-| RMS amplitude error, model / transistors, dB | 0.064 / 0.066 | 0.066 / 0.070 | 0.064 / 0.067 | 0.065 / 0.065 |
-| worst difference of a state's phase error, deg | 0.053 | 0.130 | 0.063 | 0.044 |
-| worst difference of a state's amplitude about the mean, dB | 0.018 | 0.022 | 0.017 | 0.014 |
-| mean S21, model / transistors, dB | -2.69 / -2.98 | -5.79 / -6.12 | -3.82 / -4.02 | +0.85 / +0.56 |
-| trim word chosen on the model | 17 | 14 | 14 | 17 |
-| the model's worst RMS phase error over 8 to 11 GHz, deg | 0.76 | 1.07 | 1.06 | 1.01 |
-| user time in model-1: block benches / transistors / whole run, s | 19 / 119 / 147 | 21 / 237 / 267 | 12 / 91 / 111 | 11 / 117 / 136 |
+| model_err_deg (row model_agreement, within 1.0 deg) | 0.107 | 0.019 | 0.011 | 0.148 |
+| RMS phase error, model / transistors, deg | 1.156 / 1.263 | 1.152 / 1.171 | 1.291 / 1.280 | 1.289 / 1.437 |
+| RMS amplitude error, model / transistors, dB | 0.081 / 0.087 | 0.087 / 0.092 | 0.091 / 0.099 | 0.078 / 0.080 |
+| worst difference of a state's phase error, deg | 0.79 | 0.64 | 0.55 | 0.90 |
+| worst difference of a state's amplitude about the mean, dB | 0.077 | 0.076 | 0.076 | 0.079 |
+| mean S21, model / transistors, dB | -4.58 / -4.78 | -7.62 / -7.89 | -5.67 / -5.80 | -1.08 / -1.24 |
+| trim word chosen on the model | 17 | 13 | 14 | 17 |
+| the model's worst RMS phase error over 8 to 11 GHz, deg | 1.25 | 1.51 | 1.49 | 1.34 |
+| user time: block benches / transistors, s | 10 / 133 | 43 / 371 | 113 / 96 | 23 / 72 |
 
 The trim procedure on the model chooses the words that the trim bench chose on the transistors
-(section 7). Over 8 to 11 GHz, which no fit aims at, the model's worst RMS phase error is
-within 0.05 deg of the transistors' (section 4). At slow_hot the 64 transistor states alone take
-237 s of user time, over the plan's 3 minutes a corner for the whole bench. CI runs the bench at
-the four corners and once more for the planted fault, about 13.5 CPU-minutes by these runs.
-
-The model's mean S21 is 0.2 to 0.33 dB above the transistors' at every corner, while the states'
-phase errors agree within 0.13 deg and their amplitudes within 0.022 dB. About half of the offset
-is the simulator's. In ngspice the AC response of the core's selft=0 HBTs changes when a
-self-heating HBT (selft=1, as in the followers and the bias tree) stands after the core in the
-deck, and not when it stands before it: at tt the core and combiner at state 0 lose 0.17 dB that
-way (run order-1, ngspice on the core bench's deck with the combiner or one follower-sized HBT
-added). The block benches have no such device after the core, and the whole macro has.
+(section 7). The model's mean S21 sits 0.14 to 0.27 dB above the transistors'. Every HBT now runs
+at selft=0 (design review W2), so the simulator's ordering effect that carried about half of the
+earlier 0.2 to 0.33 dB is gone; what is left, and the states' phase differences of up to 0.9 deg,
+grew with the stacked base lines, whose RF impedance the model's bit cells do not hold.
 
 The planted circuit fault (tests/faults/ppf_stage2_cap_of_stage1.patch: one stage-2 capacitor of
-the PPF with stage 1's size) moves model_rms_phase_deg to 4.59 deg at tt against 4.55 deg on the
-transistors, with model_err_deg 0.045 (run fault-1), so the row fails. In ci-10 signoff caught
-all three planted faults of arivec.toml and the layout fault of vga_core.toml.
+the PPF drawn with stage 1's size) moved model_rms_phase_deg to 4.59 deg in run fault-1 on the
+earlier core. Since the PPF is drawn the slip is a patch of layout/ppf.py, and on the core as
+now built it moves the model's figure from 1.16 to 3.70 deg at tt (run ci-12), under the row's
+4.0 deg, so the row no longer catches it (section 10). signoff/ppf.toml's own row catches the
+same slip at 5.8 to 6.3 deg, and LVS the PPF's other planted fault.
 
 `make model CORNER=tt` runs the bench, prints the 64 states side by side and writes the model's
 record from the same card: build/model/touchstone/trimNN/codeKK.ts, one Touchstone 2.0 file a
@@ -338,31 +354,45 @@ with the state.
 ## 9. Layout
 
 The VGA core (the four VGAs with their steering, trim and tail switches and the keep-alive
-bleeds) is drawn by layout/vga_core.py on the kit's PCells. In run ci-10 signoff reported an
-area of 64,226 um^2 (vga_core.area_um2), no DRC violation, and an LVS match of 152 devices and 36
-ports, and the core bench on the extracted netlist met its row at the four corners (section 4).
-The extracted wiring adds 2.47 pF over all nets. The other blocks are schematics with estimated
-wire loads and are not drawn. The logic's routed block is 123.5 x 123.5 um (section 6.2).
+bleeds) is drawn by layout/vga_core.py on the kit's PCells. Each steering row is fed at the
+centre of its out devices through a TopMetal2 lane and strapped on TopMetal1 and TopMetal2 with
+one via column an emitter; the out devices sit about the feed with the dumps and trim cells
+outside them. The base lines run 0.8 um wide on Metal2 to Metal4. Each VGA side takes its input
+through five Nx = 1 devices. In run ci-14 signoff reported an area of 67,158 um^2
+(vga_core.area_um2), no DRC violation and an LVS match, and the core bench on the extracted
+netlist met its row at the four corners (section 4). At the full word the conducting emitters
+of a row sit within 0.047 mV of each other, 0.066 mV along the strap and 0.024 mV along a base
+line (`make layout`, a DC run of the extracted netlist with its ladders at tt).
 
 ![VGA core layout](vga_core_layout.png)
 
+The PPF is drawn by layout/ppf.py from rppd and cap_cmim PCells: the four branches of a stage
+are translations of one branch, each stage's input nodes run as buses between vss shields so
+that every branch's R and cross C are wired alike, and the four outputs fan out to the core's
+trunks on runs of equal length (95.4 um). In run ci-14 signoff reported 23,785 um^2, no DRC
+violation and an LVS match, and the four outputs carry 10.28 fF each. The bias tree, the
+combiner, the level shifters and the base drivers are schematics with estimated wire loads
+and are not drawn. The logic's routed block is 123.5 x 123.5 um (section 6.2).
+
+![PPF layout](ppf_layout.png)
+
 ## 10. Not met
 
-The item below stands in signoff/pending, and `make check` prints it.
+The items below stand in signoff/pending, and `make check` prints them.
 
-| row | limit | figure | reason |
+| item | limit | figure | reason |
 |---|---|---|---|
-| trim span below the zero word, mismatch samples | at least 1.5 dB | 1.36 dB on sample 5, 1.46 dB on sample 1 | the die's own I/Q imbalance moves its zero word to 20 and 19, and the span below it runs out; four recorded attempts (doc/failures.md, item 19) |
+| trim span below the zero word, mismatch samples | at least 1.5 dB | 1.43 dB on sample 4 | the sample's I+ and Q+ pair sits at word 19 while the corners take 13 to 17; six recorded attempts (doc/failures.md, items 19 and 40 to 42) |
+| planted PPF fault caught by the model row | model_rms_phase over 4.0 deg | 3.70 deg | the model follows the slip (from 1.16 deg) but stays under the row; signoff/ppf.toml's own row catches it |
+| strip and base-line resistance in the extraction | | | 'tool:' signoff's extraction gives none; layout/strips.py's ladder stands in |
 
 The following were not run or are not settled:
 
 - The untrimmed sweep is not run on the mismatch samples, where no row reads it. `make trim
   DIE=mcN` prints it for one die.
-- In ngspice the AC gain of the core's selft=0 HBTs changes by 0.17 dB at tt with the order of
-  the devices in the deck (doc/design_review.rst, M2). Which answer is right is open, so the
-  mean S21 above may carry an error of that size.
 - The model is fitted for small signal at 10 GHz and its compression from a DC transfer. It has
   not been compared with the transistors in a transient.
 - The logic's flow stops at the routed and filled block. No GDS of it was written and no DRC was
   run on one. The slow Liberty of the timing is at 125 C, above the macro's 85 C.
-
+- The corner crossings (doc/crossings.md) and the mismatch budget (doc/budget.md) were not run
+  again on the core as now built.

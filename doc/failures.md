@@ -401,3 +401,33 @@ core unless the item says otherwise; doc/design_review.rst, section 3, lists the
     extraction, the schematic patch left the model bench's figures exactly as they were
     (model_rms_phase 0.5608 deg on a patched copy). Fix: the same slip drawn, a patch of
     layout/ppf.py that the fault's build redraws (4.65 deg on a patched copy, caught).
+46. **The stacked base lines slowed the code changes.** Run ci-12: the ripple bench refused
+    code 16's window at slow_hot, whose carrier envelope still moved by 0.35 % of the carrier
+    (limit 0.3 %) 10 ns after the code reached the VGAs, and the crossing codes' phase error rose
+    from 0.8 to 1.8 deg to 2.0 to 3.1 deg; the step bench's amplitude settles in 3.03 ns against
+    2.18 ns. Cause: each stacked base line carries 250 to 600 fF against 54 to 160 fF before
+    (item 37), while the base drivers and their decoupling are sized by bit weight, so an LSB
+    line's fall to vlo (its weak switch, 4.5 times slower than the rise) has a time constant near
+    3 ns at slow_hot. Fix for the bench: each code held seven clocks, 15 ns to settle before its
+    20 ns window, as the specification's definition allows (run ci-13). Not fixed in the
+    circuit: the drivers of the low bits sized for the lines' own capacitance, which R2's equal
+    drops must then be weighed against.
+47. **CI over its CPU budget.** Run ci-12 took 164.6 CPU-minutes against 150: an AC state at
+    slow_hot took 770 gmin-stepping iterations and 5,056 circuit equations, against about 575
+    before the strapped, laddered core with 168 HBTs and the drawn PPF. The finger merge
+    (layout/fingers.py) had already taken a third off each state. Attempt: gmin stepping at 4x a
+    step in place of 5x except at fast_cold, since the trim's eight states took 15 to 43 % fewer
+    iterations at tt, its samples and the slow corners (S21 the same within 2e-11). Run ci-13
+    took 171.9 CPU-minutes with it, and a 64-state sweep of sample 1 then took 10,086 iterations
+    at 4x against 8,170 at 5x, so the change was taken back. Run ci-14, with 5x and the ripple
+    bench's longer settling (item 46), took 164.6 CPU-minutes. Still open: the operating
+    point of a state is the cost, and no cut that holds at every corner was found here.
+48. **The planted logic fault became an error.** Run ci-12: under the fault the reset bench
+    counted 300 unknown output bits and 20 wrong reset states, and exited non-zero on the
+    latter, so its row got no figure and signoff did not count the fault as caught. Fix: the
+    bench exits non-zero on a wrong reset state only while no output is unknown, so the row
+    fails on its own figure under the fault.
+49. **The planted PPF fault no longer fails the model row.** Run ci-12: on the core as now built
+    the drawn slip moves model_rms_phase from 1.16 to 3.70 deg at tt, under the row's 4.0 deg
+    (4.62 deg over the band). The fault stays in, listed in signoff/pending as a miss;
+    signoff/ppf.toml's own row catches it at 5.8 to 6.3 deg.
