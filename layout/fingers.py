@@ -39,7 +39,7 @@ def parameters(text):
 def merge(lines):
     """The lines with every group of parallel fingers written as one device, in the place of the
     group's first finger. Returns (lines, fingers before, devices after)."""
-    groups, order, out = OrderedDict(), [], []
+    groups, out = OrderedDict(), []
     for line in lines:
         m = MOS.match(line)
         if not m:
