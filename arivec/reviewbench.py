@@ -112,6 +112,7 @@ def trim_figures(s21_q_words, s21_i_words):
     trim_zero_word w0m: the word of smallest |G| (the measured 0 dB code).
     trim_span_up_db = G(0) - G(w0m);  trim_span_down_db = G(w0m) - G(31).
     trim_step_max_db, trim_step_min_db: extremes of |G(w + 1) - G(w)|.
+    trim_step_mean_db = |G(0) - G(31)| / 31: the span from word 0 to word 31 over its 31 steps.
     trim_monotonic: 1 if G falls at every step (a higher word lowers the Q gain), else 0.
     trim_phase_change_deg: max - min of the unwrapped arg (S21_Q(w) / S21_I(w)) over the words.
     Also gain_db (the curve G) and quad_deg, arg(S21_Q(w0m) / S21_I(w0m)) - 90 deg.
@@ -133,6 +134,7 @@ def trim_figures(s21_q_words, s21_i_words):
         "trim_zero_word": w0m,
         "trim_step_max_db": summ["largest_step_db"],
         "trim_step_min_db": summ["smallest_step_db"],
+        "trim_step_mean_db": float(abs(g[0] - g[W_FULL]) / W_FULL),
         "trim_monotonic": int(summ["falling"]),
         "trim_phase_change_deg": summ["phase_change_deg"],
         "gain_db": g,
@@ -238,7 +240,7 @@ def cmd_trimsweep():
                    20 * math.log10(abs(s_i[w])), 20 * math.log10(abs(s_q[w])))
                   for w in range(N_WORDS)])
     for k in ("trim_span_up_db", "trim_span_down_db", "trim_zero_word", "trim_step_max_db",
-              "trim_step_min_db", "trim_monotonic", "trim_phase_change_deg"):
+              "trim_step_min_db", "trim_step_mean_db", "trim_monotonic", "trim_phase_change_deg"):
         print(f"{k} = {fig[k]:.4f}" if isinstance(fig[k], float) else f"{k} = {fig[k]}")
     g = fig["gain_db"]
     print(f"# corner {_corner()}: code 16 against code 0 at each trim word 0..31, 10 GHz; "

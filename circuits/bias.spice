@@ -59,7 +59,8 @@ XCCM  vcm  vss   cap_cmim  w=36.5u  l=36.5u   $ balun centre tap's RF ground
 * sample's largest step under 0.15 dB. The drawn PPF leaves the typical die 0.3 dB Q-high and
 * the slow corners 0.1 dB Q-low, so the corners' zero words, 13 to 17, sit about mid-range and
 * the reset word is the typical die's 17. The pedestals also keep every translinear device above
-* a few uA.
+* a few uA. The step stays coarser than 0.1 dB, because 31 steps of 0.1 dB span 3.1 dB and
+* 1.5 dB either side of zero words 0.44 dB apart needs about 3.44 dB.
 XMP3  vdac  iref  vdd  vdd  sg13_hv_pmos  w=3.2u  l=1u  ng=1  ad=1.09p  as=1.09p  pd=7.08u  ps=7.08u   $ 40 uA DAC reference
 XMND  vdac  vdac  vss  vss  sg13_hv_nmos  w=16u   l=4u  ng=8  ad=3.04p  as=3.64p  pd=22u    ps=27.2u
 

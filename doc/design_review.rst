@@ -9,8 +9,8 @@ This table holds every fault that a review of arivec found, with the fix or the 
 and the test or run that covers it. R1 to R10 come from the review of the architecture plan,
 case 1 from the second review, V1 to V7 from the review of the first cut on transistors, L1
 from the drawn core, X1 from the corner crossings, M1 and M2 from the model and the logic's
-flow, W1 to W4 from the review of the built macro, and B1 and P1 from the work that followed it
-(the base lines and the drawn PPF).
+flow, W1 to W4 from the review of the built macro, B1 and P1 from the work that followed it
+(the base lines and the drawn PPF), and T1 from a review of the trim steps.
 Each figure names the run that made it and whether it comes from the schematic or the extracted
 layout. The runs are listed in section 3.
 
@@ -276,6 +276,12 @@ The findings are listed in the order in which they were raised.
      - SIGNOFF PASS for ppf (ci-13): DRC clean, LVS match, ppf_rms_phase 0.55, 1.02, 0.98
        and 0.92 deg at the four corners, outputs 10.28 fF each, both planted faults caught
        there; the macro's mean S21 about 0.8 dB lower than with the schematic
+   * - T1
+     - The mean trim step is 0.12 dB against the specified 0.1 dB, and no row held it.
+     - low
+     - Row trim_step_mean. Laws of 0.1 dB broke the span rows, so it stays unmet.
+     - ``trimsweep``
+     - 0.117 to 0.125 dB (ci-15, extracted)
 
 3. Runs
 =======
@@ -389,4 +395,10 @@ from this step on, the whole-circuit benches run on the extracted VGA core.
        (extracted core and PPF).
    * - ci-14
      - ``time .ci/run`` likewise on commit 3fc9104: ci-13 with gmin stepping back at 5x a step
+       (extracted core and PPF).
+   * - step-base, step-a1 to step-a4
+     - trimsweep at the four corners and on the eight samples at tt with the trim law as built
+       and with four other laws (extracted core and PPF; doc/failures.md, item 50).
+   * - ci-15
+     - ``time .ci/run`` likewise on the commit with the row trim_step_mean: ci-14's circuits
        (extracted core and PPF).

@@ -183,6 +183,31 @@ def test_design_law_sweep_known_answer():
     assert f["gain_db"][15] == pytest.approx(law[15] - 0.3, abs=1e-9)
 
 
+def test_mean_step_known_answer():
+    # 31 steps of 0.1 dB span 3.1 dB; the same law twice as steep gives 0.2 dB
+    even = -0.1 * np.arange(32)
+    assert figures(0.0, even)["trim_step_mean_db"] == pytest.approx(0.1, abs=1e-12)
+    assert figures(0.0, 2 * even)["trim_step_mean_db"] == pytest.approx(0.2, abs=1e-12)
+    law = law_gain_db(np.arange(32))
+    f = figures(-0.3)
+    assert f["trim_step_mean_db"] == pytest.approx((law[0] - law[31]) / 31, abs=1e-12)
+    assert f["trim_step_mean_db"] == pytest.approx(
+        (f["trim_span_up_db"] + f["trim_span_down_db"]) / 31, abs=1e-12)
+
+
+def test_mean_step_counts_the_ends_not_the_middle():
+    # uneven steps with the same ends give the same mean; a longer end step moves it
+    law = -0.1 * np.arange(32)
+    bent = law.copy()
+    bent[10:20] -= 0.05
+    assert figures(0.0, bent)["trim_step_mean_db"] == pytest.approx(0.1, abs=1e-12)
+    a, b = law.copy(), law.copy()
+    a[1:] -= 0.31                                       # first step grows by 0.31 dB
+    b[31:] -= 0.31                                      # last step grows by 0.31 dB
+    assert figures(0.0, a)["trim_step_mean_db"] == pytest.approx(0.11, abs=1e-12)
+    assert figures(0.0, b)["trim_step_mean_db"] == pytest.approx(0.11, abs=1e-12)
+
+
 def test_zero_word_follows_the_imbalance_sign():
     assert figures(0.0)["trim_zero_word"] == 17
     assert figures(+0.4)["trim_zero_word"] == 20        # law(20) = -0.3701
@@ -214,6 +239,8 @@ def test_reversed_trim_is_not_monotonic_falling():
     f = figures(0.0, rev)
     assert f["trim_monotonic"] == 0
     assert f["trim_span_up_db"] < 0 and f["trim_span_down_db"] < 0
+    # the mean step is a size: the swapped sense does not make it negative
+    assert f["trim_step_mean_db"] == pytest.approx(figures(0.0)["trim_step_mean_db"], abs=1e-12)
 
 
 def test_trim_phase_change_across_the_wrap():

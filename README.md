@@ -14,7 +14,7 @@ complements between the same two rails, so the word divides the current by emitt
 (w/31), and neither the PPF's load nor the VGA's phase moves with the word. The die's I/Q gain
 imbalance is measured at eight states and cancelled by trim cells on the steering nodes, whose
 share of the current follows a 5-bit DAC through a translinear offset. The word sets the Q cells
-and its complement the I cells, so the Q/I ratio moves in near-equal 0.13 dB steps.
+and its complement the I cells, so the Q/I ratio moves in near-equal steps of about 0.12 dB.
 
 ```
  50 ohm   balun 1:1.4     2-stage RC PPF       four VGAs (degenerated pair + 5-bit steering)     combiner     EF
@@ -55,6 +55,7 @@ eight fixed seeds at tt.
 | trim span above the zero word | at least 1.5 dB | 1.92 | 1.55 | 1.72 | 2.06 | 1.66 to 2.18 | extracted core and PPF |
 | trim span below the zero word | at least 1.5 dB | 1.83 | 2.15 | 2.11 | 1.72 | 1.43 to 2.22, one misses | extracted core and PPF |
 | largest trim step | at most 0.15 dB | 0.129 | 0.129 | 0.139 | 0.130 | 0.126 to 0.139 | extracted core and PPF |
+| mean trim step, word 0 to 31 (ci-15) | at most 0.1 dB | 0.121 | 0.119 | 0.123 | 0.122 | 0.117 to 0.125, every sample misses | extracted core and PPF |
 | decoder testbench failures | 0 | 0 | | | | | RTL |
 | outputs unknown after reset | 0 | 0 | | | | | RTL |
 | routing and antenna violations | 0 | 0 | | | | | routed logic |
@@ -71,10 +72,12 @@ reset word, 17. The mean S21 at slow_hot keeps 0.11 dB to its limit: the drawn P
 the stacked base lines and the split input devices cost about 1.8 dB of gain at tt against
 run ci-10. ci-14 took 28.9 minutes of wall time and 164.6 CPU-minutes of user time on
 8 cores, over the 150 CPU-minutes that a two-core landing allows (doc/cpu.md, section 12, and
-doc/failures.md, item 47). Three items stand in signoff/pending, which `make check` prints:
+doc/failures.md, item 47). Five items stand in signoff/pending, which `make check` prints:
 the trim span below the zero word on one mismatch sample (six recorded attempts,
-doc/failures.md), the planted PPF fault that the model row no longer catches, and the 'tool:'
-row for the strip resistance that signoff's extraction does not give. The design review's
+doc/failures.md), the mean trim step at the corners and on the samples, which misses the
+specified 0.1 dB (four recorded attempts, doc/failures.md, item 50), the planted PPF fault that
+the model row no longer catches, and the 'tool:' row for the strip resistance that signoff's
+extraction does not give. The design review's
 findings and the tests that show each fix are in doc/design_review.rst, and the failures met,
 with their attempts, in doc/failures.md.
 

@@ -128,6 +128,7 @@ The figures on the eight mismatch samples at tt are given below as the range ove
 | trim span above that word | at least 1.5 dB | 1.66 to 2.18 | extracted |
 | trim span below that word | at least 1.5 dB | 1.43 to 2.22 (sample 4 misses) | extracted |
 | largest trim step | at most 0.15 dB | 0.126 to 0.139 | extracted |
+| mean trim step, word 0 to 31 (ci-15) | at most 0.1 dB | 0.117 to 0.125 (every sample misses) | extracted |
 | trim monotonic | every word | every sample | extracted |
 
 The curves below are from run ds-tt2, the trim, trimsweep and ip1db benches at tt as `make
@@ -278,6 +279,11 @@ step is 0.123 to 0.125 dB by design. The drawn PPF leaves the slow corners about
 the typical die, so the corners' zero words run from 13 to 17 about the DAC's middle, and the
 reset word is the typical die's 17.
 
+The specification asks for 0.1 dB steps, and the mean step misses them at every corner and on
+every sample (section 10). Thirty-one steps of 0.1 dB span 3.1 dB, while 1.5 dB on either side
+of the corners' zero words needs about 3.44 dB, since the corners' imbalance spreads over
+0.44 dB. The steps are kept coarser so that the span holds at every corner.
+
 | parameter | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | imbalance before trim, at word 17 | -0.05 dB | -0.42 dB | -0.38 dB | 0.00 dB |
@@ -287,6 +293,7 @@ reset word is the typical die's 17.
 | span up | 1.92 dB | 1.55 dB | 1.72 dB | 2.06 dB |
 | span down | 1.83 dB | 2.15 dB | 2.11 dB | 1.72 dB |
 | steps | 0.112 to 0.129 dB | 0.109 to 0.129 dB | 0.112 to 0.139 dB | 0.114 to 0.130 dB |
+| mean step, word 0 to 31 (ci-15; at most 0.1 dB) | 0.121 dB | 0.119 dB | 0.123 dB | 0.122 dB |
 | phase change of Q against I over the 32 words | 0.29 deg | 0.71 deg | 0.50 deg | 0.17 deg |
 
 The range on the mismatch samples is given in section 4. On one of the eight samples the span
@@ -383,6 +390,7 @@ The items below stand in signoff/pending, and `make check` prints them.
 | item | limit | figure | reason |
 |---|---|---|---|
 | trim span below the zero word, mismatch samples | at least 1.5 dB | 1.43 dB on sample 4 | the sample's I+ and Q+ pair sits at word 19 while the corners take 13 to 17; six recorded attempts (doc/failures.md, items 19 and 40 to 42) |
+| mean trim step, word 0 to 31, corners and mismatch samples | at most 0.1 dB | 0.123 dB at slow_cold, 0.125 dB on sample 3 (ci-15) | 0.1 dB steps span 3.1 dB, too little for 1.5 dB on either side of every corner's zero word; the law that met 0.1 dB broke the span at every corner; four recorded attempts (doc/failures.md, item 50) |
 | planted PPF fault caught by the model row | model_rms_phase over 4.0 deg | 3.70 deg | the model follows the slip (from 1.16 deg) but stays under the row; signoff/ppf.toml's own row catches it |
 | strip and base-line resistance in the extraction | | | 'tool:' signoff's extraction gives none; layout/strips.py's ladder stands in |
 

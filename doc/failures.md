@@ -431,3 +431,43 @@ core unless the item says otherwise; doc/design_review.rst, section 3, lists the
     the drawn slip moves model_rms_phase from 1.16 to 3.70 deg at tt, under the row's 4.0 deg
     (4.62 deg over the band). The fault stays in, listed in signoff/pending as a miss;
     signoff/ppf.toml's own row catches it at 5.8 to 6.3 deg.
+
+## 10. The trim's step
+
+Runs named here are `signoff sim signoff/arivec.toml trimsweep` at the four corners and on the
+eight mismatch samples at tt, on the netlist that `make build` writes (extracted core and PPF,
+the core with its ladders). Each attempt changed circuits/bias.spice alone, in a scratch copy.
+
+50. **The trim's mean step misses the specified 0.1 dB.** Run step-base: the span from word 0 to
+    word 31 over 31 is 0.119 to 0.123 dB at the corners and 0.117 to 0.125 dB on the samples,
+    and no row held it (trim_step bounds the largest step at 0.15 dB). The law was widened to
+    keep 1.5 dB on either side of every corner's and sample's own zero word (items 19 and 40 to
+    42). Cause: a fit of each die's curve to the design law puts the corners' imbalance at the
+    law's equal cells 0.44 dB apart (slow_hot -0.15 dB, fast_cold +0.28 dB) and the samples'
+    0.60 dB apart, while 31 steps of 0.1 dB span 3.1 dB. No law of that span can hold 1.5 dB
+    either side at every corner. Fix: none kept. The row trim_step_mean (and its samples' row)
+    stays in signoff/pending with the law as it was. Attempts, with the figures at the corners
+    and on the samples:
+
+    | attempt | I_fix, pedestals Q and I | mean step, corners | mean step, samples | span above, least | span below, least | samples: above, below, least |
+    |---|---|---|---|---|---|---|
+    | as built (step-base) | 47, 5 and 3 | 0.119 to 0.123 dB | 0.117 to 0.125 dB | 1.55 dB, slow_hot | 1.72 dB, fast_cold | 1.66, 1.43 dB |
+    | 1 (step-a1) | 60, 5 and 3 | 0.100 to 0.104 dB | 0.096 to 0.105 dB | 1.30 dB, slow_hot | 1.41 dB, fast_cold | 1.39, 1.17 dB |
+    | 2 (step-a2) | 60, 4 and 4 | 0.100 to 0.104 dB | 0.096 to 0.105 dB | 1.40 dB, slow_hot | 1.31 dB, fast_cold | 1.496, 1.07 dB |
+    | 3 (step-a3) | 64, 4 and 4 | 0.095 to 0.099 dB | 0.091 to 0.099 dB | 1.33 dB, slow_hot | 1.14 dB, fast_cold | 1.495, 1.01 dB |
+    | 4 (step-a4) | 50, 5 and 4 | 0.113 to 0.117 dB | 0.110 to 0.119 dB | 1.59 dB, slow_hot | 1.51 dB, fast_cold | 1.70, 1.35 dB |
+
+    Attempt 1 set the design law to 0.0998 dB a step with the DAC's middle kept. The measured
+    step ran 0.3 to 4.1 % above that law at the corners, where at 47 units it ran 0.3 to 3.8 %
+    below it, so it stayed just over 0.1 dB at every corner (0.1001 to 0.1039 dB) and on three
+    samples, and at every corner one of the two spans fell under 1.5 dB. Attempt 2 moved equal
+    cells to word 15.5, the middle of the corners' zero words, which only traded the span above
+    for the span below. Attempt 3 met 0.1 dB at every corner and sample, and left the span below
+    at fast_cold 1.14 dB and on sample 4 1.01 dB. Attempts 1 to 3 broke rows that hold now and
+    worsened the listed miss (1.43 dB on sample 4) by more than a tenth, so they were left out.
+    Attempt 4 is the narrowest law that, by the fit, keeps every row where it holds now, and the
+    run bore that out. It still misses 0.1 dB, keeps the span below at fast_cold only 0.013 dB
+    above its limit and moves sample 4 from 1.43 to 1.35 dB. It was not kept, because the step
+    stays unmet either way and the span is what makes a die trimmable. A bias current that
+    tracks the PPF's RC corner to move the pedestals was considered and not tried, because the
+    samples' spread alone (0.60 dB) already needs more than 3.1 dB.
