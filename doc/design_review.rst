@@ -169,7 +169,8 @@ The findings are listed in the order in which they were raised.
        on a code change.
      - ``step`` bench, settle_amp_ns and settle_phase_ns
      - amplitude to 0.1 dB in 2.18 ns, phase to 1 deg in 1.74 ns after the launch edge
-       (ci-7, extracted core; 4.46 ns before, schematic)
+       (ci-7, extracted core; 4.46 ns before, schematic), against the slot's end. Still
+       stands: on some transitions the amplitude keeps moving after the slot.
    * - L1
      - On the drawn core the PCell's own collector-to-emitter metal couples each steering node
        to its summing node (5.8 fF): word 0 leaks at -47 dB, single-bit weights are 10 % low and

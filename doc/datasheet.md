@@ -46,7 +46,7 @@ in the 2.5 V domain.
 | rf_in_p, rf_in_n | input | RF input from the balun's secondary |
 | vcm | output | DC bias for the balun's centre tap |
 | rf_out_p, rf_out_n | output | RF output, emitter followers into 100 ohm differential |
-| iref | input | bias reference, 100 uA drawn from the pin |
+| iref | input | bias reference, exactly 100 uA drawn from the pin (section 3) |
 | vdd | supply | analog supply, 2.5 V |
 | vdd_logic | supply | logic supply, 1.2 V |
 | vss | supply | ground |
@@ -69,8 +69,11 @@ ends.
 | logic supply vdd_logic | 1.08 | 1.2 | 1.32 | V |
 | temperature | -40 | 27 | 85 | C |
 | frequency | 8 | | 11 | GHz |
-| bias reference into iref | | 100 | | uA |
+| bias reference into iref, exactly | | 100 | | uA |
 | clock | | 200 | | MHz |
+
+The figures are for a reference of exactly 100 uA. A lower reference lowers the gain, and the
+mean S21 at slow_hot keeps only 0.11 dB to its limit (section 4).
 
 The corners are listed below. Slow corners take the worst-case resistor, MIM and HBT models and
 the fast corner the best-case ones. The mismatch samples are eight fixed seeds of the kit's
@@ -147,10 +150,14 @@ The compression of state 0 is shown below.
 
 ## 5. Switching
 
-The phase rises with the code, and code 16 is +90 deg. A code change settles to 0.1 dB of its
-final amplitude in 3.03 ns and to 1 deg of its final phase in 1.85 ns from the launching clock
-edge (step bench at tt, ci-14, extracted). Code 16 lies at +89.87 deg from code 0 at tt. The tail switches change
-make-before-break, and the crossings bench shows no safe-operating-area warning at any corner.
+The phase rises with the code, and code 16 is +90 deg. On the step bench's sixteen codes at tt,
+a code comes within 0.1 dB of its amplitude and within 1 deg of its phase at the end of its 5 ns
+slot in 3.03 ns and 1.85 ns from the launching clock edge (ci-14, extracted). The slot's end is
+not yet the steady state. On some transitions the amplitude at the slot's end still lies more
+than 0.1 dB from it, and other transitions take longer than 1.85 ns to come within 1 deg. No
+bench of the project measures either. Code 16 lies at +89.87 deg from code 0 at tt. The tail
+switches change make-before-break, and the crossings bench shows no safe-operating-area warning
+at any corner.
 
 The word rounding alone leaves 0.42 deg of RMS phase error and 0.07 dB of RMS amplitude error
 over the 64 codes, with a worst entry of 0.93 deg at codes 5 and 11 of each quadrant
@@ -396,6 +403,8 @@ The items below stand in signoff/pending, and `make check` prints them.
 
 The following were not run or are not settled:
 
+- The step bench reads each code at the end of its slot, not against the steady state, and
+  only on the fifteen transitions of its sequence.
 - The untrimmed sweep is not run on the mismatch samples, where no row reads it. `make trim
   DIE=mcN` prints it for one die.
 - The model is fitted for small signal at 10 GHz and its compression from a DC transfer. It has
