@@ -401,5 +401,5 @@ from this step on, the whole-circuit benches run on the extracted VGA core.
      - trimsweep at the four corners and on the eight samples at tt with the trim law as built
        and with four other laws (extracted core and PPF; doc/failures.md, item 50).
    * - ci-15
-     - ``time .ci/run`` likewise on the commit with the row trim_step_mean: ci-14's circuits
-       (extracted core and PPF).
+     - ``time .ci/run`` likewise on commit afd41e4: ci-14's circuits with the row
+       trim_step_mean (extracted core and PPF); 62.0 CPU-minutes of user time.

@@ -492,3 +492,33 @@ take about 100 of the 165 CPU-minutes and the transients (ripple, crossings, ip1
 61. To come back under 150 the operating point of an AC state must get cheaper: gmin stepping at
 4x a step took fewer iterations on eight trim states but 23 % more on a 64-state sweep (run
 ci-13, 171.9 CPU-minutes), and was taken back.
+
+## 13. CPU time in CI with the mean trim step row
+
+Run ci-15 is `time .ci/run` with an empty HOME on a clean clone of commit afd41e4: ci-14's
+circuits, with the rows trim_step_mean and trim_step_mean_mc added to the trimsweep bench that
+already ran. It took 11.5 minutes of wall time and 62.0 CPU-minutes of user time on the 8-core
+machine, with nothing else running on it. Every figure of the README's results table came out
+the same to its printed digits. Each ngspice run took about 2.7 times less than in ci-14, on every bench alike, so the
+difference lies in the machine and its load, not in the circuits. What ran beside ci-14 is not
+recorded, and no two-core machine was measured.
+
+The table below gives each bench's share in run ci-15, read by scripts/cpu_shares.py as in
+section 12.
+
+| configuration | bench | runs in CI | minutes of runs |
+|---|---|---|---|
+| arivec | trim | 4 corners, 8 samples | 14.4 |
+| arivec | ripple | tt, slow_hot | 10.5 |
+| arivec | trimsweep | 4 corners, 8 samples | 8.9 |
+| arivec | model | 4 corners | 6.7 |
+| arivec | crossings | 4 corners | 6.1 |
+| arivec | step | tt | 3.9 |
+| arivec | ip1db | tt, slow_hot | 3.3 |
+| arivec | words | tt, slow_hot | 1.5 |
+| arivec | bias, gain, ppf_load | | 1.2 |
+| vga_core | core | 4 corners | 4.1 |
+| ppf | ppf | 4 corners | under 0.1 |
+| arivec | the planted faults' reruns (words twice, model at tt) | | 2.2 |
+| all runs | | | 62.9 |
+| whole `.ci/run`, user time measured | | | 62.0 (ci-15) |

@@ -422,6 +422,8 @@ core unless the item says otherwise; doc/design_review.rst, section 3, lists the
     at 4x against 8,170 at 5x, so the change was taken back. Run ci-14, with 5x and the ripple
     bench's longer settling (item 46), took 164.6 CPU-minutes. Still open: the operating
     point of a state is the cost, and no cut that holds at every corner was found here.
+    Run ci-15, on the same circuits, took 62.0 CPU-minutes on a machine with nothing else
+    running, every run about 2.7 times shorter (doc/cpu.md, section 13).
 48. **The planted logic fault became an error.** Run ci-12: under the fault the reset bench
     counted 300 unknown output bits and 20 wrong reset states, and exited non-zero on the
     latter, so its row got no figure and signoff did not count the fault as caught. Fix: the
