@@ -69,19 +69,18 @@ eight fixed seeds at tt.
 
 The untrimmed figure at tt equals the trimmed one because the typical die's trim word is the
 reset word, 17. The mean S21 at slow_hot keeps 0.11 dB to its limit: the drawn PPF, the straps,
-the stacked base lines and the split input devices cost about 1.8 dB of gain at tt against
-run ci-10. ci-14 took 28.9 minutes of wall time and 164.6 CPU-minutes of user time on
-8 cores, over the 150 CPU-minutes that a two-core landing allows (doc/cpu.md, section 12, and
-doc/failures.md, item 47). Run ci-15, on the same circuits with the mean trim step row added,
-took 11.5 minutes and 62.0 CPU-minutes on an 8-core machine with nothing else running, with
-every run about 2.7 times shorter (doc/cpu.md, section 13). Five items stand in signoff/pending, which `make check` prints:
-the trim span below the zero word on one mismatch sample (six recorded attempts,
+the stacked base lines and the split input devices cost about 1.8 dB of gain at tt against run
+ci-10. ci-14 took 28.9 minutes of wall time and 164.6 CPU-minutes of user time on 8 cores, over
+the 150 CPU-minutes that a two-core landing allows (doc/cpu.md, section 12, and doc/failures.md,
+item 47). Run ci-15, on the same circuits with the mean trim step row added, took 11.5 minutes
+and 62.0 CPU-minutes on an 8-core machine with nothing else running, with every run about 2.7
+times shorter (doc/cpu.md, section 13). Five items stand in signoff/pending, which `make check`
+prints: the trim span below the zero word on one mismatch sample (six recorded attempts,
 doc/failures.md), the mean trim step at the corners and on the samples, which misses the
 specified 0.1 dB (four recorded attempts, doc/failures.md, item 50), the planted PPF fault that
 the model row no longer catches, and the 'tool:' row for the strip resistance that signoff's
-extraction does not give. The design review's
-findings and the tests that show each fix are in doc/design_review.rst, and the failures met,
-with their attempts, in doc/failures.md.
+extraction does not give. The design review's findings and the tests that show each fix are in
+doc/design_review.rst, and the failures met, with their attempts, in doc/failures.md.
 
 ## 2. Commands
 
